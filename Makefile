@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, benches and tests of the zebsi converter
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/zebsi.toml
+CORNER  ?= tt
+BENCHES := convert supply memcell doubling comparator memloop dump
+
+.PHONY: all convert test ci signoff $(BENCHES)
+
+all: rtl
+
+include mk/sequencer.mk
+
+# ==============================================================================
+# Benches at one corner
+# ==============================================================================
+# signoff sim runs the bench at both ranges, because every row sets hirange
+$(BENCHES): rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+convert: rtl
+	signoff sim $(CONFIG) convert --corner tt
+
+# ==============================================================================
+# Tests and sign-off
+# ==============================================================================
+test: rtl test-sequencer test-cosim-smoke test-tolerance
+
+test-tolerance: rtl
+	tests/cases/run_tolerance.sh
+
+signoff: rtl
+	signoff run $(CONFIG)

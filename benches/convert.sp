@@ -1,0 +1,141 @@
+zebsi convert: eight conversions through the whole converter
+* ------------------------------------------------------------------------------
+* convert.sp    whole converter with the sequencer in the loop
+* ------------------------------------------------------------------------------
+
+.include ../circuits/zebsi_bias.spice
+.include ../circuits/zebsi_dump.spice
+.include ../circuits/zebsi_drivers.spice
+.include ../circuits/zebsi_memcell.spice
+.include ../circuits/zebsi_core.spice
+.include ../circuits/zebsi_subtractor.spice
+.include ../circuits/zebsi_comparator.spice
+.include ../circuits/zebsi_analog.spice
+
+* ==============================================================================
+* Parameters
+* ==============================================================================
+* inputs selects the set of eight input currents, in LSB:
+*   0  the test inputs (k + 0.5) for k = 2, 37, 73, 109, 146, 182, 218, 253
+*   1  either side of the major transitions
+*   2  2.5 LSB either side of the thresholds of the first two bits
+.param hirange=0
+.param inputs=0
+.param tclk={hirange ? 62.5n : 250n}
+.param fs={hirange ? 40u : 10u}
+.param lsb={fs/256}
+.param conv={80*tclk}
+.param tstart={2*tclk}
+.param in0={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 :   2.5}
+.param in1={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 :  61.5}
+.param in2={inputs == 0 ?  73.5 : inputs == 1 ? 127.75  :  66.5}
+.param in3={inputs == 0 ? 109.5 : inputs == 1 ? 128.25  : 125.5}
+.param in4={inputs == 0 ? 146.5 : inputs == 1 ?  31.875 : 130.5}
+.param in5={inputs == 0 ? 182.5 : inputs == 1 ?  32.125 : 189.5}
+.param in6={inputs == 0 ? 218.5 : inputs == 1 ? 191.875 : 194.5}
+.param in7={inputs == 0 ? 253.5 : inputs == 1 ? 192.125 : 253.5}
+
+* ==============================================================================
+* Supply, reference, range, clock
+* ==============================================================================
+vdd    vdd   0     {vdd}
+iref   vdd   iref  10u
+vrng   rsrc  0     {hirange*vdd}
+rrng   rsrc  hirange 50
+vclk   csrc  0     pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+rclk   csrc  clk   50
+
+* ==============================================================================
+* Input
+* ==============================================================================
+* Each value is set half a conversion ahead of the frame that samples it
+iin    0     isrc  pwl(0 {in0*lsb}
++  {tstart+0.5*conv} {in0*lsb} {tstart+0.5*conv+10n} {in1*lsb}
++  {tstart+1.5*conv} {in1*lsb} {tstart+1.5*conv+10n} {in2*lsb}
++  {tstart+2.5*conv} {in2*lsb} {tstart+2.5*conv+10n} {in3*lsb}
++  {tstart+3.5*conv} {in3*lsb} {tstart+3.5*conv+10n} {in4*lsb}
++  {tstart+4.5*conv} {in4*lsb} {tstart+4.5*conv+10n} {in5*lsb}
++  {tstart+5.5*conv} {in5*lsb} {tstart+5.5*conv+10n} {in6*lsb}
++  {tstart+6.5*conv} {in6*lsb} {tstart+6.5*conv+10n} {in7*lsb})
+rin    isrc  0     20meg
+cin    isrc  0     0.5p
+vamin  isrc  iin   0
+
+* ==============================================================================
+* Sequencer
+* ==============================================================================
+* d_cosim lists vector bits MSB first
+aadc   [bit clk] [d_bit d_clk] adc_edge
+adut   [d_bit d_clk]
++      [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++       d_strobe d_rst d_s_d d_s_c d_s_h d_b_d d_b_c d_b_h d_a_d d_a_c d_a_h
++       d_h_d d_gb d_ga d_gh d_in_d d_in_h] zebsi_sequencer
+adac   [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++       d_strobe d_rst d_s_d d_s_c d_s_h d_b_d d_b_c d_b_h d_a_d d_a_c d_a_h
++       d_h_d d_gb d_ga d_gh d_in_d d_in_h]
++      [valid code7 code6 code5 code4 code3 code2 code1 code0
++       l_strobe l_rst l_s_d l_s_c l_s_h l_b_d l_b_c l_b_h l_a_d l_a_c l_a_h
++       l_h_d l_gb l_ga l_gh l_in_d l_in_h] dac_edge
+.model zebsi_sequencer d_cosim(delay=100p simulation="ivlng" sim_args=["$ROOT/build/rtl/zebsi_cosim.vvp"])
+.model adc_edge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+.model dac_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+
+* ==============================================================================
+* Converter
+* ==============================================================================
+xdut   iin iref hirange l_in_h l_in_d l_h_d l_a_h l_a_c l_a_d l_b_h l_b_c l_b_d
++      l_s_h l_s_c l_s_d l_gh l_ga l_gb l_rst l_strobe bit bitb vdd 0 zebsi_analog
+* Comparator output load: the bridge input and about 20 fF of wire
+cbit   bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+.save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save i(vdd) v(xdut.dump) v(xdut.vmid)
+.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd}
+.csparam in0={in0} in1={in1} in2={in2} in3={in3} in4={in4} in5={in5} in6={in6} in7={in7}
+.tran 0.5n {tstart+8*conv+tclk}
+
+.control
+set num_threads=1
+run
+let inputs = vector(8)
+let inputs[0] = in0
+let inputs[1] = in1
+let inputs[2] = in2
+let inputs[3] = in3
+let inputs[4] = in4
+let inputs[5] = in5
+let inputs[6] = in6
+let inputs[7] = in7
+let worst = 0
+foreach k 0 1 2 3 4 5 6 7
+  let at = tstart + $k * conv + 78.5 * tclk
+  let code = 0
+  let weight = 128
+  foreach b 7 6 5 4 3 2 1 0
+    meas tran level find v(code$b) at=$&at
+    let code = code + weight * (level gt vddv/2)
+    let weight = weight / 2
+  end
+  meas tran ready find v(valid) at=$&at
+  if ready lt vddv/2
+    echo "conversion $k: no valid code"
+    quit 1
+  end
+  let ideal = floor(inputs[$k])
+  let error = code - ideal
+  echo "conversion $k: input $&inputs[$k] LSB code $&code ideal $&ideal error $&error"
+  let worst = max(worst, abs(error))
+end
+echo "max_error_lsb = $&worst"
+
+let t1 = tstart + conv
+let t2 = tstart + 8*conv
+meas tran isupply avg i(vdd) from=$&t1 to=$&t2
+let power = -isupply * vddv * 1000
+echo "power_mw = $&power"
+
+let excursion = 1000 * abs(v(xdut.dump) - v(xdut.vmid))
+meas tran dump_mv max excursion from=$&t1 to=$&t2
+echo "dump_excursion_mv = $&dump_mv"
+.endc
+.end

@@ -1,0 +1,69 @@
+* ------------------------------------------------------------------------------
+* zebsi_bias.spice    cascode bias from the bench reference
+* ------------------------------------------------------------------------------
+* The bias voltages are the same on both ranges. Each block scales its own
+* current by switching unit legs, so only the range levels come out of here.
+
+.subckt zebsi_bias iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd vss
+
+* ==============================================================================
+* Reference diode (sets FS)
+* ==============================================================================
+* Low-voltage cascode diode of the subtractor's own unit device, so the
+* subtractor legs copy iref at equal drain voltage.
+xrefc  iref  vbnc  nref  vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xref   nref  iref  vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4
+xdecs  iref  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ==============================================================================
+* Cascode gate
+* ==============================================================================
+* Narrow long diode: one Vgs of the cascode plus about 0.2 V for the unit device
+xnc    vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
+xpnc   vbnc  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+* Every cascode gate of the converter hangs on this line
+xdecc  vbnc  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ==============================================================================
+* PMOS mirror
+* ==============================================================================
+* No cascode here. A cascode on vbnc would close a loop through vbnc and vbp
+* that also rests at zero current.
+xsp1   vbp   iref  vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4
+xpd    vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+
+* ==============================================================================
+* J unit-leg gate
+* ==============================================================================
+xpn    vbn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+xnjc   vbn   vbnc  nj    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xnj    nj    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xdecn  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ==============================================================================
+* Memory cascode gate
+* ==============================================================================
+* Narrow diode at 10 uA leaves the memory device about 0.25 V of
+* drain-source voltage at 2.25 FS carried, at every corner.
+xpcb   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=1
+xnpcc  vbpc  vbnc  npc   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xnpc   npc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xdecp  vbpc  vdd   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ==============================================================================
+* Mid-scale node replica
+* ==============================================================================
+* One memory leg sampling 1.5 unit currents, gate tied to its cascode drain
+xmm    xm    vmid  vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
+xmc    vmid  vbpc  xm    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
+xmjc   vmid  vbnc  ym    vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
+xmj    ym    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
+
+* ==============================================================================
+* Range levels
+* ==============================================================================
+xi1n   rngb  hirange vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xi1p   rngb  hirange vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xi2n   rng   rngb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xi2p   rng   rngb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+.ends zebsi_bias

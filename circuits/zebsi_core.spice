@@ -1,0 +1,37 @@
+* ------------------------------------------------------------------------------
+* zebsi_core.spice    loop hold cell, doubling pair and steering
+* ------------------------------------------------------------------------------
+
+.subckt zebsi_core nin nh ncmp dump gh ghb ga gab gb gbb in_h in_hb in_d in_db h_d h_db a_h a_hb a_c a_cb a_d a_db b_h b_hb b_c b_cb b_d b_db vbn vbnc vbpc rng rngb vdd vss
+
+* ==============================================================================
+* Memory cells
+* ==============================================================================
+xh     nh    gh    ghb   vbn   vbnc  vbpc  rng   rngb  vdd   vss  zebsi_memcell jlegs=2
+xa     na    ga    gab   vbn   vbnc  vbpc  rng   rngb  vdd   vss  zebsi_memcell jlegs=1
+xb     nb    gb    gbb   vbn   vbnc  vbpc  rng   rngb  vdd   vss  zebsi_memcell jlegs=1
+
+* ==============================================================================
+* Steering
+* ==============================================================================
+* Complementary pairs of two unit fingers. The drivers make every move
+* make-before-break, so a held output is never left open.
+xsin_hn  nin   in_h  nh    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsin_hp  nin   in_hb nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsin_dn  nin   in_d  dump  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsin_dp  nin   in_db dump  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsh_dn  nh    h_d   dump  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsh_dp  nh    h_db  dump  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsa_hn  na    a_h   nh    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsa_hp  na    a_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsa_cn  na    a_c   ncmp  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsa_cp  na    a_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsa_dn  na    a_d   dump  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsa_dp  na    a_db  dump  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsb_hn  nb    b_h   nh    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsb_hp  nb    b_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsb_cn  nb    b_c   ncmp  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsb_cp  nb    b_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsb_dn  nb    b_d   dump  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsb_dp  nb    b_db  dump  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+.ends zebsi_core

@@ -1,0 +1,63 @@
+* ------------------------------------------------------------------------------
+* zebsi_memcell.spice    cascoded second-generation current memory cell
+* ------------------------------------------------------------------------------
+* jlegs sets J in unit legs of FS: 1 for A and B, 2 for H. The range pin
+* switches legs at their cascode gates, so the held gate and its
+* capacitance are the same on both ranges.
+
+.subckt zebsi_memcell d sg sgb vbn vbnc vbpc rng rngb vdd vss jlegs=1
+
+* ==============================================================================
+* Memory legs
+* ==============================================================================
+* Wide PMOS near moderate inversion keeps Vsg near 1.2 V at ss, 1.62 V and
+* 2.25 FS, which leaves the NMOS stack about 0.15 V.
+xm1    x1    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
+xm2    x2    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
+xm3    x3    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
+xm4    x4    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
+xmc1   d     vbpc  x1    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
+xmc2   d     pc    x2    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
+xmc3   d     pc    x3    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
+xmc4   d     pc    x4    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
+
+* ==============================================================================
+* J legs
+* ==============================================================================
+xj1    y1    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jlegs}
+xj2    y2    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jlegs}
+xj3    y3    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jlegs}
+xj4    y4    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jlegs}
+xjc1   d     vbnc  y1    vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jlegs}
+xjc2   d     nc    y2    vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jlegs}
+xjc3   d     nc    y3    vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jlegs}
+xjc4   d     nc    y4    vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jlegs}
+
+* ==============================================================================
+* Range legs
+* ==============================================================================
+* Legs 2 to 4 get their cascode bias on the high range and are cut at the
+* cascode gate on the low range.
+xpcn   pc    rng   vbpc  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xpcp   pc    rngb  vbpc  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xpcu   pc    rng   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xncn   nc    rng   vbnc  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xncp   nc    rngb  vbnc  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xncd   nc    rngb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+
+* ==============================================================================
+* Gate switch and dummies
+* ==============================================================================
+* Two unit fingers a device; each dummy is one identical finger, shorted,
+* on the opposite phase. The shared middle diffusion faces the held gate.
+xsn    d     sg    g     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.84 ps=1.42
+xsp    d     sgb   g     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.84 ps=1.42
+xdn    g     sgb   g     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp    g     sg    g     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ==============================================================================
+* Hold capacitance
+* ==============================================================================
+* MIM to vdd, the memory source, plus about 0.8 pF of memory gates
+xch    g     vdd   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+.ends zebsi_memcell

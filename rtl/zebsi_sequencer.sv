@@ -1,0 +1,191 @@
+// -----------------------------------------------------------------------------
+// zebsi_sequencer.sv    conversion sequencer of the cyclic converter
+// -----------------------------------------------------------------------------
+
+module zebsi_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        decision,
+    output logic [16:0] controls,
+    output logic [7:0]  code,
+    output logic        valid
+);
+
+    // =========================================================================
+    // Control bit positions
+    // =========================================================================
+
+    localparam int IN_H   = 0;
+    localparam int IN_D   = 1;
+    localparam int GH     = 2;
+    localparam int GA     = 3;
+    localparam int GB     = 4;
+    localparam int H_D    = 5;
+    localparam int A_H    = 6;
+    localparam int A_C    = 7;
+    localparam int A_D    = 8;
+    localparam int B_H    = 9;
+    localparam int B_C    = 10;
+    localparam int B_D    = 11;
+    localparam int S_H    = 12;
+    localparam int S_C    = 13;
+    localparam int S_D    = 14;
+    localparam int RST    = 15;
+    localparam int STROBE = 16;
+
+    localparam logic [16:0] IDLE_CONTROLS = (17'd1 << IN_D) | (17'd1 << GA)  | (17'd1 << GB)
+                                          | (17'd1 << H_D)  | (17'd1 << A_D) | (17'd1 << B_D)
+                                          | (17'd1 << S_D)  | (17'd1 << RST);
+
+    typedef enum logic [1:0] {
+        SAMPLE  = 2'd0,
+        CONVERT = 2'd1,
+        IDLE    = 2'd2
+    } phase_t;
+
+    // =========================================================================
+    // Frame position
+    // =========================================================================
+
+    phase_t      phase,      phase_next;
+    logic [3:0]  step,       step_next;
+    logic [2:0]  bit_count,  bit_count_next;
+    logic [7:0]  result;
+
+    always_comb begin
+        phase_next     = phase;
+        step_next      = step + 4'd1;
+        bit_count_next = bit_count;
+
+        case (phase)
+            SAMPLE: begin
+                if (step == 4'd3) begin
+                    phase_next = CONVERT;
+                    step_next  = 4'd0;
+                end
+            end
+            CONVERT: begin
+                if (step == 4'd8) begin
+                    step_next      = 4'd0;
+                    bit_count_next = bit_count + 3'd1;
+                    if (bit_count == 3'd7)
+                        phase_next = IDLE;
+                end
+            end
+            default: begin
+                if (step == 4'd3) begin
+                    phase_next = SAMPLE;
+                    step_next  = 4'd0;
+                end
+            end
+        endcase
+    end
+
+    // =========================================================================
+    // Control decode for the coming clock
+    // =========================================================================
+
+    // The edge that opens c8 takes the comparator directly, c9 reuses the stored bit
+    logic        deciding;
+    logic        chosen_bit;
+    logic [16:0] controls_next;
+
+    assign deciding   = (phase_next == CONVERT) && (step_next == 4'd7);
+    assign chosen_bit = deciding ? decision : result[0];
+
+    always_comb begin
+        controls_next = '0;
+
+        case (phase_next)
+            SAMPLE: begin
+                controls_next[IN_H] = 1'b1;
+                controls_next[GH]   = (step_next != 4'd3);
+                controls_next[GA]   = 1'b1;
+                controls_next[A_D]  = 1'b1;
+                controls_next[GB]   = 1'b1;
+                controls_next[B_D]  = 1'b1;
+                controls_next[S_D]  = 1'b1;
+                controls_next[RST]  = 1'b1;
+            end
+
+            CONVERT: begin
+                controls_next[IN_D] = 1'b1;
+                controls_next[RST]  = 1'b1;
+
+                case (step_next)
+                    4'd0: begin
+                        controls_next[GA]  = 1'b1;
+                        controls_next[A_H] = 1'b1;
+                        controls_next[GB]  = 1'b1;
+                        controls_next[B_D] = 1'b1;
+                        controls_next[S_D] = 1'b1;
+                    end
+                    4'd1: begin
+                        controls_next[A_H] = 1'b1;
+                        controls_next[GB]  = 1'b1;
+                        controls_next[B_D] = 1'b1;
+                        controls_next[S_D] = 1'b1;
+                    end
+                    4'd2: begin
+                        controls_next[A_D] = 1'b1;
+                        controls_next[GB]  = 1'b1;
+                        controls_next[B_H] = 1'b1;
+                        controls_next[S_D] = 1'b1;
+                    end
+                    4'd3: begin
+                        controls_next[A_D] = 1'b1;
+                        controls_next[B_H] = 1'b1;
+                        controls_next[S_D] = 1'b1;
+                    end
+                    4'd4, 4'd5, 4'd6: begin
+                        controls_next[H_D]    = 1'b1;
+                        controls_next[A_C]    = 1'b1;
+                        controls_next[B_C]    = 1'b1;
+                        controls_next[S_C]    = 1'b1;
+                        controls_next[RST]    = (step_next == 4'd4);
+                        controls_next[STROBE] = (step_next == 4'd6);
+                    end
+                    default: begin
+                        controls_next[GH]     = (step_next == 4'd7);
+                        controls_next[A_H]    = 1'b1;
+                        controls_next[B_H]    = 1'b1;
+                        controls_next[S_H]    = chosen_bit;
+                        controls_next[S_D]    = !chosen_bit;
+                        controls_next[STROBE] = (step_next == 4'd7);
+                    end
+                endcase
+            end
+
+            default: controls_next = IDLE_CONTROLS;
+        endcase
+    end
+
+    // =========================================================================
+    // Registers
+    // =========================================================================
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase     <= IDLE;
+            step      <= 4'd3;
+            bit_count <= 3'd0;
+            result    <= 8'd0;
+            controls  <= IDLE_CONTROLS;
+            code      <= 8'd0;
+            valid     <= 1'b0;
+        end else begin
+            phase     <= phase_next;
+            step      <= step_next;
+            bit_count <= bit_count_next;
+            controls  <= controls_next;
+            valid     <= (phase_next == IDLE);
+
+            if (deciding)
+                result <= {result[6:0], decision};
+
+            if (phase_next == IDLE && step_next == 4'd0)
+                code <= result;
+        end
+    end
+
+endmodule
