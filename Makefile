@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
-BENCHES := convert supply memcell doubling comparator memloop dump
+BENCHES := supply memcell doubling comparator memloop dump
 
 .PHONY: all convert test ci signoff $(BENCHES)
 

@@ -11,6 +11,7 @@ zebsi comparator decisions at plus and minus 0.5 LSB
 .param edge    = 1n
 
 .include ../circuits/zebsi_bias.spice
+.include ../circuits/zebsi_dump.spice
 .include ../circuits/zebsi_comparator.spice
 
 
@@ -24,9 +25,7 @@ vrange  hirange_in 0  {vdd*hirange}
 rrange  hirange_in hirange 50
 xbias   iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd vss zebsi_bias
 
-* Bench-only stand-in for the dump holder: an ideal copy of vmid behind 1 kohm
-edump   dump_src   0  vmid 0 1
-rdump   dump_src   dump 1k
+xdump   dump vmid vbn vbnc vbp rng rngb vdd vss zebsi_dump
 
 * ==============================================================================
 * Phases
@@ -46,7 +45,7 @@ rstbb   strobeb_in strobeb 50
 * ==============================================================================
 * The cells are on ncmp in c5 to c7. Every 0.5 LSB decision follows a
 * full-scale one of the opposite sign.
-isig    dump_src ncmp pwl(0 0
+isig    dump     ncmp pwl(0 0
 + {0*cycle+4*period} 0 {0*cycle+4*period+edge} {-fs}   {0*cycle+7*period} {-fs}   {0*cycle+7*period+edge} 0
 + {1*cycle+4*period} 0 {1*cycle+4*period+edge} {half}  {1*cycle+7*period} {half}  {1*cycle+7*period+edge} 0
 + {2*cycle+4*period} 0 {2*cycle+4*period+edge} {fs}    {2*cycle+7*period} {fs}    {2*cycle+7*period+edge} 0
@@ -55,8 +54,8 @@ isig    dump_src ncmp pwl(0 0
 + {5*cycle+4*period} 0 {5*cycle+4*period+edge} {half}  {5*cycle+7*period} {half}  {5*cycle+7*period+edge} 0
 + {6*cycle+4*period} 0 {6*cycle+4*period+edge} {fs}    {6*cycle+7*period} {fs}    {6*cycle+7*period+edge} 0
 + {7*cycle+4*period} 0 {7*cycle+4*period+edge} {-half} {7*cycle+7*period} {-half} {7*cycle+7*period+edge} 0)
-rsig    ncmp     dump_src 20meg
-csig    ncmp     dump_src 0.5p
+rsig    ncmp     dump     20meg
+csig    ncmp     dump     0.5p
 
 * Stands for the cell and subtractor outputs on ncmp
 xload   ncmp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12

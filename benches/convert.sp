@@ -15,25 +15,28 @@ zebsi convert: eight conversions through the whole converter
 * ==============================================================================
 * Parameters
 * ==============================================================================
-* inputs selects the set of eight input currents, in LSB:
+* inputs selects the set of input currents, in LSB:
 *   0  the test inputs (k + 0.5) for k = 2, 37, 73, 109, 146, 182, 218, 253
 *   1  either side of the major transitions
 *   2  2.5 LSB either side of the thresholds of the first two bits
+*   3  mid-scale, 128.5 LSB, every time
+* count conversions are made, of the first count inputs of the set.
 .param hirange=0
 .param inputs=0
+.param count=8
 .param tclk={hirange ? 62.5n : 250n}
 .param fs={hirange ? 40u : 10u}
 .param lsb={fs/256}
 .param conv={80*tclk}
 .param tstart={2*tclk}
-.param in0={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 :   2.5}
-.param in1={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 :  61.5}
-.param in2={inputs == 0 ?  73.5 : inputs == 1 ? 127.75  :  66.5}
-.param in3={inputs == 0 ? 109.5 : inputs == 1 ? 128.25  : 125.5}
-.param in4={inputs == 0 ? 146.5 : inputs == 1 ?  31.875 : 130.5}
-.param in5={inputs == 0 ? 182.5 : inputs == 1 ?  32.125 : 189.5}
-.param in6={inputs == 0 ? 218.5 : inputs == 1 ? 191.875 : 194.5}
-.param in7={inputs == 0 ? 253.5 : inputs == 1 ? 192.125 : 253.5}
+.param in0={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 : inputs == 2 ?   2.5 : 128.5}
+.param in1={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 : inputs == 2 ?  61.5 : 128.5}
+.param in2={inputs == 0 ?  73.5 : inputs == 1 ?  127.75 : inputs == 2 ?  66.5 : 128.5}
+.param in3={inputs == 0 ? 109.5 : inputs == 1 ?  128.25 : inputs == 2 ? 125.5 : 128.5}
+.param in4={inputs == 0 ? 146.5 : inputs == 1 ?  31.875 : inputs == 2 ? 130.5 : 128.5}
+.param in5={inputs == 0 ? 182.5 : inputs == 1 ?  32.125 : inputs == 2 ? 189.5 : 128.5}
+.param in6={inputs == 0 ? 218.5 : inputs == 1 ? 191.875 : inputs == 2 ? 194.5 : 128.5}
+.param in7={inputs == 0 ? 253.5 : inputs == 1 ? 192.125 : inputs == 2 ? 253.5 : 128.5}
 
 * ==============================================================================
 * Supply, reference, range, clock
@@ -86,13 +89,13 @@ adac   [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 xdut   iin iref hirange l_in_h l_in_d l_h_d l_a_h l_a_c l_a_d l_b_h l_b_c l_b_d
 +      l_s_h l_s_c l_s_d l_gh l_ga l_gb l_rst l_strobe bit bitb vdd 0 zebsi_analog
 * Comparator output load: the bridge input and about 20 fF of wire
-cbit   bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcbit  bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save i(vdd) v(xdut.dump) v(xdut.vmid)
-.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd}
+.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count}
 .csparam in0={in0} in1={in1} in2={in2} in3={in3} in4={in4} in5={in5} in6={in6} in7={in7}
-.tran 0.5n {tstart+8*conv+tclk}
+.tran 0.5n {tstart+count*conv+tclk}
 
 .control
 set num_threads=1
@@ -107,8 +110,9 @@ let inputs[5] = in5
 let inputs[6] = in6
 let inputs[7] = in7
 let worst = 0
-foreach k 0 1 2 3 4 5 6 7
-  let at = tstart + $k * conv + 78.5 * tclk
+let k = 0
+while k < count
+  let at = tstart + k * conv + 78.5 * tclk
   let code = 0
   let weight = 128
   foreach b 7 6 5 4 3 2 1 0
@@ -118,18 +122,20 @@ foreach k 0 1 2 3 4 5 6 7
   end
   meas tran ready find v(valid) at=$&at
   if ready lt vddv/2
-    echo "conversion $k: no valid code"
+    echo "Error: no valid code in conversion $&k"
     quit 1
   end
-  let ideal = floor(inputs[$k])
+  let input = inputs[k]
+  let ideal = floor(input)
   let error = code - ideal
-  echo "conversion $k: input $&inputs[$k] LSB code $&code ideal $&ideal error $&error"
+  echo "conversion $&k: input $&input LSB code $&code ideal $&ideal error $&error"
   let worst = max(worst, abs(error))
+  let k = k + 1
 end
 echo "max_error_lsb = $&worst"
 
 let t1 = tstart + conv
-let t2 = tstart + 8*conv
+let t2 = tstart + count*conv
 meas tran isupply avg i(vdd) from=$&t1 to=$&t2
 let power = -isupply * vddv * 1000
 echo "power_mw = $&power"

@@ -60,26 +60,37 @@ let tfirst = 1e-9*v(nfirst)
 let tstop = tfirst + 4*tclk
 tran 0.05n $&tstop 0 0.1n
 
+* A failed measure leaves the value set just before it, which no real result
+* can take, so every figure is checked against it before it is printed.
 let offset = abs(v(dump) - v(vmid))
+let offsetmax = -1
 meas tran offsetmax MAX offset from=200n to=$&op1.tstop
+let supply = 1
 meas tran supply AVG i(vhold) from=200n to=$&op1.tfirst
 
-* Each step's final value is taken just before the next edge. Old results are
-* cleared first so that a failed measure cannot leave the previous step's value.
+* Each step's final value is taken just before the next edge
 let settlemax = 0
+let settlebad = 0
 let k = 0
 repeat 4
-  unlet final errmax tlast took
   let start = op1.tfirst + k*op1.tclk
   let stop  = start + op1.tclk - 0.5n
+  let final = -1e9
   meas tran final FIND v(dump) AT=$&stop
   let err = abs(v(dump) - final)
+  let errmax = -1
   meas tran errmax MAX err from=$&start to=$&stop
+  let took = 0
   if errmax > 5m
+    let tlast = -1
     meas tran tlast WHEN err=5m CROSS=LAST from=$&start to=$&stop
     let took = tlast - start
-  else
-    let took = 0
+    if tlast < 0
+      let settlebad = 1
+    end
+  end
+  if final < -1e8 | errmax < 0
+    let settlebad = 1
   end
   if took > settlemax
     let settlemax = took
@@ -87,17 +98,30 @@ repeat 4
   let k = k + 1
 end
 
-let excursion_mv = 1e3*offsetmax
-let settle_ns    = 1e9*settlemax
-let current_ua   = -1e6*supply
-echo "excursion_mv = $&excursion_mv"
-echo "settle_ns = $&settle_ns"
-echo "current_ua = $&current_ua"
+if offsetmax < 0
+  echo "excursion_mv = failed"
+else
+  let excursion_mv = 1e3*offsetmax
+  echo "excursion_mv = $&excursion_mv"
+end
+if settlebad > 0
+  echo "settle_ns = failed"
+else
+  let settle_ns = 1e9*settlemax
+  echo "settle_ns = $&settle_ns"
+end
+if supply > 0
+  echo "current_ua = failed"
+else
+  let current_ua = -1e6*supply
+  echo "current_ua = $&current_ua"
+end
 
 * ==============================================================================
 * Loop gain at -FS, 0 and +2 FS
 * ==============================================================================
 set marginmin = 180
+set marginbad = 0
 foreach load -1 0 2
   alterparam dcload = $load
   reset
@@ -109,14 +133,24 @@ foreach load -1 0 2
   let ratio = v(dump)/{$closed}.v(dump) - 1
   let ratiomag = mag(ratio)
   let ratiophase = 180/pi*cph(ratio)
+  let crossing = -1
   meas ac crossing WHEN ratiomag=1 FALL=1
+  let phase = 1e9
   meas ac phase FIND ratiophase AT=crossing
-  let margin = 180 + phase
-  if margin < $marginmin
-    set marginmin = "$&margin"
+  if crossing < 0 | phase > 1e8
+    set marginbad = 1
+  else
+    let margin = 180 + phase
+    if margin < $marginmin
+      set marginmin = "$&margin"
+    end
   end
 end
-echo "phase_margin_deg = $marginmin"
+if $marginbad > 0
+  echo "phase_margin_deg = failed"
+else
+  echo "phase_margin_deg = $marginmin"
+end
 .endc
 
 .end

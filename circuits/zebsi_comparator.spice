@@ -24,7 +24,12 @@ xs2n   nref  rst   dump  vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=
 xs2p   nref  rstb  dump  vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2n   nref  rstb  nref  vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2p   nref  rst   nref  vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcref  nref  vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* ncmp and nref each get 8 pF, so a full-scale current moves ncmp by about
+* 0.3 V in a clock and the cells' cascodes stay in saturation. A 0.5 LSB
+* input still leaves about 0.6 mV.
+xcint  ncmp  vss   sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xcref  nref  vss   sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xcrefl nref  vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ==============================================================================
 * Input coupling

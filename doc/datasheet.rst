@@ -1,0 +1,100 @@
+zebsi datasheet
+===============
+
+1. Description
+--------------
+
+zebsi is an 8-bit current-input cyclic (algorithmic) converter on SKY130 for
+the thermal and leakage monitors of a processor's power manager. It converts a
+unipolar input current of 0 to 10 uA at 50 kS/s (low range) or 0 to 40 uA at
+200 kS/s (high range), selected by the hirange pin, from 1.62 to 1.98 V and
+-40 to 125 C. There is no trim.
+
+Each bit cycle doubles the residue by sampling it twice, into the memory cells
+A and B, and summing their outputs, so the gain of two does not depend on
+device ratios. The loop hold cell H then takes the doubled residue less full
+scale when the bit is one. All three are cascoded second-generation memory
+cells with a PMOS memory device, a complementary gate switch and a dummy on
+each switch device.
+
+2. Pins
+-------
+
+The analog top (circuits/zebsi_analog.spice) has the pins below. The
+sequencer (rtl/zebsi_sequencer.sv) drives the seventeen l_* controls.
+
+=============  =========  ====================================================
+pin            direction  function
+=============  =========  ====================================================
+iin            in         input current, flowing into the pin
+iref           in         10 uA reference, flowing into the pin
+hirange        in         range: 0 for 10 uA full scale, 1 for 40 uA
+l_in_h, l_in_d in         input to H's node or to the dump node
+l_gh l_ga l_gb in         gate switches of H, A and B
+l_h_d          in         H's node parked on the dump node
+l_a_h l_a_c    in         A to H's node, to the comparator node, to the dump
+l_a_d
+l_b_h l_b_c    in         B to H's node, to the comparator node, to the dump
+l_b_d
+l_s_h l_s_c    in         subtractor to H's node, to the comparator node, to
+l_s_d                     the dump
+l_rst          in         comparator node and reference held at the dump level
+l_strobe       in         comparator latch evaluates
+bit, bitb      out        decision, valid by the end of the strobe clock
+vdd, vss       supply     1.62 to 1.98 V
+=============  =========  ====================================================
+
+The sequencer has the ports below.
+
+=============  =========  ====================================================
+port           direction  function
+=============  =========  ====================================================
+clk            in         80 times the sample rate (4 MHz or 16 MHz)
+rst_n          in         asynchronous reset, active low
+decision       in         the comparator's bit
+controls[16:0] out        switch controls, one register each
+code[7:0]      out        result, held from the idle clocks of its conversion
+valid          out        high in the four idle clocks
+=============  =========  ====================================================
+
+3. Operation
+------------
+
+A conversion takes 80 clocks: four to sample the input into H, eight bit
+cycles of nine clocks, and four idle clocks in which the code is presented.
+In a bit cycle A samples H (clock 1), B samples H (clock 3), A, B and the
+subtractor join the comparator node under reset (clock 5), the node integrates
+2r - FS for a clock (clock 6), the latch decides (clock 7), and H samples
+2r less FS when the bit is one (clock 8). Every steering move is
+make-before-break, and a gate switch opens a clock before any steering change
+on its node.
+
+The comparator resets its input node and a matched reference node to the dump
+node and releases both together, so the reference carries no signal current.
+An AC-coupled PMOS preamplifier with offset-storing loads drives an
+NMOS-input StrongARM latch.
+
+4. Blocks
+---------
+
+The blocks, one subcircuit a file, are listed below with their supply current
+where it was measured.
+
+==================  ========================================================
+block               function
+==================  ========================================================
+zebsi_memcell       cascoded memory cell in four unit legs, J of 1 or 2 FS
+zebsi_core          H, A and B with their steering switches
+zebsi_subtractor    steered cascoded mirror of iref, one or four legs
+zebsi_comparator    reset to dump, preamplifier, latch
+zebsi_bias          bias lines and vmid from the 10 uA reference
+zebsi_dump          shunt regulator holding the dump node at vmid
+zebsi_drivers       make-before-break steering drivers, switch phases
+zebsi_analog        the analog top
+==================  ========================================================
+
+5. Results
+----------
+
+The figures are those of the runs named in the README, on schematics with the
+project's tolerances. Rows not yet met are listed in signoff/pending.
