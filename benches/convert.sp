@@ -39,27 +39,27 @@ zebsi convert: eight conversions through the whole converter
 .param in7={inputs == 0 ? 253.5 : inputs == 1 ? 192.125 : inputs == 2 ? 253.5 : 128.5}
 
 * ==============================================================================
-* Supply, reference, range, clock
+* Supply, reference, range
 * ==============================================================================
 vdd    vdd   0     {vdd}
 iref   vdd   iref  10u
 vrng   rsrc  0     {hirange*vdd}
 rrng   rsrc  hirange 50
-vclk   csrc  0     pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
-rclk   csrc  clk   50
 
 * ==============================================================================
 * Input
 * ==============================================================================
-* Each value is set half a conversion ahead of the frame that samples it
+* Each value is set half a conversion ahead of the frame that samples it,
+* a quarter clock away from any clock edge
+.param tin={tstart+0.5*conv+0.25*tclk}
 iin    0     isrc  pwl(0 {in0*lsb}
-+  {tstart+0.5*conv} {in0*lsb} {tstart+0.5*conv+10n} {in1*lsb}
-+  {tstart+1.5*conv} {in1*lsb} {tstart+1.5*conv+10n} {in2*lsb}
-+  {tstart+2.5*conv} {in2*lsb} {tstart+2.5*conv+10n} {in3*lsb}
-+  {tstart+3.5*conv} {in3*lsb} {tstart+3.5*conv+10n} {in4*lsb}
-+  {tstart+4.5*conv} {in4*lsb} {tstart+4.5*conv+10n} {in5*lsb}
-+  {tstart+5.5*conv} {in5*lsb} {tstart+5.5*conv+10n} {in6*lsb}
-+  {tstart+6.5*conv} {in6*lsb} {tstart+6.5*conv+10n} {in7*lsb})
++  {tin+0*conv} {in0*lsb} {tin+0*conv+10n} {in1*lsb}
++  {tin+1*conv} {in1*lsb} {tin+1*conv+10n} {in2*lsb}
++  {tin+2*conv} {in2*lsb} {tin+2*conv+10n} {in3*lsb}
++  {tin+3*conv} {in3*lsb} {tin+3*conv+10n} {in4*lsb}
++  {tin+4*conv} {in4*lsb} {tin+4*conv+10n} {in5*lsb}
++  {tin+5*conv} {in5*lsb} {tin+5*conv+10n} {in6*lsb}
++  {tin+6*conv} {in6*lsb} {tin+6*conv+10n} {in7*lsb})
 rin    isrc  0     20meg
 cin    isrc  0     0.5p
 vamin  isrc  iin   0
@@ -67,8 +67,23 @@ vamin  isrc  iin   0
 * ==============================================================================
 * Sequencer
 * ==============================================================================
-* d_cosim lists vector bits MSB first
-aadc   [bit clk] [d_bit d_clk] adc_edge
+* d_cosim lists vector bits MSB first. Icarus cannot step back in time, so
+* every event that reaches the sequencer comes at a time fixed before the
+* run: the clock is a digital source read from a file that the control
+* section writes, and the comparator's bit is taken by a flip-flop on the
+* falling clock edge, half a clock after the strobe clock starts and half a
+* clock before the sequencer reads it. An event made inside an analog time
+* step, which ngspice may reject and retry from an earlier time, makes the
+* Icarus shim stop with a time reversal.
+aclk   [d_clk] clock_source
+* Analog breakpoints 60 and 40 ps before every clock edge keep the last time
+* step into an edge short, so that ngspice rarely rejects a step after the
+* sequencer has seen the edge
+vbpd   bpn   0     pulse(0 1 {tclk/2-60p} 20p 20p {tclk/4} {tclk/2})
+rbpd   bpn   0     1k
+aninv  d_clk d_clkb clock_invert
+aadc   [bit] [d_bitraw] adc_edge
+abit   d_bitraw d_clkb NULL NULL d_bit NULL bit_capture
 adut   [d_bit d_clk]
 +      [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +       d_strobe d_rst d_s_d d_s_c d_s_h d_b_d d_b_c d_b_h d_a_d d_a_c d_a_h
@@ -81,6 +96,9 @@ adac   [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +       l_h_d l_gb l_ga l_gh l_in_d l_in_h] dac_edge
 .model zebsi_sequencer d_cosim(delay=100p simulation="ivlng" sim_args=["$ROOT/build/rtl/zebsi_cosim.vvp"])
 .model adc_edge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+.model clock_source d_source(input_file="zebsi_clock.txt")
+.model clock_invert d_inverter(rise_delay=1p fall_delay=1p)
+.model bit_capture d_dff(clk_delay=100p rise_delay=1p fall_delay=1p ic=0)
 .model dac_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 
 * ==============================================================================
@@ -99,6 +117,19 @@ xcbit  bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .control
 set num_threads=1
+* The bench clock: one line an edge, rising at whole clocks
+let edges = 2 * (tstart/tclk + count*80 + 2)
+echo "* bench clock, written by convert.sp" > zebsi_clock.txt
+let k = 0
+while k < edges
+  let te = k * tclk / 2
+  if k - 2*floor(k/2) eq 0
+    echo "$&te 1s" >> zebsi_clock.txt
+  else
+    echo "$&te 0s" >> zebsi_clock.txt
+  end
+  let k = k + 1
+end
 run
 let inputs = vector(8)
 let inputs[0] = in0
@@ -129,6 +160,8 @@ while k < count
   let ideal = floor(input)
   let error = code - ideal
   echo "conversion $&k: input $&input LSB code $&code ideal $&ideal error $&error"
+  echo "code$&k = $&code"
+  echo "ideal$&k = $&ideal"
   let worst = max(worst, abs(error))
   let k = k + 1
 end

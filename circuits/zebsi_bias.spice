@@ -20,7 +20,7 @@ xdecs  iref  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ==============================================================================
 * Narrow long diode: one Vgs of the cascode plus about 0.2 V for the unit device
 xnc    vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
-xpnc   vbnc  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+xpnc   vbnc  vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
 * Every cascode gate of the converter hangs on this line
 xdecc  vbnc  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -32,10 +32,22 @@ xdecc  vbnc  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xsp1   vbp   iref  vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4
 xpd    vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
 
+* The vbn and vbnc diodes take their current through a filtered copy of vbp.
+* vbp also biases the comparator and the dump holder, which kick it at every
+* comparator reset; unfiltered, vbn followed by a quarter of a millivolt and
+* moved H's J by 2 LSB between sampling and delivering (high range, tt).
+* Four long NMOS in triode and 1.8 pF give a time constant of microseconds;
+* the filtered node drives gates only, so it carries no DC current.
+xfb1   vbp   vdd   fb1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xfb2   fb1   vdd   fb2   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xfb3   fb2   vdd   fb3   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xfb4   fb3   vdd   vbpf  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xcfb   vbpf  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * ==============================================================================
 * J unit-leg gate
 * ==============================================================================
-xpn    vbn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+xpn    vbn   vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
 xnjc   vbn   vbnc  nj    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
 xnj    nj    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
 xdecn  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -54,8 +66,8 @@ xdecp  vbpc  vdd   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Mid-scale node replica
 * ==============================================================================
 * One memory leg sampling 1.5 unit currents, gate tied to its cascode drain
-xmm    xm    vmid  vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
-xmc    vmid  vbpc  xm    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
+xmm    xm    vmid  vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
+xmc    vmid  vbpc  xm    vdd  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2
 xmjc   vmid  vbnc  ym    vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
 xmj    ym    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
 

@@ -10,16 +10,19 @@
 * ==============================================================================
 * Memory legs
 * ==============================================================================
-* Wide PMOS near moderate inversion keeps Vsg near 1.2 V at ss, 1.62 V and
-* 2.25 FS, which leaves the NMOS stack about 0.15 V.
-xm1    x1    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
-xm2    x2    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
-xm3    x3    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
-xm4    x4    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4
-xmc1   d     vbpc  x1    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
-xmc2   d     pc    x2    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
-xmc3   d     pc    x3    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
-xmc4   d     pc    x4    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2
+* Wide PMOS in weak inversion (W/L 96) keeps Vsg low for the headroom of the
+* NMOS stack at ss and 1.62 V; l=1 for output resistance and matching.
+xm1    x1    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
+xm2    x2    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
+xm3    x3    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
+xm4    x4    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
+* Memory and cascode at l=1: with both at l=0.5 the 0.3 V that the node moves
+* between sampling and delivering cost 0.25% FS (memcell bench, high, tt);
+* a wider cascode took the loop to 37 degrees, so W/L of the cascode is 24.
+xmc1   d     vbpc  x1    vdd  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2
+xmc2   d     pc    x2    vdd  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2
+xmc3   d     pc    x3    vdd  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2
+xmc4   d     pc    x4    vdd  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2
 
 * ==============================================================================
 * J legs
@@ -58,6 +61,6 @@ xdp    g     sg    g     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * ==============================================================================
 * Hold capacitance
 * ==============================================================================
-* MIM to vdd, the memory source, plus about 0.8 pF of memory gates
+* MIM to vdd, the memory source, plus the gates of four 96 x 1 um legs
 xch    g     vdd   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .ends zebsi_memcell

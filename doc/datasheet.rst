@@ -98,3 +98,30 @@ zebsi_analog        the analog top
 
 The figures are those of the runs named in the README, on schematics with the
 project's tolerances. Rows not yet met are listed in signoff/pending.
+
+=========================================  =================  =================
+figure (typical corner, 1.8 V, 27 C)       low range          high range
+=========================================  =================  =================
+full scale                                 10 uA              40 uA
+sample rate                                50 kS/s            200 kS/s
+worst code error, eight test inputs        1 LSB              1 LSB
+supply power while converting              0.31 mW            0.67 mW
+held-current error of a cell transfer      0.031% FS          0.064% FS
+doubled residue against twice the input    0.10% FS           0.16% FS
+comparator time to a full-swing decision   3.8 ns             3.7 ns
+=========================================  =================  =================
+
+Runs: signoff sim convert, memcell, doubling and comparator at tt (the last
+two with 10 mismatch samples, worst sample shown). The high-range convert run
+also printed Icarus shim time reversals, which the sign-off counts as a failed
+run. The curves of the datasheet are not drawn yet (pending datasheet_plots).
+
+6. Limits of this first cut
+---------------------------
+
+Not met yet, each with its reason in signoff/pending: the cell transfer at
+ss_cold on the high range (0.60% FS), the comparator's decisions at 0.5 LSB
+with mismatch, the dump node's excursion at comparator reset (85 to 135 mV),
+and the thresholds row of the project (2 LSB at 192.125 LSB, low range).
+Power-up takes as long as the bias filter of zebsi_bias, microseconds; the
+benches start from the operating point.

@@ -27,19 +27,19 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - 0.10% per transfer; doubling bench measures A + B against twice H's current
      - doubling bench, 10 mismatch samples, three corners
-     - runs, row missed at 0.28% (pending doubling_error)
+     - met at every corner: 0.16% (tt), 0.19% (ss_cold), 0.12% (ff_hot), worst of 10 samples (signoff sim doubling at each corner)
    * - R3
      - injection and noise budgeted on 0.3 to 1 pF, low range only
      - high
      - range legs of equal current density, about 2 pF held, cascoded cells
      - memcell at ff_hot and ss_cold on both ranges with and without dummies
-     - without-dummy copy run by hand (+0.44% FS against -0.29%), bench not built (pending review_r3_dummy)
+     - a scratch copy of the memcell bench without dummies gave +0.44% FS against -0.29% with them (high range, tt, first memory device); bench not built (pending review_r3_dummy)
    * - R4
      - A's open output dumps 20 to 50 fC on ncmp at reset release
      - high
      - idle outputs park on the dump node; A, B and subtractor join ncmp under reset
      - convert with inputs 63.875, 64.125, 127.75, 128.25 LSB (row convert_thresholds)
-     - runs, follows convert_typical (pending)
+     - 2 LSB at 192.125 LSB, low range, tt (signoff sim convert --corner tt); row 1 LSB, pending convert_thresholds
    * - R5
      - B never left H's node, so ncmp saw 2r - r - FS
      - high
@@ -57,25 +57,25 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - each path scaled once by unit legs; bias voltages equal on both ranges
      - operating-point bench of zebsi_analog at every corner
-     - subtractor measured at 10.002 and 40.004 uA by hand; bench not built (pending review_r7_currents)
+     - subtractor at 10.002 and 40.004 uA in a scratch operating-point run; bench not built (pending review_r7_currents)
    * - R8
      - one J for every cell leaves A at 98 nA near full scale
      - high
      - jlegs parameter on kit devices: 2 FS for H, 1 FS for A and B
      - memcell for H and A over -0.25 to 1.25 FS
-     - runs at every corner (pending memcell_transmission)
+     - H within 0.06% FS over -0.25 to 1.25 FS at tt; ss_cold not met (pending memcell_transmission)
    * - R9
      - undriven dump node returns 20 fC to ncmp
      - high
      - zebsi_dump, a shunt regulator holding dump at vmid
      - dump bench (row dump_step) and convert's dump excursion (row dump_hold)
-     - dump_step met; dump_hold missed at 121 mV (pending)
+     - dump_step met at tt, ss_cold and ff_hot; dump_hold missed at 85 to 135 mV (pending)
    * - R10
      - half-size dummy below the smallest model bin
      - medium
      - switch of two unit fingers, dummy of one identical finger
      - memcell bench runs at every corner
-     - met
+     - runs at every corner; memcell_transmission met at tt and ff_hot, missed at ss_cold (pending)
    * - R11
      - CI time was not estimated
      - medium
@@ -87,17 +87,17 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - switch, hold and drain capacitance sized together
      - memloop at both ends of the signal range, both ranges, every corner
-     - memloop runs (64 degrees at tt, high range); 16 MHz one-clock case not built (pending review_r12_sampling)
+     - memloop met at every corner (65 degrees at tt, 54 to 68 at the corners, high range); 16 MHz one-clock case not built (pending review_r12_sampling)
    * - C1
      - eight test inputs at least 37 LSB from any threshold hide a 15 LSB decision shift
      - high
      - inputs 2.5 LSB either side of the first two thresholds
      - convert with inputs = 2 (row convert_decision_margin)
-     - runs, follows convert_typical (pending)
+     - codes within 1 LSB at tt on both ranges (signoff sim convert --corner tt, before the breakpoint source of the bench); the high-range run reported shim time reversals
    * - C2
      - subtractor mismatch sets the gain with no budget or row
      - high
-     - subtractor and its reference diode are 256 um^2 devices at equal drain voltage
+     - subtractor and its reference diode are 256 um^2 devices at equal drain voltage; no budget line written yet
      - mismatch bench of bias plus subtractor on both ranges
      - not built (pending case2_subtractor_mismatch)
    * - C3

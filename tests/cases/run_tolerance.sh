@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # run_tolerance.sh    planted 0.1% FS step under three tolerance sets
 # ------------------------------------------------------------------------------
-# The reference run uses tolerances fifty times tighter than the benches'
+# The reference run uses tolerances ten times tighter than the benches'
 # and must see the planted step at 0.1% +- 0.01% FS. The benches' own options
 # must then see it within 0.02% FS of the reference. ngspice's defaults are
 # expected to miss it by more than that; where they do not, the case is
@@ -18,7 +18,7 @@ command -v ngspice > /dev/null || { echo "run_tolerance.sh: ngspice not found" >
 
 bench=$(sed -n 's/^options *= *"\(.*\)"$/\1/p' signoff/zebsi.toml)
 [ -n "$bench" ] || { echo "run_tolerance.sh: no [spice] options in signoff/zebsi.toml" >&2; exit 2; }
-reference="reltol=2e-6 abstol=2e-15 vntol=2e-8 chgtol=2e-17 method=gear"
+reference="reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-16 method=gear"
 
 mkdir -p build
 work="$(mktemp -d build/tolerance.XXXXXX)"

@@ -19,7 +19,9 @@ zebsi tolerance case: a planted charge step on the loop hold cell
 .param fs=40u
 .param frame={7*tclk}
 .param edge=1n
-.param plant=42a
+* 65 aF moves the held current by about 0.1% FS on the l=1 memory device;
+* 42 aF did so on the first device and gave 0.064% on this one
+.param plant=65a
 
 vdd    vdd   0     {vdd}
 iref   vdd   iref  10u
