@@ -43,7 +43,7 @@ they need:
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the sequencer and converts the eight test inputs of both ranges through the whole transistor circuit at the typical corner, printing each code (`code0` to `code7`) against ideal (`ideal0` to `ideal7`) |
+| `make convert` | builds the sequencer and converts the eight test inputs of both ranges, and the project's two extra input sets, through the whole transistor circuit at the typical corner, printing each code (`code0` to `code7`) against ideal (`ideal0` to `ideal7`) |
 | `make test` | builds the sequencer and runs the tests: the sequencer's self-checking Icarus testbench with its reset test, the d_cosim smoke deck, and the tolerance case |
 
 `make BENCH` runs one bench at the typical corner (`CORNER=ss_cold` or
