@@ -74,7 +74,7 @@ vamin  isrc  iin   0
 * falling clock edge, half a clock after the strobe clock starts and half a
 * clock before the sequencer reads it. An event made inside an analog time
 * step, which ngspice may reject and retry from an earlier time, makes the
-* Icarus shim stop with a time reversal.
+* Icarus shim report a time reversal.
 aclk   [d_clk] clock_source
 * Analog breakpoints 60 and 40 ps before every clock edge keep the last time
 * step into an edge short, so that ngspice rarely rejects a step after the

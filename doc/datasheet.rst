@@ -112,9 +112,10 @@ comparator time to a full-swing decision   3.8 ns             3.7 ns
 =========================================  =================  =================
 
 Runs: signoff sim convert, memcell, doubling and comparator at tt (the last
-two with 10 mismatch samples, worst sample shown). The high-range convert run
-also printed Icarus shim time reversals, which the sign-off counts as a failed
-run. The curves of the datasheet are not drawn yet (pending datasheet_plots).
+two with 10 mismatch samples, worst sample shown); the convert codes were the
+same in the whole .ci/run of commit 41a7f10, whose convert runs were within
+2 LSB at ss_cold and ff_hot too. The curves of the datasheet are not drawn
+yet (pending datasheet_plots).
 
 6. Limits of this first cut
 ---------------------------

@@ -39,7 +39,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - idle outputs park on the dump node; A, B and subtractor join ncmp under reset
      - convert with inputs 63.875, 64.125, 127.75, 128.25 LSB (row convert_thresholds)
-     - 2 LSB at 192.125 LSB, low range, tt (signoff sim convert --corner tt); row 1 LSB, pending convert_thresholds
+     - 2 LSB at 192.125 LSB on the low range, 1 LSB on the high range, tt (whole .ci/run of commit 41a7f10); row 1 LSB, pending convert_thresholds
    * - R5
      - B never left H's node, so ncmp saw 2r - r - FS
      - high
@@ -93,7 +93,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - inputs 2.5 LSB either side of the first two thresholds
      - convert with inputs = 2 (row convert_decision_margin)
-     - codes within 1 LSB at tt on both ranges (signoff sim convert --corner tt, before the breakpoint source of the bench); the high-range run reported shim time reversals
+     - met: codes within 1 LSB at tt on both ranges (whole .ci/run of commit 41a7f10)
    * - C2
      - subtractor mismatch sets the gain with no budget or row
      - high

@@ -25,4 +25,5 @@ Fix
     The vbn and vbnc diodes take their current through an RC-filtered copy
     of vbp (four long NMOS in triode and 1.8 pF). In a scratch run of the
     convert deck with that change the codes were within 1 LSB on the high
-    range at tt.
+    range at tt; the whole .ci/run of commit 41a7f10 gave 1 LSB at tt and
+    2 LSB at ss_cold and ff_hot, on both ranges.

@@ -60,11 +60,13 @@ in `signoff/pending` with its reason.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| convert_typical, worst code error of the eight test inputs | 2 LSB | 1 LSB low range, 1 LSB high range | signoff sim convert --corner tt (the high-range run also printed Icarus shim time reversals, so it gave no sign-off figure; the bench's breakpoint source came after it) |
-| power_high | 1.0 mW | 0.665 mW | signoff sim convert --corner tt, high range |
-| convert_thresholds (own row) | 1 LSB | 2 LSB (low range, 192.125 LSB) | signoff sim convert --corner tt |
-| convert_decision_margin (own row) | 2 LSB | 1 LSB on both ranges | signoff sim convert --corner tt |
-| dump_hold (own row) | 50 mV | 85 mV low, 117 mV high | signoff sim convert --corner tt |
+| convert_typical, worst code error of the eight test inputs | 2 LSB | 1 LSB low range, 1 LSB high range; no shim time reversal | whole `.ci/run` of commit 41a7f10 on a clean clone |
+| power_high | 1.0 mW | 0.665 mW | whole `.ci/run` of commit 41a7f10 |
+| convert_corners, worst code error at tt, ss_cold and ff_hot | 2 LSB | 1 LSB (tt), 1 / 2 LSB low / high (ss_cold), 2 / 2 LSB (ff_hot); no shim time reversal | whole `.ci/run` of commit 41a7f10 |
+| supply_midscale, mid-scale code between 1.62 and 1.98 V | 1 LSB | 0 / 2 LSB low / high (tt), 0 / 1 (ss_cold), 1 / 3 (ff_hot) | whole `.ci/run` of commit 41a7f10 |
+| convert_thresholds (own row) | 1 LSB | 2 LSB low range (192.125 LSB), 1 LSB high range | whole `.ci/run` of commit 41a7f10 |
+| convert_decision_margin (own row) | 2 LSB | 1 LSB on both ranges | whole `.ci/run` of commit 41a7f10 |
+| dump_hold (own row) | 50 mV | 85 mV low, 117 mV high | whole `.ci/run` of commit 41a7f10 |
 | memcell_transmission | 0.15% FS | 0.031 / 0.064% (tt), 0.60% high range (ss_cold), 0.060% (ff_hot) | signoff sim memcell at each corner |
 | doubling_error, 10 mismatch samples | 0.25% FS | 0.16% (tt), 0.19% (ss_cold), 0.12% (ff_hot) | signoff sim doubling at each corner |
 | comparator_decision, 10 mismatch samples | 0 | 2 wrong decisions in 4 samples, every corner | signoff sim comparator at each corner |
@@ -73,8 +75,9 @@ in `signoff/pending` with its reason.
 | memcell_loop_stability | 45 degrees | 65 degrees worst (tt, high range) | signoff sim memloop at each corner |
 | dump_step (own row) | 50 mV | 16.9 mV worst (ff_hot) | signoff sim dump at each corner |
 
-The codes of `make convert` (one signoff sim convert run at tt, before the
-breakpoint source of the bench), input against code:
+The codes at tt, input against code (whole `.ci/run` of commit 41a7f10; a
+signoff sim convert run before the breakpoint source of the bench gave the
+same codes):
 
 | input (LSB) | 2.5 | 37.5 | 73.5 | 109.5 | 146.5 | 182.5 | 218.5 | 253.5 |
 |---|---|---|---|---|---|---|---|---|
@@ -97,5 +100,12 @@ less what the cores share.
 | comparator (10 mismatch samples) | 20 | 2.0 min | not recorded |
 | memloop, dump | 2 each | under 10 s each | under 10 s each |
 
-The whole `.ci/run` on a clean clone: CI_WALL_TIME
+The whole `.ci/run` of commit 41a7f10 on a clean clone, with an empty HOME:
+52 minutes of wall time (3128 s; 312 CPU minutes), about 50 of them in the
+sign-off run. It ended SIGNOFF FAIL on two rows of signoff/pending only: the
+stretch rows model_dnl and model_sndr, which have no bench yet and so fail
+nothing, stood under colon keys. They now stand under the no-colon key
+`model`; the run was not repeated after that change, so the expected
+verdict, SIGNOFF OPEN, has not been shown by a run yet. CI aims at 30 minutes
+and misses it.
 
