@@ -36,8 +36,9 @@ xpd    vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
 * vbp also biases the comparator and the dump holder, which kick it at every
 * comparator reset; unfiltered, vbn followed by a quarter of a millivolt and
 * moved H's J by 2 LSB between sampling and delivering (high range, tt).
-* Four long NMOS in triode and 1.8 pF give a time constant of microseconds;
-* the filtered node drives gates only, so it carries no DC current.
+* Four long NMOS with their gates at vdd and 1.8 pF, sized for a time
+* constant of microseconds (estimated, not measured); the filtered node
+* drives gates only, so it carries no DC current.
 xfb1   vbp   vdd   fb1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
 xfb2   fb1   vdd   fb2   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
 xfb3   fb2   vdd   fb3   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8

@@ -10,8 +10,9 @@
 * ==============================================================================
 * Memory legs
 * ==============================================================================
-* Wide PMOS in weak inversion (W/L 96) keeps Vsg low for the headroom of the
-* NMOS stack at ss and 1.62 V; l=1 for output resistance and matching.
+* Wide PMOS in weak inversion (W/L 96) to keep Vsg low for the headroom of
+* the NMOS stack; l=1 for output resistance and matching. The headroom at
+* ss_cold and 1.62 V is not yet checked (memcell misses there, high range).
 xm1    x1    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
 xm2    x2    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
 xm3    x3    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
