@@ -6,7 +6,7 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump
 
-.PHONY: all convert test ci signoff $(BENCHES)
+.PHONY: all convert test ci signoff input-return $(BENCHES)
 
 all: rtl
 
@@ -32,3 +32,11 @@ test-tolerance: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# ==============================================================================
+# Runs kept outside CI
+# ==============================================================================
+# The input source's 20 Mohm returned to ground and to the input node's own
+# voltage, low range, at tt and ff_hot
+input-return: rtl
+	signoff sim $(CONFIG) convert --corner tt,ff_hot --at hirange=0 --at inputs=0 --at vreturn=0,0.76 -j 2 --out build/input-return

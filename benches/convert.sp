@@ -17,26 +17,44 @@ zebsi convert: eight conversions through the whole converter
 * ==============================================================================
 * inputs selects the set of input currents, in LSB:
 *   0  the test inputs (k + 0.5) for k = 2, 37, 73, 109, 146, 182, 218, 253
-*   1  either side of the major transitions
-*   2  2.5 LSB either side of the thresholds of the first two bits
-*   3  mid-scale, 128.5 LSB, every time
-* count conversions are made, of the first count inputs of the set.
+*   1  the project's code rows in one transient: an eighth and a quarter of
+*      an LSB either side of the major transitions (0 to 7), 2.5 LSB either
+*      side of the thresholds of the first two bits (8 to 13), and mid-scale
+*      after 0.5, 255.5 and -5 LSB (14 to 19)
+*   2  mid-scale, 128.5 LSB, count times
 .param hirange=0
 .param inputs=0
-.param count=8
+.param count={inputs == 1 ? 20 : inputs == 2 ? 2 : 8}
 .param tclk={hirange ? 62.5n : 250n}
 .param fs={hirange ? 40u : 10u}
 .param lsb={fs/256}
 .param conv={80*tclk}
 .param tstart={2*tclk}
-.param in0={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 : inputs == 2 ?   2.5 : 128.5}
-.param in1={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 : inputs == 2 ?  61.5 : 128.5}
-.param in2={inputs == 0 ?  73.5 : inputs == 1 ?  127.75 : inputs == 2 ?  66.5 : 128.5}
-.param in3={inputs == 0 ? 109.5 : inputs == 1 ?  128.25 : inputs == 2 ? 125.5 : 128.5}
-.param in4={inputs == 0 ? 146.5 : inputs == 1 ?  31.875 : inputs == 2 ? 130.5 : 128.5}
-.param in5={inputs == 0 ? 182.5 : inputs == 1 ?  32.125 : inputs == 2 ? 189.5 : 128.5}
-.param in6={inputs == 0 ? 218.5 : inputs == 1 ? 191.875 : inputs == 2 ? 194.5 : 128.5}
-.param in7={inputs == 0 ? 253.5 : inputs == 1 ? 192.125 : inputs == 2 ? 253.5 : 128.5}
+.param in0 ={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 : 128.5}
+.param in1 ={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 : 128.5}
+.param in2 ={inputs == 0 ?  73.5 : inputs == 1 ?  127.75 : 128.5}
+.param in3 ={inputs == 0 ? 109.5 : inputs == 1 ?  128.25 : 128.5}
+.param in4 ={inputs == 0 ? 146.5 : inputs == 1 ?  31.875 : 128.5}
+.param in5 ={inputs == 0 ? 182.5 : inputs == 1 ?  32.125 : 128.5}
+.param in6 ={inputs == 0 ? 218.5 : inputs == 1 ? 191.875 : 128.5}
+.param in7 ={inputs == 0 ? 253.5 : inputs == 1 ? 192.125 : 128.5}
+.param in8 ={inputs == 1 ?  61.5 : 128.5}
+.param in9 ={inputs == 1 ?  66.5 : 128.5}
+.param in10={inputs == 1 ? 125.5 : 128.5}
+.param in11={inputs == 1 ? 130.5 : 128.5}
+.param in12={inputs == 1 ? 189.5 : 128.5}
+.param in13={inputs == 1 ? 194.5 : 128.5}
+.param in14={inputs == 1 ?   0.5 : 128.5}
+.param in15=128.5
+.param in16={inputs == 1 ? 255.5 : 128.5}
+.param in17=128.5
+.param in18={inputs == 1 ?    -5 : 128.5}
+.param in19=128.5
+
+* The source resistance returns to the input node's own voltage at tt
+* (sampling into H), so it takes no current there; vreturn=0 returns it to
+* ground instead.
+.param vreturn=0.76
 
 * ==============================================================================
 * Supply, reference, range
@@ -53,14 +71,27 @@ rrng   rsrc  hirange 50
 * a quarter clock away from any clock edge
 .param tin={tstart+0.5*conv+0.25*tclk}
 iin    0     isrc  pwl(0 {in0*lsb}
-+  {tin+0*conv} {in0*lsb} {tin+0*conv+10n} {in1*lsb}
-+  {tin+1*conv} {in1*lsb} {tin+1*conv+10n} {in2*lsb}
-+  {tin+2*conv} {in2*lsb} {tin+2*conv+10n} {in3*lsb}
-+  {tin+3*conv} {in3*lsb} {tin+3*conv+10n} {in4*lsb}
-+  {tin+4*conv} {in4*lsb} {tin+4*conv+10n} {in5*lsb}
-+  {tin+5*conv} {in5*lsb} {tin+5*conv+10n} {in6*lsb}
-+  {tin+6*conv} {in6*lsb} {tin+6*conv+10n} {in7*lsb})
-rin    isrc  0     20meg
++  {tin+ 0*conv} {in0*lsb}  {tin+ 0*conv+10n} {in1*lsb}
++  {tin+ 1*conv} {in1*lsb}  {tin+ 1*conv+10n} {in2*lsb}
++  {tin+ 2*conv} {in2*lsb}  {tin+ 2*conv+10n} {in3*lsb}
++  {tin+ 3*conv} {in3*lsb}  {tin+ 3*conv+10n} {in4*lsb}
++  {tin+ 4*conv} {in4*lsb}  {tin+ 4*conv+10n} {in5*lsb}
++  {tin+ 5*conv} {in5*lsb}  {tin+ 5*conv+10n} {in6*lsb}
++  {tin+ 6*conv} {in6*lsb}  {tin+ 6*conv+10n} {in7*lsb}
++  {tin+ 7*conv} {in7*lsb}  {tin+ 7*conv+10n} {in8*lsb}
++  {tin+ 8*conv} {in8*lsb}  {tin+ 8*conv+10n} {in9*lsb}
++  {tin+ 9*conv} {in9*lsb}  {tin+ 9*conv+10n} {in10*lsb}
++  {tin+10*conv} {in10*lsb} {tin+10*conv+10n} {in11*lsb}
++  {tin+11*conv} {in11*lsb} {tin+11*conv+10n} {in12*lsb}
++  {tin+12*conv} {in12*lsb} {tin+12*conv+10n} {in13*lsb}
++  {tin+13*conv} {in13*lsb} {tin+13*conv+10n} {in14*lsb}
++  {tin+14*conv} {in14*lsb} {tin+14*conv+10n} {in15*lsb}
++  {tin+15*conv} {in15*lsb} {tin+15*conv+10n} {in16*lsb}
++  {tin+16*conv} {in16*lsb} {tin+16*conv+10n} {in17*lsb}
++  {tin+17*conv} {in17*lsb} {tin+17*conv+10n} {in18*lsb}
++  {tin+18*conv} {in18*lsb} {tin+18*conv+10n} {in19*lsb})
+rin    isrc  ret   20meg
+vret   ret   0     {vreturn}
 cin    isrc  0     0.5p
 vamin  isrc  iin   0
 
@@ -78,8 +109,9 @@ vamin  isrc  iin   0
 aclk   [d_clk] clock_source
 * Analog breakpoints 60 and 40 ps before every clock edge keep the last time
 * step into an edge short, so that ngspice rarely rejects a step after the
-* sequencer has seen the edge
-vbpd   bpn   0     pulse(0 1 {tclk/2-60p} 20p 20p {tclk/4} {tclk/2})
+* sequencer has seen the edge. A repeated PWL puts no other breakpoint in
+* the clock, where a pulse source added two more at each quarter clock.
+vbpd   bpn   0     pwl(0 0.5 {tclk/2-60p} 0 {tclk/2-40p} 1 {tclk-60p} 0 {tclk-40p} 1 {tclk} 0.5) r=0
 rbpd   bpn   0     1k
 aninv  d_clk d_clkb clock_invert
 aadc   [bit] [d_bitraw] adc_edge
@@ -110,14 +142,19 @@ xdut   iin iref hirange l_in_h l_in_d l_h_d l_a_h l_a_c l_a_d l_b_h l_b_c l_b_d
 xcbit  bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.save i(vdd) v(xdut.dump) v(xdut.vmid)
-.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count}
+.save i(vdd) v(xdut.dump) v(xdut.vmid) v(iin)
+.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count} set={inputs}
 .csparam in0={in0} in1={in1} in2={in2} in3={in3} in4={in4} in5={in5} in6={in6} in7={in7}
-.tran 0.5n {tstart+count*conv+tclk}
+.csparam in8={in8} in9={in9} in10={in10} in11={in11} in12={in12} in13={in13}
+.csparam in14={in14} in15={in15} in16={in16} in17={in17} in18={in18} in19={in19}
 
 .control
 set num_threads=1
-* The bench clock: one line an edge, rising at whole clocks
+
+* ==============================================================================
+* Bench clock
+* ==============================================================================
+* One line an edge, rising at whole clocks
 let edges = 2 * (tstart/tclk + count*80 + 2)
 echo "* bench clock, written by convert.sp" > zebsi_clock.txt
 let k = 0
@@ -130,51 +167,115 @@ while k < edges
   end
   let k = k + 1
 end
-run
-let inputs = vector(8)
-let inputs[0] = in0
-let inputs[1] = in1
-let inputs[2] = in2
-let inputs[3] = in3
-let inputs[4] = in4
-let inputs[5] = in5
-let inputs[6] = in6
-let inputs[7] = in7
-let worst = 0
+
+* The step argument and the largest step are a fiftieth of a clock, so the
+* idle stretches cost little; the edges set their own steps.
+let tstep = tclk / 50
+let tstop = tstart + count*conv + tclk
+tran $&tstep $&tstop 0 $&tstep
+
+* ==============================================================================
+* Codes
+* ==============================================================================
+let inputs = 0 * vector(20)
+let k = 0
+foreach value $&in0 $&in1 $&in2 $&in3 $&in4 $&in5 $&in6 $&in7 $&in8 $&in9 $&in10 $&in11 $&in12 $&in13 $&in14 $&in15 $&in16 $&in17 $&in18 $&in19
+  let inputs[k] = $value
+  let k = k + 1
+end
+let codes = 0 * vector(20)
+let errors = 0 * vector(20)
 let k = 0
 while k < count
   let at = tstart + k * conv + 78.5 * tclk
   let code = 0
   let weight = 128
   foreach b 7 6 5 4 3 2 1 0
+    let level = -1
     meas tran level find v(code$b) at=$&at
+    if level < 0
+      echo "Error: no code bit $b in conversion $&k"
+      quit 1
+    end
     let code = code + weight * (level gt vddv/2)
     let weight = weight / 2
   end
+  let ready = -1
   meas tran ready find v(valid) at=$&at
   if ready lt vddv/2
     echo "Error: no valid code in conversion $&k"
     quit 1
   end
   let input = inputs[k]
-  let ideal = floor(input)
-  let error = code - ideal
-  echo "conversion $&k: input $&input LSB code $&code ideal $&ideal error $&error"
+  let ideal = min(255, max(0, floor(input)))
+  let codes[k] = code
+  let errors[k] = abs(code - ideal)
+  echo "conversion $&k: input $&input LSB code $&code ideal $&ideal"
   echo "code$&k = $&code"
   echo "ideal$&k = $&ideal"
-  let worst = max(worst, abs(error))
   let k = k + 1
 end
-echo "max_error_lsb = $&worst"
 
-let t1 = tstart + conv
-let t2 = tstart + count*conv
-meas tran isupply avg i(vdd) from=$&t1 to=$&t2
-let power = -isupply * vddv * 1000
-echo "power_mw = $&power"
+* ==============================================================================
+* Figures
+* ==============================================================================
+if set eq 0
+  let worst = vecmax(errors)
+  echo "max_error_lsb = $&worst"
 
-let excursion = 1000 * abs(v(xdut.dump) - v(xdut.vmid))
-meas tran dump_mv max excursion from=$&t1 to=$&t2
-echo "dump_excursion_mv = $&dump_mv"
+  * From the second conversion on, so the start from the operating point
+  * is left out
+  let t1 = tstart + conv * (count gt 1)
+  let t2 = tstart + count*conv
+  let isupply = 1
+  meas tran isupply avg i(vdd) from=$&t1 to=$&t2
+  if isupply ge 0
+    echo "Error: no supply current"
+    quit 1
+  end
+  let power = -isupply * vddv * 1000
+  echo "power_mw = $&power"
+
+  let excursion = 1000 * abs(v(xdut.dump) - v(xdut.vmid))
+  let dump_mv = -1
+  meas tran dump_mv max excursion from=$&t1 to=$&t2
+  if dump_mv < 0
+    echo "Error: no dump excursion"
+    quit 1
+  end
+  echo "dump_excursion_mv = $&dump_mv"
+
+  * Input node while H samples, frame clocks 1 to 3 of the second conversion
+  let t1 = tstart + conv + tclk
+  let t2 = tstart + conv + 3*tclk
+  let node = -1
+  meas tran node avg v(iin) from=$&t1 to=$&t2
+  if node < 0
+    echo "Error: no input node voltage"
+    quit 1
+  end
+  let node_mv = 1000 * node
+  echo "input_node_mv = $&node_mv"
+end
+
+if set eq 1
+  let worst = 0
+  let k = 0
+  while k < 8
+    let worst = max(worst, errors[k])
+    let k = k + 1
+  end
+  echo "thresholds_error_lsb = $&worst"
+  let worst = 0
+  while k < 14
+    let worst = max(worst, errors[k])
+    let k = k + 1
+  end
+  echo "margin_error_lsb = $&worst"
+  let low = min(codes[15], min(codes[17], codes[19]))
+  let high = max(codes[15], max(codes[17], codes[19]))
+  let spread = high - low
+  echo "repeat_spread_lsb = $&spread"
+end
 .endc
 .end

@@ -69,7 +69,8 @@ emeas1 mh2   0     vmid 0 1
 vamc   ncmp  dump  0
 
 .csparam tclk={tclk} frame={frame} fs={fs}
-.tran 0.1n {2*frame}
+* Step argument and largest step as in the memory-cell benches
+.tran {tclk/50} {2*frame} 0 {tclk/50}
 
 .control
 set num_threads=1
