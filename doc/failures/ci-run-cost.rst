@@ -21,7 +21,7 @@ Fix
     Each deck sets its step argument and largest step to a fiftieth of its
     clock, and the breakpoints come from a repeated PWL with points only
     60 and 40 ps before each edge. A conversion now costs about 60
-    CPU-seconds at tt on either range (64 at ff_hot and 66 at ss_cold),
+    CPU-seconds at tt on either range (about 64 at ff_hot and 67 at ss_cold),
     against 124 for the low range before. The project's three code rows
     at tt share one transient a range. The tolerance case runs with the
     same step settings and still reads the planted step as 0.0994% FS
