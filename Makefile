@@ -6,7 +6,7 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump
 
-.PHONY: all convert test ci signoff $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png $(BENCHES)
 
 all: rtl
 
@@ -21,6 +21,20 @@ $(BENCHES): rtl
 
 convert: rtl
 	signoff sim $(CONFIG) convert --corner tt
+
+# ==============================================================================
+# Core layout
+# ==============================================================================
+PYTHON_EXE ?= python3
+
+layout: build/layout/zebsi_core.gds
+
+build/layout/zebsi_core.gds: layout/zebsi_core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/zebsi_core.py $@
+
+layout-png: build/layout/zebsi_core.gds
+	$(PYTHON_EXE) layout/zebsi_core_png.py $< doc/zebsi_core_layout.png
 
 # ==============================================================================
 # Tests and sign-off

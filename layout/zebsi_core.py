@@ -1,0 +1,589 @@
+# ------------------------------------------------------------------------------
+# zebsi_core.py    hand-placed layout of the zebsi core
+# ------------------------------------------------------------------------------
+# Run with $PYTHON_EXE layout/zebsi_core.py OUTPUT.gds
+
+import sys
+
+import klayout.db as db
+
+# ==============================================================================
+# Device sizes from circuits/zebsi_memcell.spice and zebsi_core.spice (um)
+# ==============================================================================
+MEM_W          = 96      # memory leg, total width
+MEM_L          = 1
+MEM_FINGERS    = 4       # drawn fingers a leg (even)
+CASC_W         = 24      # PMOS cascode leg
+CASC_L         = 1
+CASC_FINGERS   = 2
+J_W            = 16      # NMOS J and cascode leg, a unit of jlegs
+J_L            = 1
+J_FINGERS      = 2
+RANGE_W        = 0.84
+RANGE_L        = 0.15
+SWITCH_W       = 0.84    # gate switch, two fingers
+SWITCH_L       = 0.15
+DUMMY_W        = 0.42    # one finger
+STEER_W        = 1.68    # steering switch, two fingers
+STEER_L        = 0.15
+CAP_W          = 24      # hold capacitor, MIM
+CAP_L          = 24
+
+CELLS = [("h", 2, "nh", "gh", "ghb"),
+         ("a", 1, "na", "ga", "gab"),
+         ("b", 1, "nb", "gb", "gbb")]
+
+STEERING = [("sin_h", "nin", "nh", "in_h", "in_hb"),
+            ("sin_d", "nin", "dump", "in_d", "in_db"),
+            ("sh_d", "nh", "dump", "h_d", "h_db"),
+            ("sa_h", "na", "nh", "a_h", "a_hb"),
+            ("sa_c", "na", "ncmp", "a_c", "a_cb"),
+            ("sa_d", "na", "dump", "a_d", "a_db"),
+            ("sb_h", "nb", "nh", "b_h", "b_hb"),
+            ("sb_c", "nb", "ncmp", "b_c", "b_cb"),
+            ("sb_d", "nb", "dump", "b_d", "b_db")]
+
+# ==============================================================================
+# Layers and rule values
+# ==============================================================================
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+          "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+          "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+          "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+          "psdm": (94, 20), "npc": (95, 20), "met1.label": (68, 5),
+          "met2.label": (69, 5), "met1.pin": (68, 16), "met2.pin": (69, 16)}
+
+SD        = 0.29     # contacted source or drain strip
+SD_BARE   = 0.30     # strip between series gates, no contact
+ENDCAP    = 0.13
+BAR_GAP   = 0.34     # diffusion edge to gate bar
+PAD       = 0.33     # poly pad and bar height
+STUB      = 0.26     # met1 stub width
+TRACK     = 0.30     # met2 track width
+PITCH     = 0.60     # track and trunk pitch
+RAIL      = 1.00
+
+# Trunks at the left of each cell, one a net that runs between channels
+TRUNKS = ["vss", "vdd", "vbnc", "nc", "vbpc", "pc", "g", "d"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("zebsi_core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+drawn = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2, net=None):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(index[layer]).insert(box)
+    if net is not None:
+        drawn.setdefault(layer, {}).setdefault(net, []).append(box)
+    return box
+
+
+def label(layer, x, y, text):
+    top.shapes(index[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# ==============================================================================
+# Contacts and vias
+# ==============================================================================
+def licon_column(x, y1, y2, net):
+    count = max(1, int((y2 - y1 - 0.17) / 0.34) + 1)
+    start = (y1 + y2) / 2 - (count - 1) * 0.17
+    for i in range(count):
+        yc = start + i * 0.34
+        rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+    rect("li", x - 0.085, start - 0.165, x + 0.085, start + (count - 1) * 0.34 + 0.165, net)
+
+
+def mcon_column(x, y1, y2, net):
+    count = max(1, int((y2 - y1 - 0.29) / 0.36) + 1)
+    start = (y1 + y2) / 2 - (count - 1) * 0.18
+    for i in range(count):
+        yc = start + i * 0.36
+        rect("mcon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+    rect("li", x - 0.085, start - 0.085, x + 0.085, start + (count - 1) * 0.36 + 0.085, net)
+
+
+def via1(x, y, net):
+    rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y + 0.16, net)
+    rect("met2", x - 0.16, y - TRACK / 2, x + 0.16, y + TRACK / 2, net)
+
+
+def via2(x, y, net):
+    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect("met2", x - 0.185, y - 0.15, x + 0.185, y + 0.15, net)
+    rect("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
+
+
+def via3(x, y, net):
+    rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3, net)
+    rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
+
+
+def stub(x, y1, y2, net):
+    rect("met1", x - STUB / 2, y1, x + STUB / 2, y2, net)
+
+
+# ==============================================================================
+# Channels: horizontal met2 tracks, vertical met1 stubs
+# ==============================================================================
+class Channel:
+    def __init__(self, y, nets):
+        self.y = {net: y + 0.45 + i * PITCH for i, net in enumerate(nets)}
+        self.bottom = y
+        self.top = y + 0.15 + len(nets) * PITCH
+        self.reach = {}
+
+    def connect(self, net, x, y_from):
+        yt = self.y[net]
+        stub(x, min(y_from, yt - 0.16), max(y_from, yt + 0.16), net)
+        via1(x, yt, net)
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
+
+    def draw(self, spans):
+        for net, yt in self.y.items():
+            if net in spans:
+                low, high = spans[net]
+            elif net in self.reach:
+                low, high = self.reach[net]
+            else:
+                continue
+            rect("met2", low - 0.16, yt - TRACK / 2, high + 0.16, yt + TRACK / 2, net)
+
+
+# ==============================================================================
+# Transistors
+# ==============================================================================
+class Mos:
+    """Fingers side by side; strips[i] is a source or drain net, None if bare."""
+
+    def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD):
+        self.kind = kind
+        self.y0, self.y1 = y0, y0 + w
+        self.strip_x = []
+        self.gate_x = []
+        x = x0
+        for i, net in enumerate(strips):
+            width = sd if net is not None else SD_BARE
+            self.strip_x.append(x + width / 2)
+            x += width
+            if i < len(strips) - 1:
+                self.gate_x.append(x)
+                x += l
+        self.x0, self.x1 = x0, x
+        self.strips = strips
+        rect("diff", x0, y0, x, y0 + w)
+        if implant:
+            rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x + 0.125, y0 + w + 0.125)
+        for xs, net in zip(self.strip_x, strips):
+            if net is not None:
+                licon_column(xs, y0 + 0.04, y0 + w - 0.04, net)
+            if net is not None and not net.startswith("~"):
+                mcon_column(xs, y0 + 0.04, y0 + w - 0.04, net)
+                stub(xs, y0, y0 + w, net)
+
+        # Gate bars: (net, fingers, side, pad side, pad offset)
+        self.pads = {}
+        reach = {}
+        for net, fingers, side, pad_side, offset in bars:
+            for f in fingers:
+                reach[f] = side
+            if side == "bottom":
+                yb0, yb1 = y0 - BAR_GAP - PAD, y0 - BAR_GAP
+            else:
+                yb0, yb1 = y0 + w + BAR_GAP, y0 + w + BAR_GAP + PAD
+            left = min(self.gate_x[f] for f in fingers)
+            right = max(self.gate_x[f] for f in fingers) + l
+            px = x0 - offset if pad_side == "left" else x + offset
+            rect("poly", min(left, px - PAD / 2), yb0, max(right, px + PAD / 2), yb1, net)
+            self.pads[net] = poly_pad(px, (yb0 + yb1) / 2, net)
+        for f, gx in enumerate(self.gate_x):
+            low = y0 - ENDCAP
+            high = y0 + w + ENDCAP
+            if reach.get(f) == "bottom":
+                low = y0 - BAR_GAP - PAD
+            elif reach.get(f) == "top":
+                high = y0 + w + BAR_GAP + PAD
+            rect("poly", gx, low, gx + l, high)
+
+    def wire(self, channel, skip=()):
+        y = self.y1 if channel.bottom > self.y0 else self.y0
+        for xs, net in zip(self.strip_x, self.strips):
+            if net is not None and net not in skip and not net.startswith("~"):
+                channel.connect(net, xs, y)
+        for net, (px, py) in self.pads.items():
+            if net not in skip:
+                channel.connect(net, px, py)
+
+
+def poly_pad(x, y, net):
+    rect("poly", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, net)
+    rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165, net)
+    rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect("met1", x - STUB / 2, y - 0.2, x + STUB / 2, y + 0.2, net)
+    return x, y
+
+
+def tap_strip(kind, x1, x2, y, net):
+    """Horizontal tap under a rail, strapped to the met2 rail above."""
+    rect("tap", x1, y - 0.205, x2, y + 0.205)
+    rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    count = int((x2 - x1 - 0.25) / 0.34) + 1
+    start = (x1 + x2) / 2 - (count - 1) * 0.17
+    for i in range(count):
+        xc = start + i * 0.34
+        rect("licon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+    rect("li", start - 0.165, y - 0.085, start + (count - 1) * 0.34 + 0.165, y + 0.085, net)
+    count = int((x2 - x1 - 0.25) / 0.36) + 1
+    start = (x1 + x2) / 2 - (count - 1) * 0.18
+    for i in range(count):
+        xc = start + i * 0.36
+        rect("mcon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+    rect("met1", start - 0.145, y - 0.13, start + (count - 1) * 0.36 + 0.145, y + 0.13, net)
+    count = int((x2 - x1 - 0.4) / 0.5) + 1
+    start = (x1 + x2) / 2 - (count - 1) * 0.25
+    for i in range(count):
+        xc = start + i * 0.5
+        rect("via1", xc - 0.075, y - 0.075, xc + 0.075, y + 0.075)
+
+
+def tap_column(kind, x, y1, y2, net):
+    """Vertical tap beside a row, within latch-up reach of its diffusion."""
+    rect("tap", x - 0.205, y1, x + 0.205, y2)
+    rect("psdm" if kind == "p" else "nsdm", x - 0.33, y1 - 0.125, x + 0.33, y2 + 0.125)
+    licon_column(x, y1 + 0.04, y2 - 0.04, net)
+    mcon_column(x, y1 + 0.04, y2 - 0.04, net)
+    stub(x, y1, y2, net)
+
+
+def tap_pad(kind, x, y, net):
+    """Small tap with a met1 pad, for a well of its own."""
+    rect("tap", x - 0.205, y - 0.205, x + 0.205, y + 0.205)
+    rect("psdm" if kind == "p" else "nsdm", x - 0.33, y - 0.33, x + 0.33, y + 0.33)
+    rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165, net)
+    rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect("met1", x - STUB / 2, y - 0.2, x + STUB / 2, y + 0.2, net)
+
+
+# ==============================================================================
+# Memory cell
+# ==============================================================================
+CELL_W = 31.0
+TRUNK_X = {net: 0.5 + i * PITCH for i, net in enumerate(TRUNKS)}
+DEV_X = 0.5 + len(TRUNKS) * PITCH + 1.6
+
+J_FINGER_MAX = J_W * max(c[1] for c in CELLS) / J_FINGERS
+MEM_FINGER = MEM_W / MEM_FINGERS
+CASC_FINGER = CASC_W / CASC_FINGERS
+STRIP_PITCH = SD + max(MEM_L, CASC_L)
+
+# Row heights, bottom up, shared by the three cells
+Y_VSS = 0.0
+Y_N1 = Y_VSS + RAIL + 0.4 + BAR_GAP + PAD
+CN_NETS = ["vbn", "vbnc", "nc", "d"]
+Y_CN = Y_N1 + J_FINGER_MAX + BAR_GAP + PAD + 0.3
+Y_BAND = Y_CN + 0.15 + len(CN_NETS) * PITCH + 0.6
+CM_NETS = ["g", "d", "vdd", "vss", "vbnc", "nc", "vbpc", "pc", "rng", "rngb", "sgb", "sg"]
+Y_CM = Y_BAND + max(RANGE_W, SWITCH_W / 2) + BAR_GAP + PAD + 0.3
+CP_NETS = ["vbpc", "pc", "d"]
+Y_CP = Y_CM + 0.15 + len(CM_NETS) * PITCH + 0.2
+Y_P2 = Y_CP + 0.15 + len(CP_NETS) * PITCH + 0.3 + BAR_GAP + PAD
+CX_NETS = ["g", "x4", "x3", "x2", "x1"]
+Y_CX = Y_P2 + CASC_FINGER + ENDCAP + 0.3
+Y_P1 = Y_CX + 0.15 + len(CX_NETS) * PITCH + 0.3 + BAR_GAP + PAD
+Y_VDD = Y_P1 + MEM_FINGER + 0.6
+CELL_H = Y_VDD + RAIL
+
+
+def memory_order():
+    """Drain strips of the memory row: 1 2 3 4 4 3 2 1 ..., two fingers a strip."""
+    order = []
+    for k in range(MEM_FINGERS // 2):
+        legs = [1, 2, 3, 4] if k % 2 == 0 else [4, 3, 2, 1]
+        order += legs
+    return order
+
+
+def memcell(cx, jlegs, prefix, ports):
+    def n(net):
+        if net is None or net in SHARED:
+            return net
+        if net.startswith("~"):
+            return "~" + prefix + "_" + net[1:]
+        return ports.get(net, prefix + "_" + net)
+
+    x0 = cx + DEV_X
+    trunk_x = {net: cx + TRUNK_X[net] for net in TRUNKS}
+    trunk_y = {}
+
+    def trunk_at(net, y):
+        low, high = trunk_y.get(net, (y, y))
+        trunk_y[net] = (min(low, y), max(high, y))
+
+    # P1: memory legs, interdigitated, sources up to vdd, drains down
+    strips = ["vdd"]
+    for leg in memory_order():
+        strips += ["x%d" % leg, "vdd"]
+    gates = list(range(len(strips) - 1))
+    p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, [n(s) for s in strips],
+             [(n("g"), gates, "bottom", "left", 0.5)])
+
+    # P2: cascode legs d x1 d x2 d x3 d x4 d, on the pitch of P1
+    strips = ["d"]
+    for leg in range(1, 5):
+        strips += ["x%d" % leg, "d"]
+    sd_wide = STRIP_PITCH - CASC_L
+    p2_bars = [(n("vbpc"), [0, 1], "bottom", "left", 0.5),
+               (n("pc"), list(range(2, 8)), "bottom", "right", 0.5)]
+    p2 = Mos("p", x0, Y_P2, CASC_FINGER, CASC_L, [n(s) for s in strips], p2_bars, sd=sd_wide)
+
+    # N1: J and cascode in series, vss J y C d C y J vss per leg; the two
+    # y strips of a leg are joined in li under the diffusion
+    strips = ["vss"]
+    for leg in range(1, 5):
+        strips += ["~y%d" % leg, "d", "~y%d" % leg, "vss"]
+    j_fingers = [f for f in range(16) if f % 4 in (0, 3)]
+    n1_bars = [(n("vbn"), j_fingers, "bottom", "left", 1.2),
+               (n("vbnc"), [1, 2], "top", "left", 0.5),
+               (n("nc"), [5, 6, 9, 10, 13, 14], "top", "right", 0.5)]
+    n1 = Mos("n", x0, Y_N1, J_W * jlegs / J_FINGERS, J_L, [n(s) for s in strips], n1_bars)
+    for leg in range(4):
+        net = n("~y%d" % (leg + 1))
+        first, second = n1.strip_x[4 * leg + 1], n1.strip_x[4 * leg + 3]
+        rect("li", first - 0.085, Y_N1 - 0.42, first + 0.085, Y_N1 + 0.2, net)
+        rect("li", second - 0.085, Y_N1 - 0.42, second + 0.085, Y_N1 + 0.2, net)
+        rect("li", first - 0.085, Y_N1 - 0.42, second + 0.085, Y_N1 - 0.25, net)
+
+    # Band: range switches and gate switch with dummies
+    band = []
+    x = x0
+    nmos = [("pcn", [n("pc"), n("vbpc")], n("rng"), RANGE_W),
+            ("ncn", [n("nc"), n("vbnc")], n("rng"), RANGE_W),
+            ("ncd", [n("nc"), n("vss")], n("rngb"), RANGE_W),
+            ("dn", [n("g"), n("g")], n("sgb"), DUMMY_W),
+            ("sn", [n("d"), n("g"), n("d")], n("sg"), SWITCH_W / 2)]
+    pmos = [("sp", [n("d"), n("g"), n("d")], n("sgb"), SWITCH_W / 2),
+            ("dp", [n("g"), n("g")], n("sg"), DUMMY_W),
+            ("pcp", [n("pc"), n("vbpc")], n("rngb"), RANGE_W),
+            ("pcu", [n("pc"), n("vdd")], n("rng"), RANGE_W),
+            ("ncp", [n("nc"), n("vbnc")], n("rngb"), RANGE_W)]
+    nsd_x0 = x
+    for name, sds, gate, w in nmos:
+        dev = Mos("n", x, Y_BAND, w, RANGE_L, sds,
+                  [(gate, list(range(len(sds) - 1)), "top", "right", 0.5)], implant=False)
+        band.append(dev)
+        x = dev.x1 + 1.1
+    rect("nsdm", nsd_x0 - 0.125, Y_BAND - 0.125, band[-1].x1 + 0.125, Y_BAND + RANGE_W + 0.125)
+    nwell_x = x + 0.1
+    x = nwell_x + 0.6
+    psd_x0 = x
+    for name, sds, gate, w in pmos:
+        dev = Mos("p", x, Y_BAND, w, RANGE_L, sds,
+                  [(gate, list(range(len(sds) - 1)), "top", "right", 0.5)], implant=False)
+        band.append(dev)
+        x = dev.x1 + 1.1
+    rect("psdm", psd_x0 - 0.125, Y_BAND - 0.125, band[-1].x1 + 0.125, Y_BAND + RANGE_W + 0.125)
+
+    # Latch-up taps on both sides of the rows
+    for tx in (x0 - 1.75, n1.x1 + 1.3):
+        tap_column("p", tx, Y_N1, Y_BAND + RANGE_W if tx < x0 else n1.y1, "vss")
+        stub(tx, Y_VSS + 0.2, Y_N1, "vss")
+        via1(tx, Y_VSS + RAIL / 2, "vss")
+        low = Y_CM + 0.3 if tx < x0 else Y_BAND
+        tap_column("n", tx, low, p1.y1, "vdd")
+        stub(tx, p1.y1, Y_VDD + RAIL - 0.2, "vdd")
+        via1(tx, Y_VDD + RAIL / 2, "vdd")
+
+    # Wells
+    rect("nwell", nwell_x, Y_BAND - 0.3, cx + CELL_W, Y_CM + 0.5)
+    rect("nwell", cx, Y_CM, cx + CELL_W, CELL_H)
+
+    # Channels
+    cn = Channel(Y_CN, [n(s) for s in CN_NETS])
+    cm = Channel(Y_CM, [n(s) for s in CM_NETS])
+    cp = Channel(Y_CP, [n(s) for s in CP_NETS])
+    cx_channel = Channel(Y_CX, [n(s) for s in CX_NETS])
+    n1.wire(cn, skip=("vss",))
+    for dev in band:
+        dev.wire(cm)
+    p2.wire(cp, skip=[n("x%d" % k) for k in range(1, 5)])
+    for xs, net in zip(p2.strip_x, p2.strips):
+        if net.startswith(prefix + "_x"):
+            cx_channel.connect(net, xs, p2.y1)
+    p1.wire(cx_channel, skip=("vdd",))
+
+    # Sources to the rails
+    for xs, net in zip(n1.strip_x, n1.strips):
+        if net == "vss":
+            stub(xs, Y_VSS + 0.2, n1.y0, "vss")
+
+    for xs, net in zip(p1.strip_x, p1.strips):
+        if net == "vdd":
+            stub(xs, p1.y1, Y_VDD + RAIL - 0.2, "vdd")
+
+
+    # Trunks into every channel that holds their net
+    for channel in (cn, cm, cp, cx_channel):
+        for net in TRUNKS:
+            if n(net) in channel.y:
+                channel.connect(n(net), trunk_x[net], channel.y[n(net)])
+                trunk_at(net, channel.y[n(net)])
+    via1(trunk_x["vss"], Y_VSS + RAIL / 2, "vss")
+    trunk_at("vss", Y_VSS + RAIL / 2)
+    via1(trunk_x["vdd"], Y_VDD + RAIL / 2, "vdd")
+    trunk_at("vdd", Y_VDD + RAIL / 2)
+
+    # Taps under the rails, over the device columns only
+    tap_strip("p", x0, n1.x1, Y_VSS + RAIL / 2, "vss")
+    tap_strip("n", x0, p1.x1, Y_VDD + RAIL / 2, "vdd")
+
+    spans = {net: (0, TOTAL_W) for net in SHARED}
+    for channel in (cn, cm, cp, cx_channel):
+        channel.draw(spans)
+
+    # Hold capacitor over the memory row: bottom plate on vdd, top plate on g
+    cap_x0 = (p1.x0 + p1.x1) / 2 - CAP_W / 2
+    cap_y0 = Y_P1 - 0.3
+    rect("capm", cap_x0, cap_y0, cap_x0 + CAP_W, cap_y0 + CAP_L)
+    rect("met3", cap_x0 - 0.5, cap_y0 - 0.5, cap_x0 + CAP_W + 0.5, Y_VDD + RAIL, "vdd")
+    rect("met4", cap_x0 - 0.2, cap_y0 - 0.2, cap_x0 + CAP_W + 0.2, cap_y0 + CAP_L + 0.2, n("g"))
+    steps = int((CAP_W - 0.6) / 1.0) + 1
+    for i in range(steps):
+        for k in range(int((CAP_L - 0.6) / 1.0) + 1):
+            xv = cap_x0 + 0.5 + i * 1.0
+            yv = cap_y0 + 0.5 + k * 1.0
+            rect("via3", xv - 0.1, yv - 0.1, xv + 0.1, yv + 0.1)
+    for i in range(int((CAP_W - 1.0) / 0.6)):
+        via2(cap_x0 + 0.5 + i * 0.6, Y_VDD + RAIL / 2, "vdd")
+
+    # Top plate down to the held gate trunk, beside the cascode row
+    gx = trunk_x["g"]
+    gy = Y_P2 + CASC_FINGER / 2
+    via1(gx, gy, n("g"))
+    via2(gx, gy, n("g"))
+    via3(gx, gy, n("g"))
+    rect("met4", gx - 0.3, gy - 0.3, gx + 0.3, cap_y0 + 1.0, n("g"))
+    rect("met4", gx - 0.3, cap_y0, cap_x0 + 1.0, cap_y0 + 1.0, n("g"))
+    trunk_at("g", gy)
+
+    for net in TRUNKS:
+        if net in trunk_y:
+            low, high = trunk_y[net]
+            stub(trunk_x[net], low - 0.16, high + 0.16, n(net))
+
+    return {"d": trunk_x["d"], "vdd": trunk_x["vdd"], "cm": cm, "cn": cn}
+
+
+# ==============================================================================
+# Core
+# ==============================================================================
+STEER_NETS = ["vdd", "ncmp", "dump", "nb", "na", "nh", "nin"]
+Y_CS = -0.6 - 0.15 - len(STEER_NETS) * PITCH
+Y_STEER = Y_CS - 0.3 - STEER_W / 2
+TOTAL_W = CELL_W * len(CELLS)
+SHARED = {"vdd", "vss", "vbn", "vbnc", "vbpc", "rng", "rngb"}
+
+cs = Channel(Y_CS, STEER_NETS)
+places = []
+for i, (prefix, jlegs, node, sg, sgb) in enumerate(CELLS):
+    place = memcell(i * CELL_W, jlegs, prefix, {"d": node, "sg": sg, "sgb": sgb})
+    places.append((place, node, sg, sgb))
+
+# Rails
+rect("met2", 0, Y_VSS, TOTAL_W, Y_VSS + RAIL, "vss")
+rect("met2", 0, Y_VDD, TOTAL_W, Y_VDD + RAIL, "vdd")
+
+# Steering switches below the vss rail, NMOS then PMOS in its own well,
+# clear of the cell trunks that come down into the channel
+rows = [("n", 6.0, [(s[0] + "n", s[1], s[2], s[3]) for s in STEERING]),
+        ("p", 37.5, [(s[0] + "p", s[1], s[2], s[4]) for s in STEERING])]
+steer_pads = []
+for kind, start, devices in rows:
+    x = start
+    for name, node, other, gate in devices:
+        dev = Mos(kind, x, Y_STEER, STEER_W / 2, STEER_L, [node, other, node],
+                  [(gate, [0, 1], "bottom", "right", 0.5)], implant=False)
+        dev.wire(cs, skip=(gate,))
+        px, py = dev.pads[gate]
+        rect("met1", px - STUB / 2, py - 0.5, px + STUB / 2, py + 0.2, gate)
+        steer_pads.append((gate, px, py - 0.15))
+        x = dev.x1 + 1.1
+    implant = "nsdm" if kind == "n" else "psdm"
+    rect(implant, start - 0.125, Y_STEER - 0.125, x - 1.1 + 0.125, Y_STEER + STEER_W / 2 + 0.125)
+    if kind == "p":
+        for tx in (start - 0.8, x + 0.5):
+            tap_pad("n", tx, Y_STEER + STEER_W / 4, "vdd")
+            cs.connect("vdd", tx, Y_STEER + STEER_W / 4)
+        rect("nwell", start - 1.4, Y_STEER - BAR_GAP - PAD - 0.4, x + 1.2, Y_CS + 0.3)
+
+# Cell outputs down to the steering channel, vdd for the steering well
+for place, node, sg, sgb in places:
+    cs.connect(node, place["d"], Y_CN + 0.45 + 3 * PITCH)
+cs.connect("vdd", places[0][0]["vdd"], Y_VDD)
+cs.draw({net: (0, TOTAL_W) for net in STEER_NETS})
+
+# ==============================================================================
+# Ports
+# ==============================================================================
+for net in ("nin", "nh", "ncmp", "dump"):
+    label("met2", 1.0, cs.y[net], net)
+label("met2", 1.0, Y_VSS + RAIL / 2, "vss")
+label("met2", 1.0, Y_VDD + RAIL / 2, "vdd")
+for place, node, sg, sgb in places:
+    cm = place["cm"]
+    for net in (sg, sgb):
+        label("met2", cm.reach[net][0], cm.y[net], net)
+cm = places[0][0]["cm"]
+for net in ("vbnc", "vbpc", "rng", "rngb"):
+    label("met2", 1.0, cm.y[net], net)
+label("met2", 1.0, places[0][0]["cn"].y["vbn"], "vbn")
+for gate, px, py in steer_pads:
+    label("met1", px, py, gate)
+
+
+# ==============================================================================
+# Own check: no two nets touch on a conductor
+# ==============================================================================
+SPACE = {"poly": 0.21, "li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+
+def check_nets():
+    faults = 0
+    for layer, space in SPACE.items():
+        regions = {}
+        for net, boxes in drawn.get(layer, {}).items():
+            region = db.Region()
+            for box in boxes:
+                region.insert(box.to_itype(layout.dbu))
+            regions[net] = region.merged()
+        names = sorted(regions)
+        grown = {net: regions[net].sized(int(space * 500) - 1) for net in names}
+        for i, first in enumerate(names):
+            for second in names[i + 1:]:
+                touch = grown[first] & grown[second]
+                if not touch.is_empty():
+                    box = touch.bbox().to_dtype(layout.dbu)
+                    print("net clash on %s: %s and %s at %s" % (layer, first, second, box))
+                    faults += 1
+    return faults
+
+
+if __name__ == "__main__":
+    clashes = check_nets()
+    layout.write(sys.argv[1])
+    box = top.dbbox()
+    print("zebsi_core %.2f x %.2f um, %.0f um2, %d net clashes" %
+          (box.width(), box.height(), box.width() * box.height(), clashes))
+    sys.exit(1 if clashes else 0)
