@@ -12,13 +12,11 @@ import klayout.db as db
 # ==============================================================================
 MEM_W          = 96      # memory leg, total width
 MEM_L          = 1
-MEM_FINGERS    = 4       # drawn fingers a leg (even)
+MEM_FINGERS    = 4       # drawn fingers a leg, even; every leg row has as many
 CASC_W         = 24      # PMOS cascode leg
 CASC_L         = 1
-CASC_FINGERS   = 2
 J_W            = 16      # NMOS J and cascode leg, a unit of jlegs
 J_L            = 1
-J_FINGERS      = 2
 RANGE_W        = 0.84
 RANGE_L        = 0.15
 SWITCH_W       = 0.84    # gate switch, two fingers
@@ -63,8 +61,10 @@ TRACK     = 0.30     # met2 track width
 PITCH     = 0.60     # track and trunk pitch
 RAIL      = 1.00
 
-# Trunks at the left of each cell, one a net that runs between channels
-TRUNKS = ["vss", "vdd", "vbnc", "nc", "vbpc", "pc", "g", "d"]
+# Trunks at the left of each cell, one a net that runs between channels. The
+# held gate and the drain sit at the two ends: every fF between them is an
+# error that grows with the signal.
+TRUNKS = ["g", "vss", "vdd", "vbnc", "nc", "vbpc", "pc", "d"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -141,11 +141,16 @@ class Channel:
         self.bottom = y
         self.top = y + 0.15 + len(nets) * PITCH
         self.reach = {}
+        self.vias = {}
 
     def connect(self, net, x, y_from):
         yt = self.y[net]
         stub(x, min(y_from, yt - 0.16), max(y_from, yt + 0.16), net)
-        via1(x, yt, net)
+        # A stub that lands on a via of its own net shares it
+        near = [xv for xv in self.vias.setdefault(net, []) if abs(xv - x) < 0.4]
+        if not near:
+            via1(x, yt, net)
+            self.vias[net].append(x)
         low, high = self.reach.get(net, (x, x))
         self.reach[net] = (min(low, x), max(high, x))
 
@@ -192,7 +197,7 @@ class Mos:
                 stub(xs, y0, y0 + w, net)
 
         # Gate bars: (net, fingers, side, pad side, pad offset)
-        self.pads = {}
+        self.pads = []
         reach = {}
         for net, fingers, side, pad_side, offset in bars:
             for f in fingers:
@@ -205,7 +210,7 @@ class Mos:
             right = max(self.gate_x[f] for f in fingers) + l
             px = x0 - offset if pad_side == "left" else x + offset
             rect("poly", min(left, px - PAD / 2), yb0, max(right, px + PAD / 2), yb1, net)
-            self.pads[net] = poly_pad(px, (yb0 + yb1) / 2, net)
+            self.pads.append((net, poly_pad(px, (yb0 + yb1) / 2, net)))
         for f, gx in enumerate(self.gate_x):
             low = y0 - ENDCAP
             high = y0 + w + ENDCAP
@@ -220,7 +225,7 @@ class Mos:
         for xs, net in zip(self.strip_x, self.strips):
             if net is not None and net not in skip and not net.startswith("~"):
                 channel.connect(net, xs, y)
-        for net, (px, py) in self.pads.items():
+        for net, (px, py) in self.pads:
             if net not in skip:
                 channel.connect(net, px, py)
 
@@ -284,24 +289,28 @@ CELL_W = 31.0
 TRUNK_X = {net: 0.5 + i * PITCH for i, net in enumerate(TRUNKS)}
 DEV_X = 0.5 + len(TRUNKS) * PITCH + 1.6
 
-J_FINGER_MAX = J_W * max(c[1] for c in CELLS) / J_FINGERS
+J_FINGER = J_W / MEM_FINGERS
+J_FINGER_MAX = J_FINGER * max(c[1] for c in CELLS)
 MEM_FINGER = MEM_W / MEM_FINGERS
-CASC_FINGER = CASC_W / CASC_FINGERS
-STRIP_PITCH = SD + max(MEM_L, CASC_L)
+CASC_FINGER = CASC_W / MEM_FINGERS
+STRIP_PITCH = SD + max(MEM_L, CASC_L, J_L)
 
 # Row heights, bottom up, shared by the three cells
 Y_VSS = 0.0
-Y_N1 = Y_VSS + RAIL + 0.4 + BAR_GAP + PAD
+Y_NJ = Y_VSS + RAIL + 0.4 + BAR_GAP + PAD
+CY_NETS = ["y4", "y3", "y2", "y1"]
+Y_CY = Y_NJ + J_FINGER_MAX + ENDCAP + 0.2
+Y_NC_TOP = Y_CY + 0.15 + len(CY_NETS) * PITCH + 0.1 + BAR_GAP + PAD + J_FINGER_MAX
 CN_NETS = ["vbn", "vbnc", "nc", "d"]
-Y_CN = Y_N1 + J_FINGER_MAX + BAR_GAP + PAD + 0.3
+Y_CN = Y_NC_TOP + BAR_GAP + PAD + 0.3
 Y_BAND = Y_CN + 0.15 + len(CN_NETS) * PITCH + 0.6
-CM_NETS = ["g", "d", "vdd", "vss", "vbnc", "nc", "vbpc", "pc", "rng", "rngb", "sgb", "sg"]
+CM_NETS = ["g", "vdd", "vss", "vbnc", "nc", "vbpc", "pc", "rng", "rngb", "sgb", "sg"]
 Y_CM = Y_BAND + max(RANGE_W, SWITCH_W / 2) + BAR_GAP + PAD + 0.3
 CP_NETS = ["vbpc", "pc", "d"]
 Y_CP = Y_CM + 0.15 + len(CM_NETS) * PITCH + 0.2
 Y_P2 = Y_CP + 0.15 + len(CP_NETS) * PITCH + 0.3 + BAR_GAP + PAD
 CX_NETS = ["g", "x4", "x3", "x2", "x1"]
-Y_CX = Y_P2 + CASC_FINGER + ENDCAP + 0.3
+Y_CX = Y_P2 + CASC_FINGER + BAR_GAP + PAD + 0.1
 Y_P1 = Y_CX + 0.15 + len(CX_NETS) * PITCH + 0.3 + BAR_GAP + PAD
 Y_VDD = Y_P1 + MEM_FINGER + 0.6
 CELL_H = Y_VDD + RAIL
@@ -332,74 +341,83 @@ def memcell(cx, jlegs, prefix, ports):
         low, high = trunk_y.get(net, (y, y))
         trunk_y[net] = (min(low, y), max(high, y))
 
-    # P1: memory legs, interdigitated, sources up to vdd, drains down
-    strips = ["vdd"]
-    for leg in memory_order():
-        strips += ["x%d" % leg, "vdd"]
-    gates = list(range(len(strips) - 1))
-    p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, [n(s) for s in strips],
-             [(n("g"), gates, "bottom", "left", 0.5)])
+    # Four rows of legs in the order 1 2 3 4 4 3 2 1, so each x and y strip
+    # lies straight above its partner and leg 1 sits at both ends
+    order = memory_order()
+    ends = [0, 1, 2 * len(order) - 2, 2 * len(order) - 1]
+    middle = list(range(2, 2 * len(order) - 2))
 
-    # P2: cascode legs d x1 d x2 d x3 d x4 d, on the pitch of P1
-    strips = ["d"]
-    for leg in range(1, 5):
-        strips += ["x%d" % leg, "d"]
-    sd_wide = STRIP_PITCH - CASC_L
-    p2_bars = [(n("vbpc"), [0, 1], "bottom", "left", 0.5),
-               (n("pc"), list(range(2, 8)), "bottom", "right", 0.5)]
-    p2 = Mos("p", x0, Y_P2, CASC_FINGER, CASC_L, [n(s) for s in strips], p2_bars, sd=sd_wide)
+    def strips_of(outer, inner):
+        strips = [outer]
+        for leg in order:
+            strips += ["%s%d" % (inner, leg), outer]
+        return [n(s) for s in strips]
 
-    # N1: J and cascode in series, vss J y C d C y J vss per leg; the two
-    # y strips of a leg are joined in li under the diffusion
-    strips = ["vss"]
-    for leg in range(1, 5):
-        strips += ["~y%d" % leg, "d", "~y%d" % leg, "vss"]
-    j_fingers = [f for f in range(16) if f % 4 in (0, 3)]
-    n1_bars = [(n("vbn"), j_fingers, "bottom", "left", 1.2),
-               (n("vbnc"), [1, 2], "top", "left", 0.5),
-               (n("nc"), [5, 6, 9, 10, 13, 14], "top", "right", 0.5)]
-    n1 = Mos("n", x0, Y_N1, J_W * jlegs / J_FINGERS, J_L, [n(s) for s in strips], n1_bars)
-    for leg in range(4):
-        net = n("~y%d" % (leg + 1))
-        first, second = n1.strip_x[4 * leg + 1], n1.strip_x[4 * leg + 3]
-        rect("li", first - 0.085, Y_N1 - 0.42, first + 0.085, Y_N1 + 0.2, net)
-        rect("li", second - 0.085, Y_N1 - 0.42, second + 0.085, Y_N1 + 0.2, net)
-        rect("li", first - 0.085, Y_N1 - 0.42, second + 0.085, Y_N1 - 0.25, net)
+    # P1: memory legs, sources up to vdd, drains down
+    p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, strips_of("vdd", "x"),
+             [(n("g"), middle + ends, "bottom", "left", 0.5)])
 
-    # Band: range switches and gate switch with dummies
+    # P2: cascode legs, drains down to the channel, sources up to P1
+    p2_bars = [(n("vbpc"), ends[:2], "bottom", "left", 0.5),
+               (n("vbpc"), ends[2:], "bottom", "right", 0.5),
+               (n("pc"), middle, "top", "left", 1.2)]
+    p2 = Mos("p", x0, Y_P2, CASC_FINGER, CASC_L, strips_of("d", "x"), p2_bars,
+             sd=STRIP_PITCH - CASC_L)
+
+    # NJ and NC: J legs and their cascodes, y strips joined straight up
+    nj = Mos("n", x0, Y_NJ, J_FINGER * jlegs, J_L, strips_of("vss", "y"),
+             [(n("vbn"), middle + ends, "bottom", "right", 1.2)], sd=STRIP_PITCH - J_L)
+    nc_bars = [(n("vbnc"), ends[:2], "top", "left", 0.5),
+               (n("vbnc"), ends[2:], "top", "right", 0.5),
+               (n("nc"), middle, "bottom", "left", 1.2)]
+    nc_row = Mos("n", x0, Y_NC_TOP - J_FINGER * jlegs, J_FINGER * jlegs, J_L,
+                 strips_of("d", "y"), nc_bars, sd=STRIP_PITCH - J_L)
+    cy = Channel(Y_CY, [n(s) for s in CY_NETS])
+    for xs, net in zip(nj.strip_x, nj.strips):
+        if net != "vss":
+            stub(xs, nj.y1, nc_row.y0, net)
+            cy.connect(net, xs, nj.y1)
+    cy.draw({})
+    x_strips = []
+    for xs, net in zip(p2.strip_x, p2.strips):
+        if net != n("d"):
+            stub(xs, p2.y1, p1.y0, net)
+            x_strips.append((xs, net))
+
+    # Band: range switches, then the gate switches with their dummies. The
+    # PMOS pair mirrors the NMOS pair about the well edge, pads included, so
+    # that sg and sgb each see the same wiring next to the held gate.
     band = []
+    nmos = [(n("pc"), n("vbpc"), n("rng"), RANGE_W, "right"),
+            (n("nc"), n("vbnc"), n("rng"), RANGE_W, "right"),
+            (n("nc"), n("vss"), n("rngb"), RANGE_W, "right"),
+            (n("g"), n("g"), n("sgb"), DUMMY_W, "right"),
+            (n("d"), n("g"), n("d"), n("sg"), SWITCH_W / 2, "right")]
+    pmos = [(n("d"), n("g"), n("d"), n("sgb"), SWITCH_W / 2, "left"),
+            (n("g"), n("g"), n("sg"), DUMMY_W, "left"),
+            (n("pc"), n("vbpc"), n("rngb"), RANGE_W, "right"),
+            (n("pc"), n("vdd"), n("rng"), RANGE_W, "right"),
+            (n("nc"), n("vbnc"), n("rngb"), RANGE_W, "right")]
     x = x0
-    nmos = [("pcn", [n("pc"), n("vbpc")], n("rng"), RANGE_W),
-            ("ncn", [n("nc"), n("vbnc")], n("rng"), RANGE_W),
-            ("ncd", [n("nc"), n("vss")], n("rngb"), RANGE_W),
-            ("dn", [n("g"), n("g")], n("sgb"), DUMMY_W),
-            ("sn", [n("d"), n("g"), n("d")], n("sg"), SWITCH_W / 2)]
-    pmos = [("sp", [n("d"), n("g"), n("d")], n("sgb"), SWITCH_W / 2),
-            ("dp", [n("g"), n("g")], n("sg"), DUMMY_W),
-            ("pcp", [n("pc"), n("vbpc")], n("rngb"), RANGE_W),
-            ("pcu", [n("pc"), n("vdd")], n("rng"), RANGE_W),
-            ("ncp", [n("nc"), n("vbnc")], n("rngb"), RANGE_W)]
-    nsd_x0 = x
-    for name, sds, gate, w in nmos:
-        dev = Mos("n", x, Y_BAND, w, RANGE_L, sds,
-                  [(gate, list(range(len(sds) - 1)), "top", "right", 0.5)], implant=False)
-        band.append(dev)
-        x = dev.x1 + 1.1
-    rect("nsdm", nsd_x0 - 0.125, Y_BAND - 0.125, band[-1].x1 + 0.125, Y_BAND + RANGE_W + 0.125)
-    nwell_x = x + 0.1
-    x = nwell_x + 0.6
-    psd_x0 = x
-    for name, sds, gate, w in pmos:
-        dev = Mos("p", x, Y_BAND, w, RANGE_L, sds,
-                  [(gate, list(range(len(sds) - 1)), "top", "right", 0.5)], implant=False)
-        band.append(dev)
-        x = dev.x1 + 1.1
-    rect("psdm", psd_x0 - 0.125, Y_BAND - 0.125, band[-1].x1 + 0.125, Y_BAND + RANGE_W + 0.125)
+    for kind, devices in (("n", nmos), ("p", pmos)):
+        first = x
+        for *sds, gate, w, side in devices:
+            if side == "left":
+                x += 0.6
+            dev = Mos(kind, x, Y_BAND, w, RANGE_L, sds,
+                      [(gate, list(range(len(sds) - 1)), "top", side, 0.5)], implant=False)
+            band.append(dev)
+            x = dev.x1 + (1.1 if side == "right" else 0.5)
+        rect("nsdm" if kind == "n" else "psdm", first - 0.125, Y_BAND - 0.125,
+             band[-1].x1 + 0.125, Y_BAND + RANGE_W + 0.125)
+        if kind == "n":
+            nwell_x = x + 0.1
+            x = nwell_x + 0.6 - 0.6
 
     # Latch-up taps on both sides of the rows
-    for tx in (x0 - 1.75, n1.x1 + 1.3):
-        tap_column("p", tx, Y_N1, Y_BAND + RANGE_W if tx < x0 else n1.y1, "vss")
-        stub(tx, Y_VSS + 0.2, Y_N1, "vss")
+    for tx in (x0 - 1.75, nj.x1 + 1.9):
+        tap_column("p", tx, Y_NJ, Y_BAND + RANGE_W if tx < x0 else Y_NC_TOP, "vss")
+        stub(tx, Y_VSS + 0.2, Y_NJ, "vss")
         via1(tx, Y_VSS + RAIL / 2, "vss")
         low = Y_CM + 0.3 if tx < x0 else Y_BAND
         tap_column("n", tx, low, p1.y1, "vdd")
@@ -415,19 +433,25 @@ def memcell(cx, jlegs, prefix, ports):
     cm = Channel(Y_CM, [n(s) for s in CM_NETS])
     cp = Channel(Y_CP, [n(s) for s in CP_NETS])
     cx_channel = Channel(Y_CX, [n(s) for s in CX_NETS])
-    n1.wire(cn, skip=("vss",))
+    nc_row.wire(cn, skip=[n("y%d" % k) for k in range(1, 5)])
+    for net, (px, py) in nj.pads:
+        cn.connect(net, px, py)
+    # The gate switches reach the drain in the channel below, so that their
+    # drain and held-gate stubs never run side by side
     for dev in band:
-        dev.wire(cm)
+        dev.wire(cm, skip=(n("d"),))
+        for xs, net in zip(dev.strip_x, dev.strips):
+            if net == n("d"):
+                cn.connect(net, xs, dev.y0)
     p2.wire(cp, skip=[n("x%d" % k) for k in range(1, 5)])
-    for xs, net in zip(p2.strip_x, p2.strips):
-        if net.startswith(prefix + "_x"):
-            cx_channel.connect(net, xs, p2.y1)
-    p1.wire(cx_channel, skip=("vdd",))
+    cx_channel.connect(n("g"), *p1.pads[0][1])
+    for xs, net in x_strips:
+        cx_channel.connect(net, xs, p2.y1)
 
     # Sources to the rails
-    for xs, net in zip(n1.strip_x, n1.strips):
+    for xs, net in zip(nj.strip_x, nj.strips):
         if net == "vss":
-            stub(xs, Y_VSS + 0.2, n1.y0, "vss")
+            stub(xs, Y_VSS + 0.2, nj.y0, "vss")
 
     for xs, net in zip(p1.strip_x, p1.strips):
         if net == "vdd":
@@ -446,7 +470,7 @@ def memcell(cx, jlegs, prefix, ports):
     trunk_at("vdd", Y_VDD + RAIL / 2)
 
     # Taps under the rails, over the device columns only
-    tap_strip("p", x0, n1.x1, Y_VSS + RAIL / 2, "vss")
+    tap_strip("p", x0, nj.x1, Y_VSS + RAIL / 2, "vss")
     tap_strip("n", x0, p1.x1, Y_VDD + RAIL / 2, "vdd")
 
     spans = {net: (0, TOTAL_W) for net in SHARED}
@@ -516,7 +540,7 @@ for kind, start, devices in rows:
         dev = Mos(kind, x, Y_STEER, STEER_W / 2, STEER_L, [node, other, node],
                   [(gate, [0, 1], "bottom", "right", 0.5)], implant=False)
         dev.wire(cs, skip=(gate,))
-        px, py = dev.pads[gate]
+        px, py = dev.pads[0][1]
         rect("met1", px - STUB / 2, py - 0.5, px + STUB / 2, py + 0.2, gate)
         steer_pads.append((gate, px, py - 0.15))
         x = dev.x1 + 1.1
