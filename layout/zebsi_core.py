@@ -171,8 +171,9 @@ class Channel:
 class Mos:
     """Fingers side by side; strips[i] is a source or drain net, None if bare."""
 
-    def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD):
+    def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD, tabs=None):
         self.kind = kind
+        self.tabs = tabs or {}
         self.y0, self.y1 = y0, y0 + w
         self.strip_x = []
         self.gate_x = []
@@ -192,7 +193,14 @@ class Mos:
         for xs, net in zip(self.strip_x, strips):
             if net is not None:
                 licon_column(xs, y0 + 0.04, y0 + w - 0.04, net)
-            if net is not None and not net.startswith("~"):
+            if net in self.tabs:
+                # li alone over the diffusion, first metal beyond it
+                yt = y0 + w + BAR_GAP + PAD + 0.3 if self.tabs[net] == "up" else y0 - 0.35
+                rect("li", xs - 0.085, min(yt - 0.085, y0), xs + 0.085, max(yt + 0.085, y0 + w), net)
+                mcon_column(xs, yt - 0.085, yt + 0.085, net)
+                rect("li", xs - 0.085, yt - 0.165, xs + 0.085, yt + 0.165, net)
+                rect("met1", xs - STUB / 2, yt - 0.145, xs + STUB / 2, yt + 0.145, net)
+            elif net is not None and not net.startswith("~"):
                 mcon_column(xs, y0 + 0.04, y0 + w - 0.04, net)
                 stub(xs, y0, y0 + w, net)
 
@@ -220,11 +228,18 @@ class Mos:
                 high = y0 + w + BAR_GAP + PAD
             rect("poly", gx, low, gx + l, high)
 
+    def tab_y(self, net, y):
+        if net not in self.tabs:
+            return y
+        if self.tabs[net] == "up":
+            return self.y1 + BAR_GAP + PAD + 0.3
+        return self.y0 - 0.35
+
     def wire(self, channel, skip=()):
         y = self.y1 if channel.bottom > self.y0 else self.y0
         for xs, net in zip(self.strip_x, self.strips):
             if net is not None and net not in skip and not net.startswith("~"):
-                channel.connect(net, xs, y)
+                channel.connect(net, xs, self.tab_y(net, y))
         for net, (px, py) in self.pads:
             if net not in skip:
                 channel.connect(net, px, py)
@@ -301,7 +316,7 @@ Y_NJ = Y_VSS + RAIL + 0.4 + BAR_GAP + PAD
 CY_NETS = ["y4", "y3", "y2", "y1"]
 Y_CY = Y_NJ + J_FINGER_MAX + ENDCAP + 0.2
 Y_NC_TOP = Y_CY + 0.15 + len(CY_NETS) * PITCH + 0.1 + BAR_GAP + PAD + J_FINGER_MAX
-CN_NETS = ["vbn", "vbnc", "nc", "d"]
+CN_NETS = ["d", "vbn", "vbnc", "nc"]
 Y_CN = Y_NC_TOP + BAR_GAP + PAD + 0.3
 Y_BAND = Y_CN + 0.15 + len(CN_NETS) * PITCH + 0.6
 CM_NETS = ["g", "vdd", "vss", "vbnc", "nc", "vbpc", "pc", "rng", "rngb", "sgb", "sg"]
@@ -309,7 +324,7 @@ Y_CM = Y_BAND + max(RANGE_W, SWITCH_W / 2) + BAR_GAP + PAD + 0.3
 CP_NETS = ["vbpc", "pc", "d"]
 Y_CP = Y_CM + 0.15 + len(CM_NETS) * PITCH + 0.2
 Y_P2 = Y_CP + 0.15 + len(CP_NETS) * PITCH + 0.3 + BAR_GAP + PAD
-CX_NETS = ["g", "x4", "x3", "x2", "x1"]
+CX_NETS = ["x4", "x3", "x2", "x1", "g"]
 Y_CX = Y_P2 + CASC_FINGER + BAR_GAP + PAD + 0.1
 Y_P1 = Y_CX + 0.15 + len(CX_NETS) * PITCH + 0.3 + BAR_GAP + PAD
 Y_VDD = Y_P1 + MEM_FINGER + 0.6
@@ -366,7 +381,7 @@ def memcell(cx, jlegs, prefix, ports):
 
     # NJ and NC: J legs and their cascodes, y strips joined straight up
     nj = Mos("n", x0, Y_NJ, J_FINGER * jlegs, J_L, strips_of("vss", "y"),
-             [(n("vbn"), middle + ends, "bottom", "right", 1.2)], sd=STRIP_PITCH - J_L)
+             [(n("vbn"), middle + ends, "bottom", "right", 1.5)], sd=STRIP_PITCH - J_L)
     nc_bars = [(n("vbnc"), ends[:2], "top", "left", 0.5),
                (n("vbnc"), ends[2:], "top", "right", 0.5),
                (n("nc"), middle, "bottom", "left", 1.2)]
@@ -404,8 +419,10 @@ def memcell(cx, jlegs, prefix, ports):
         for *sds, gate, w, side in devices:
             if side == "left":
                 x += 0.6
+            tabs = {n("g"): "up", n("d"): "down"} if n("g") in sds else None
             dev = Mos(kind, x, Y_BAND, w, RANGE_L, sds,
-                      [(gate, list(range(len(sds) - 1)), "top", side, 0.5)], implant=False)
+                      [(gate, list(range(len(sds) - 1)), "top", side, 0.5)], implant=False,
+                      tabs=tabs)
             band.append(dev)
             x = dev.x1 + (1.1 if side == "right" else 0.5)
         rect("nsdm" if kind == "n" else "psdm", first - 0.125, Y_BAND - 0.125,
@@ -415,7 +432,7 @@ def memcell(cx, jlegs, prefix, ports):
             x = nwell_x + 0.6 - 0.6
 
     # Latch-up taps on both sides of the rows
-    for tx in (x0 - 1.75, nj.x1 + 1.9):
+    for tx in (x0 - 1.75, nj.x1 + 2.2):
         tap_column("p", tx, Y_NJ, Y_BAND + RANGE_W if tx < x0 else Y_NC_TOP, "vss")
         stub(tx, Y_VSS + 0.2, Y_NJ, "vss")
         via1(tx, Y_VSS + RAIL / 2, "vss")
@@ -442,7 +459,7 @@ def memcell(cx, jlegs, prefix, ports):
         dev.wire(cm, skip=(n("d"),))
         for xs, net in zip(dev.strip_x, dev.strips):
             if net == n("d"):
-                cn.connect(net, xs, dev.y0)
+                cn.connect(net, xs, dev.tab_y(net, dev.y0))
     p2.wire(cp, skip=[n("x%d" % k) for k in range(1, 5)])
     cx_channel.connect(n("g"), *p1.pads[0][1])
     for xs, net in x_strips:
@@ -461,9 +478,16 @@ def memcell(cx, jlegs, prefix, ports):
     # Trunks into every channel that holds their net
     for channel in (cn, cm, cp, cx_channel):
         for net in TRUNKS:
-            if n(net) in channel.y:
+            if n(net) in channel.y and not (net == "d" and channel is cp):
                 channel.connect(n(net), trunk_x[net], channel.y[n(net)])
                 trunk_at(net, channel.y[n(net)])
+
+    # The cascode drains join the rest of the drain on the right, where the
+    # held-gate track of the middle channel does not reach
+    right_d = nj.x1 + 1.0
+    cn.connect(n("d"), right_d, cn.y[n("d")])
+    cp.connect(n("d"), right_d, cp.y[n("d")])
+    stub(right_d, cn.y[n("d")], cp.y[n("d")], n("d"))
     via1(trunk_x["vss"], Y_VSS + RAIL / 2, "vss")
     trunk_at("vss", Y_VSS + RAIL / 2)
     via1(trunk_x["vdd"], Y_VDD + RAIL / 2, "vdd")
@@ -554,7 +578,7 @@ for kind, start, devices in rows:
 
 # Cell outputs down to the steering channel, vdd for the steering well
 for place, node, sg, sgb in places:
-    cs.connect(node, place["d"], Y_CN + 0.45 + 3 * PITCH)
+    cs.connect(node, place["d"], place["cn"].y[node])
 cs.connect("vdd", places[0][0]["vdd"], Y_VDD)
 cs.draw({net: (0, TOTAL_W) for net in STEER_NETS})
 
