@@ -8,7 +8,7 @@ BENCHES := supply memcell doubling comparator memloop dump
 
 .PHONY: all convert test ci signoff layout layout-png $(BENCHES)
 
-all: rtl
+all: rtl layout
 
 include mk/sequencer.mk
 
@@ -39,7 +39,7 @@ layout-png: build/layout/zebsi_core.gds
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
-test: rtl test-sequencer test-cosim-smoke test-tolerance
+test: rtl layout test-sequencer test-cosim-smoke test-tolerance
 
 test-tolerance: rtl
 	tests/cases/run_tolerance.sh
