@@ -326,7 +326,9 @@ Y_CP = Y_CM + 0.15 + len(CM_NETS) * PITCH + 0.2
 Y_P2 = Y_CP + 0.15 + len(CP_NETS) * PITCH + 0.3 + BAR_GAP + PAD
 CX_NETS = ["x4", "x3", "x2", "x1", "g"]
 Y_CX = Y_P2 + CASC_FINGER + BAR_GAP + PAD + 0.1
-Y_P1 = Y_CX + 0.15 + len(CX_NETS) * PITCH + 0.3 + BAR_GAP + PAD
+# The via stack from the held-gate track to the capacitor's top plate needs
+# 1.34 um from the capacitor
+Y_P1 = Y_CX + 0.15 + len(CX_NETS) * PITCH + 1.1 + BAR_GAP + PAD
 Y_VDD = Y_P1 + MEM_FINGER + 0.6
 CELL_H = Y_VDD + RAIL
 
@@ -516,15 +518,12 @@ def memcell(cx, jlegs, prefix, ports):
     for i in range(int((CAP_W - 1.0) / 0.6)):
         via2(cap_x0 + 0.5 + i * 0.6, Y_VDD + RAIL / 2, "vdd")
 
-    # Top plate down to the held gate trunk, beside the cascode row
-    gx = trunk_x["g"]
-    gy = Y_P2 + CASC_FINGER / 2
-    via1(gx, gy, n("g"))
+    # Top plate straight down to the held-gate track under the memory row
+    gx = x0 - 1.0
+    gy = cx_channel.y[n("g")]
     via2(gx, gy, n("g"))
     via3(gx, gy, n("g"))
     rect("met4", gx - 0.3, gy - 0.3, gx + 0.3, cap_y0 + 1.0, n("g"))
-    rect("met4", gx - 0.3, cap_y0, cap_x0 + 1.0, cap_y0 + 1.0, n("g"))
-    trunk_at("g", gy)
 
     for net in TRUNKS:
         if net in trunk_y:
