@@ -27,5 +27,14 @@ for node in view.each_layer():
     if (node.source_layer, node.source_datatype) in hidden:
         node.visible = False
 
+# Capacitor outlines, which the kit's properties do not list
+outline = lay.LayerProperties()
+outline.source = "89/44"
+outline.frame_color = 0xd00000
+outline.fill_color = 0xd00000
+outline.dither_pattern = 1
+outline.width = 2
+view.insert_layer(view.end_layers(), outline)
+
 view.zoom_fit()
 view.save_image(sys.argv[2], 900, 790)
