@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 # Run with $PYTHON_EXE layout/zebsi_core.py OUTPUT.gds
 
+import math
 import sys
 
 import klayout.db as db
@@ -148,7 +149,9 @@ class Channel:
         stub(x, min(y_from, yt - 0.16), max(y_from, yt + 0.16), net)
         # A stub that lands on a via of its own net shares it
         near = [xv for xv in self.vias.setdefault(net, []) if abs(xv - x) < 0.4]
-        if not near:
+        if near:
+            rect("met1", min(x, near[0]) - STUB / 2, yt - 0.16, max(x, near[0]) + STUB / 2, yt + 0.16, net)
+        else:
             via1(x, yt, net)
             self.vias[net].append(x)
         low, high = self.reach.get(net, (x, x))
@@ -180,7 +183,9 @@ class Mos:
         x = x0
         for i, net in enumerate(strips):
             width = sd if net is not None else SD_BARE
-            self.strip_x.append(x + width / 2)
+            # Contacts keep to the left of a wide strip, so strips of rows
+            # with other lengths still line up
+            self.strip_x.append(x + (SD / 2 if net is not None else width / 2))
             x += width
             if i < len(strips) - 1:
                 self.gate_x.append(x)
@@ -264,13 +269,13 @@ def tap_strip(kind, x1, x2, y, net):
     for i in range(count):
         xc = start + i * 0.34
         rect("licon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
-    rect("li", start - 0.165, y - 0.085, start + (count - 1) * 0.34 + 0.165, y + 0.085, net)
-    count = int((x2 - x1 - 0.25) / 0.36) + 1
+    rect("li", min(x1, start - 0.165), y - 0.085, max(x2, start + (count - 1) * 0.34 + 0.165), y + 0.085, net)
+    count = int((x2 - x1 - 0.45) / 0.36) + 1
     start = (x1 + x2) / 2 - (count - 1) * 0.18
     for i in range(count):
         xc = start + i * 0.36
         rect("mcon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
-    rect("met1", start - 0.145, y - 0.13, start + (count - 1) * 0.36 + 0.145, y + 0.13, net)
+    rect("met1", min(x1, start - 0.145), y - 0.13, max(x2, start + (count - 1) * 0.36 + 0.145), y + 0.13, net)
     count = int((x2 - x1 - 0.4) / 0.5) + 1
     start = (x1 + x2) / 2 - (count - 1) * 0.25
     for i in range(count):
@@ -300,7 +305,6 @@ def tap_pad(kind, x, y, net):
 # ==============================================================================
 # Memory cell
 # ==============================================================================
-CELL_W = 31.0
 TRUNK_X = {net: 0.5 + i * PITCH for i, net in enumerate(TRUNKS)}
 DEV_X = 0.5 + len(TRUNKS) * PITCH + 1.6
 
@@ -309,6 +313,26 @@ J_FINGER_MAX = J_FINGER * max(c[1] for c in CELLS)
 MEM_FINGER = MEM_W / MEM_FINGERS
 CASC_FINGER = CASC_W / MEM_FINGERS
 STRIP_PITCH = SD + max(MEM_L, CASC_L, J_L)
+ROW_W = STRIP_PITCH * 4 * MEM_FINGERS + STRIP_PITCH - min(MEM_L, CASC_L, J_L)
+if ROW_W > 27:
+    # Taps sit at the two ends of each row only
+    raise SystemExit("leg rows over 27 um need a tap in the middle for latch-up")
+
+
+
+def band_width():
+    """Width of the switch band as memcell() places it."""
+    def device(strips):
+        return strips * SD + (strips - 1) * RANGE_L
+    nmos = 4 * (device(2) + 1.1) + device(3) + 1.1 + 0.1
+    pmos = 0.6 + device(3) + 0.5 + 0.6 + device(2) + 0.5 + 3 * (device(2) + 1.1)
+    return nmos + pmos - 1.1 + 0.7
+
+
+# Room on the right for the drain trunk, the J gate pad and the taps, and
+# 0.6 um from the capacitor's bottom plate to the cell edge
+RIGHT_W = max(ROW_W, band_width() - 0.3)
+CELL_W = math.ceil(2 * max(DEV_X + RIGHT_W + 2.8, DEV_X + ROW_W / 2 + CAP_W / 2 + 1.1)) / 2
 
 # Row heights, bottom up, shared by the three cells
 Y_VSS = 0.0
@@ -329,7 +353,7 @@ Y_CX = Y_P2 + CASC_FINGER + BAR_GAP + PAD + 0.1
 # The via stack from the held-gate track to the capacitor's top plate needs
 # 1.34 um from the capacitor
 Y_P1 = Y_CX + 0.15 + len(CX_NETS) * PITCH + 1.1 + BAR_GAP + PAD
-Y_VDD = Y_P1 + MEM_FINGER + 0.6
+Y_VDD = Y_P1 + max(MEM_FINGER + 0.6, CAP_L + 0.2)
 CELL_H = Y_VDD + RAIL
 
 
@@ -372,7 +396,7 @@ def memcell(cx, jlegs, prefix, ports):
 
     # P1: memory legs, sources up to vdd, drains down
     p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, strips_of("vdd", "x"),
-             [(n("g"), middle + ends, "bottom", "left", 0.5)])
+             [(n("g"), middle + ends, "bottom", "left", 0.5)], sd=STRIP_PITCH - MEM_L)
 
     # P2: cascode legs, drains down to the channel, sources up to P1
     p2_bars = [(n("vbpc"), ends[:2], "bottom", "left", 0.5),
@@ -383,7 +407,9 @@ def memcell(cx, jlegs, prefix, ports):
 
     # NJ and NC: J legs and their cascodes, y strips joined straight up
     nj = Mos("n", x0, Y_NJ, J_FINGER * jlegs, J_L, strips_of("vss", "y"),
-             [(n("vbn"), middle + ends, "bottom", "right", 1.5)], sd=STRIP_PITCH - J_L)
+             [(n("vbn"), middle + ends, "bottom", "right",
+               RIGHT_W + 1.5 - (STRIP_PITCH * 4 * MEM_FINGERS + STRIP_PITCH - J_L))],
+             sd=STRIP_PITCH - J_L)
     nc_bars = [(n("vbnc"), ends[:2], "top", "left", 0.5),
                (n("vbnc"), ends[2:], "top", "right", 0.5),
                (n("nc"), middle, "bottom", "left", 1.2)]
@@ -431,10 +457,11 @@ def memcell(cx, jlegs, prefix, ports):
              band[-1].x1 + 0.125, Y_BAND + RANGE_W + 0.125)
         if kind == "n":
             nwell_x = x + 0.1
-            x = nwell_x + 0.6 - 0.6
+            x = nwell_x
+    right = x0 + RIGHT_W
 
     # Latch-up taps on both sides of the rows
-    for tx in (x0 - 1.75, nj.x1 + 2.2):
+    for tx in (x0 - 1.75, right + 2.2):
         tap_column("p", tx, Y_NJ, Y_BAND + RANGE_W if tx < x0 else Y_NC_TOP, "vss")
         stub(tx, Y_VSS + 0.2, Y_NJ, "vss")
         via1(tx, Y_VSS + RAIL / 2, "vss")
@@ -486,7 +513,7 @@ def memcell(cx, jlegs, prefix, ports):
 
     # The cascode drains join the rest of the drain on the right, where the
     # held-gate track of the middle channel does not reach
-    right_d = nj.x1 + 1.0
+    right_d = right + 1.0
     cn.connect(n("d"), right_d, cn.y[n("d")])
     cp.connect(n("d"), right_d, cp.y[n("d")])
     stub(right_d, cn.y[n("d")], cp.y[n("d")], n("d"))
@@ -554,8 +581,8 @@ rect("met2", 0, Y_VDD, TOTAL_W, Y_VDD + RAIL, "vdd")
 
 # Steering switches below the vss rail, NMOS then PMOS in its own well,
 # clear of the cell trunks that come down into the channel
-rows = [("n", 6.0, [(s[0] + "n", s[1], s[2], s[3]) for s in STEERING]),
-        ("p", 37.5, [(s[0] + "p", s[1], s[2], s[4]) for s in STEERING])]
+rows = [("n", TRUNK_X["d"] + 1.3, [(s[0] + "n", s[1], s[2], s[3]) for s in STEERING]),
+        ("p", CELL_W + TRUNK_X["d"] + 1.5, [(s[0] + "p", s[1], s[2], s[4]) for s in STEERING])]
 steer_pads = []
 for kind, start, devices in rows:
     x = start
