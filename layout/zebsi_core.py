@@ -50,7 +50,7 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
           "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
           "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
           "psdm": (94, 20), "npc": (95, 20), "met1.label": (68, 5),
-          "met2.label": (69, 5), "met1.pin": (68, 16), "met2.pin": (69, 16)}
+          "met2.label": (69, 5)}
 
 SD        = 0.29     # contacted source or drain strip
 SD_BARE   = 0.30     # strip between series gates, no contact
@@ -205,7 +205,7 @@ class Mos:
                 mcon_column(xs, yt - 0.085, yt + 0.085, net)
                 rect("li", xs - 0.085, yt - 0.165, xs + 0.085, yt + 0.165, net)
                 rect("met1", xs - STUB / 2, yt - 0.145, xs + STUB / 2, yt + 0.145, net)
-            elif net is not None and not net.startswith("~"):
+            elif net is not None:
                 mcon_column(xs, y0 + 0.04, y0 + w - 0.04, net)
                 stub(xs, y0, y0 + w, net)
 
@@ -243,7 +243,7 @@ class Mos:
     def wire(self, channel, skip=()):
         y = self.y1 if channel.bottom > self.y0 else self.y0
         for xs, net in zip(self.strip_x, self.strips):
-            if net is not None and net not in skip and not net.startswith("~"):
+            if net is not None and net not in skip:
                 channel.connect(net, xs, self.tab_y(net, y))
         for net, (px, py) in self.pads:
             if net not in skip:
@@ -319,19 +319,39 @@ if ROW_W > 27:
     raise SystemExit("leg rows over 27 um need a tap in the middle for latch-up")
 
 
+# Band of small devices: range switches, then the gate switches with their
+# dummies. The PMOS pair mirrors the NMOS pair about the well edge, pads
+# included, so that sg and sgb each see the same wiring next to the held gate.
+BAND_NMOS = [(["pc", "vbpc"], "rng", RANGE_W, RANGE_L, "right"),
+             (["nc", "vbnc"], "rng", RANGE_W, RANGE_L, "right"),
+             (["nc", "vss"], "rngb", RANGE_W, RANGE_L, "right"),
+             (["g", "g"], "sgb", DUMMY_W, SWITCH_L, "right"),
+             (["d", "g", "d"], "sg", SWITCH_W / 2, SWITCH_L, "right")]
+BAND_PMOS = [(["d", "g", "d"], "sgb", SWITCH_W / 2, SWITCH_L, "left"),
+             (["g", "g"], "sg", DUMMY_W, SWITCH_L, "left"),
+             (["pc", "vbpc"], "rngb", RANGE_W, RANGE_L, "right"),
+             (["pc", "vdd"], "rng", RANGE_W, RANGE_L, "right"),
+             (["nc", "vbnc"], "rngb", RANGE_W, RANGE_L, "right")]
+BAND_H = max(w for group in (BAND_NMOS, BAND_PMOS) for _, _, w, _, _ in group)
 
-def band_width():
-    """Width of the switch band as memcell() places it."""
-    def device(strips):
-        return strips * SD + (strips - 1) * RANGE_L
-    nmos = 4 * (device(2) + 1.1) + device(3) + 1.1 + 0.1
-    pmos = 0.6 + device(3) + 0.5 + 0.6 + device(2) + 0.5 + 3 * (device(2) + 1.1)
-    return nmos + pmos - 1.1 + 0.7
+
+def band_steps(group):
+    """Left edges of a group's devices from its start, and where it ends."""
+    x, edges = 0.0, []
+    for sds, _, _, l, side in group:
+        if side == "left":
+            x += 0.6
+        edges.append(x)
+        x += len(sds) * SD + (len(sds) - 1) * l + (1.1 if side == "right" else 0.5)
+    return edges, x
+
+
+BAND_W = band_steps(BAND_NMOS)[1] + 0.1 + band_steps(BAND_PMOS)[1] - 1.1 + 0.7
 
 
 # Room on the right for the drain trunk, the J gate pad and the taps, and
 # 0.6 um from the capacitor's bottom plate to the cell edge
-RIGHT_W = max(ROW_W, band_width() - 0.3)
+RIGHT_W = max(ROW_W, BAND_W - 0.3)
 CELL_W = math.ceil(2 * max(DEV_X + RIGHT_W + 2.8, DEV_X + ROW_W / 2 + CAP_W / 2 + 1.1)) / 2
 
 # Row heights, bottom up, shared by the three cells
@@ -344,7 +364,7 @@ CN_NETS = ["d", "vbn", "vbnc", "nc"]
 Y_CN = Y_NC_TOP + BAR_GAP + PAD + 0.3
 Y_BAND = Y_CN + 0.15 + len(CN_NETS) * PITCH + 0.6
 CM_NETS = ["g", "vdd", "vss", "vbnc", "nc", "vbpc", "pc", "rng", "rngb", "sgb", "sg"]
-Y_CM = Y_BAND + max(RANGE_W, SWITCH_W / 2) + BAR_GAP + PAD + 0.3
+Y_CM = Y_BAND + BAND_H + BAR_GAP + PAD + 0.3
 CP_NETS = ["vbpc", "pc", "d"]
 Y_CP = Y_CM + 0.15 + len(CM_NETS) * PITCH + 0.2
 Y_P2 = Y_CP + 0.15 + len(CP_NETS) * PITCH + 0.3 + BAR_GAP + PAD
@@ -370,8 +390,6 @@ def memcell(cx, jlegs, prefix, ports):
     def n(net):
         if net is None or net in SHARED:
             return net
-        if net.startswith("~"):
-            return "~" + prefix + "_" + net[1:]
         return ports.get(net, prefix + "_" + net)
 
     x0 = cx + DEV_X
@@ -427,42 +445,26 @@ def memcell(cx, jlegs, prefix, ports):
             stub(xs, p2.y1, p1.y0, net)
             x_strips.append((xs, net))
 
-    # Band: range switches, then the gate switches with their dummies. The
-    # PMOS pair mirrors the NMOS pair about the well edge, pads included, so
-    # that sg and sgb each see the same wiring next to the held gate.
+    # Band
     band = []
-    nmos = [(n("pc"), n("vbpc"), n("rng"), RANGE_W, "right"),
-            (n("nc"), n("vbnc"), n("rng"), RANGE_W, "right"),
-            (n("nc"), n("vss"), n("rngb"), RANGE_W, "right"),
-            (n("g"), n("g"), n("sgb"), DUMMY_W, "right"),
-            (n("d"), n("g"), n("d"), n("sg"), SWITCH_W / 2, "right")]
-    pmos = [(n("d"), n("g"), n("d"), n("sgb"), SWITCH_W / 2, "left"),
-            (n("g"), n("g"), n("sg"), DUMMY_W, "left"),
-            (n("pc"), n("vbpc"), n("rngb"), RANGE_W, "right"),
-            (n("pc"), n("vdd"), n("rng"), RANGE_W, "right"),
-            (n("nc"), n("vbnc"), n("rngb"), RANGE_W, "right")]
     x = x0
-    for kind, devices in (("n", nmos), ("p", pmos)):
-        first = x
-        for *sds, gate, w, side in devices:
-            if side == "left":
-                x += 0.6
-            tabs = {n("g"): "up", n("d"): "down"} if n("g") in sds else None
-            dev = Mos(kind, x, Y_BAND, w, RANGE_L, sds,
-                      [(gate, list(range(len(sds) - 1)), "top", side, 0.5)], implant=False,
-                      tabs=tabs)
-            band.append(dev)
-            x = dev.x1 + (1.1 if side == "right" else 0.5)
-        rect("nsdm" if kind == "n" else "psdm", first - 0.125, Y_BAND - 0.125,
-             band[-1].x1 + 0.125, Y_BAND + RANGE_W + 0.125)
+    for kind, group in (("n", BAND_NMOS), ("p", BAND_PMOS)):
+        edges, width = band_steps(group)
+        for left, (sds, gate, w, l, side) in zip(edges, group):
+            tabs = {n("g"): "up", n("d"): "down"} if "g" in sds else None
+            band.append(Mos(kind, x + left, Y_BAND, w, l, [n(s) for s in sds],
+                            [(n(gate), list(range(len(sds) - 1)), "top", side, 0.5)],
+                            implant=False, tabs=tabs))
+        rect("nsdm" if kind == "n" else "psdm", x - 0.125, Y_BAND - 0.125,
+             band[-1].x1 + 0.125, Y_BAND + BAND_H + 0.125)
         if kind == "n":
-            nwell_x = x + 0.1
+            nwell_x = x + width + 0.1
             x = nwell_x
     right = x0 + RIGHT_W
 
     # Latch-up taps on both sides of the rows
     for tx in (x0 - 1.75, right + 2.2):
-        tap_column("p", tx, Y_NJ, Y_BAND + RANGE_W if tx < x0 else Y_NC_TOP, "vss")
+        tap_column("p", tx, Y_NJ, Y_BAND + BAND_H if tx < x0 else Y_NC_TOP, "vss")
         stub(tx, Y_VSS + 0.2, Y_NJ, "vss")
         via1(tx, Y_VSS + RAIL / 2, "vss")
         low = Y_CM + 0.3 if tx < x0 else Y_BAND
