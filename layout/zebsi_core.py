@@ -505,13 +505,16 @@ def memcell(cx, jlegs, prefix, ports):
         if net == "vdd":
             stub(xs, p1.y1, Y_VDD + RAIL - 0.2, "vdd")
 
-
-    # Trunks into every channel that holds their net
+    # Trunks into every channel that holds their net, and to the rails
     for channel in (cn, cm, cp, cx_channel):
         for net in TRUNKS:
             if n(net) in channel.y and not (net == "d" and channel is cp):
                 channel.connect(n(net), trunk_x[net], channel.y[n(net)])
                 trunk_at(net, channel.y[n(net)])
+    via1(trunk_x["vss"], Y_VSS + RAIL / 2, "vss")
+    trunk_at("vss", Y_VSS + RAIL / 2)
+    via1(trunk_x["vdd"], Y_VDD + RAIL / 2, "vdd")
+    trunk_at("vdd", Y_VDD + RAIL / 2)
 
     # The cascode drains join the rest of the drain on the right, where the
     # held-gate track of the middle channel does not reach
@@ -519,10 +522,6 @@ def memcell(cx, jlegs, prefix, ports):
     cn.connect(n("d"), right_d, cn.y[n("d")])
     cp.connect(n("d"), right_d, cp.y[n("d")])
     stub(right_d, cn.y[n("d")], cp.y[n("d")], n("d"))
-    via1(trunk_x["vss"], Y_VSS + RAIL / 2, "vss")
-    trunk_at("vss", Y_VSS + RAIL / 2)
-    via1(trunk_x["vdd"], Y_VDD + RAIL / 2, "vdd")
-    trunk_at("vdd", Y_VDD + RAIL / 2)
 
     # Taps under the rails, over the device columns only
     tap_strip("p", x0, nj.x1, Y_VSS + RAIL / 2, "vss")
