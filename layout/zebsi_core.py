@@ -558,13 +558,15 @@ def memcell(cx, jlegs, prefix, ports):
             low, high = trunk_y[net]
             stub(trunk_x[net], low - 0.16, high + 0.16, n(net))
 
-    return {"d": trunk_x["d"], "vdd": trunk_x["vdd"], "cm": cm, "cn": cn}
+    return {"d": trunk_x["d"], "vdd": trunk_x["vdd"], "vss": trunk_x["vss"], "cm": cm, "cn": cn}
 
 
 # ==============================================================================
 # Core
 # ==============================================================================
-STEER_NETS = ["vdd", "ncmp", "dump", "nb", "na", "nh", "nin"]
+# The cell outputs sit between supply and dump tracks, which shield them from
+# one another and from ncmp
+STEER_NETS = ["ncmp", "vdd", "na", "dump", "nb", "vss", "nh", "nin"]
 Y_CS = -0.6 - 0.15 - len(STEER_NETS) * PITCH
 Y_STEER = Y_CS - 0.3 - STEER_W / 2
 TOTAL_W = CELL_W * len(CELLS)
@@ -607,13 +609,15 @@ for kind, start, devices in rows:
 for place, node, sg, sgb in places:
     cs.connect(node, place["d"], place["cn"].y[node])
 cs.connect("vdd", places[0][0]["vdd"], Y_VDD)
-cs.draw({net: (0, TOTAL_W) for net in STEER_NETS})
+cs.connect("vss", places[0][0]["vss"], Y_VSS + RAIL / 2)
+cs.draw({net: (0, TOTAL_W) for net in ("vdd", "vss", "dump")})
 
 # ==============================================================================
 # Ports
 # ==============================================================================
-for net in ("nin", "nh", "ncmp", "dump"):
-    label("met2", 1.0, cs.y[net], net)
+for net in ("nin", "nh", "ncmp"):
+    label("met2", cs.reach[net][0], cs.y[net], net)
+label("met2", 1.0, cs.y["dump"], "dump")
 label("met2", 1.0, Y_VSS + RAIL / 2, "vss")
 label("met2", 1.0, Y_VDD + RAIL / 2, "vdd")
 for place, node, sg, sgb in places:
