@@ -63,9 +63,10 @@ PITCH     = 0.60     # track and trunk pitch
 RAIL      = 1.00
 
 # Trunks at the left of each cell, one a net that runs between channels. The
-# held gate and the drain sit at the two ends: every fF between them is an
-# error that grows with the signal.
-TRUNKS = ["g", "vss", "vdd", "vbnc", "nc", "vbpc", "pc", "d"]
+# held gate and the drain sit at the two ends, each beside a supply: every fF
+# from the drain to the held gate is an error that grows with the signal, and
+# every fF to a bias line kicks all three cells.
+TRUNKS = ["g", "vss", "vbnc", "nc", "vbpc", "pc", "vdd", "d"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -360,12 +361,12 @@ Y_NJ = Y_VSS + RAIL + 0.4 + BAR_GAP + PAD
 CY_NETS = ["y4", "y3", "y2", "y1"]
 Y_CY = Y_NJ + J_FINGER_MAX + ENDCAP + 0.2
 Y_NC_TOP = Y_CY + 0.15 + len(CY_NETS) * PITCH + 0.1 + BAR_GAP + PAD + J_FINGER_MAX
-CN_NETS = ["d", "vbn", "vbnc", "nc"]
+CN_NETS = ["d", "vss", "vbn", "vbnc", "nc"]
 Y_CN = Y_NC_TOP + BAR_GAP + PAD + 0.3
 Y_BAND = Y_CN + 0.15 + len(CN_NETS) * PITCH + 0.6
 CM_NETS = ["g", "vdd", "vss", "vbnc", "nc", "vbpc", "pc", "rng", "rngb", "sgb", "sg"]
 Y_CM = Y_BAND + BAND_H + BAR_GAP + PAD + 0.3
-CP_NETS = ["vbpc", "pc", "d"]
+CP_NETS = ["vbpc", "pc", "vdd", "d"]
 Y_CP = Y_CM + 0.15 + len(CM_NETS) * PITCH + 0.2
 Y_P2 = Y_CP + 0.15 + len(CP_NETS) * PITCH + 0.3 + BAR_GAP + PAD
 CX_NETS = ["x4", "x3", "x2", "x1", "g"]

@@ -29,6 +29,6 @@ Fix
     cascode drains join the drain on the right of the cell, where the
     held-gate track does not reach. The PMOS switch and dummy mirror the
     NMOS pair about the well edge, pads included, so the two phases see the
-    same wiring. The extracted capacitances are then 0.17 fF to the drain
-    and 0.42 fF to each phase, and the core bench gives 0.093% FS at tt on
-    the high range.
+    same wiring. The extracted capacitances of A are then 0.16 fF to the
+    drain and 0.42 fF to each phase, and the core bench gives 0.088% FS at
+    tt on the high range.
