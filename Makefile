@@ -6,9 +6,9 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump
 
-.PHONY: all convert test ci signoff input-return $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png input-return $(BENCHES)
 
-all: rtl
+all: rtl layout
 
 include mk/sequencer.mk
 
@@ -16,27 +16,42 @@ include mk/sequencer.mk
 # Benches at one corner
 # ==============================================================================
 # signoff sim runs the bench at both ranges, because every row sets hirange
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-convert: rtl
+convert: rtl layout
 	signoff sim $(CONFIG) convert --corner tt
+
+# ==============================================================================
+# Core layout
+# ==============================================================================
+PYTHON_EXE ?= python3
+
+layout: build/layout/zebsi_core.gds
+
+build/layout/zebsi_core.gds: layout/zebsi_core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/zebsi_core.py $@
+
+layout-png: build/layout/zebsi_core.gds
+	$(PYTHON_EXE) layout/zebsi_core_png.py $< doc/zebsi_core_layout.png
 
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
-test: rtl test-sequencer test-cosim-smoke test-tolerance
+test: rtl layout test-sequencer test-cosim-smoke test-tolerance
 
 test-tolerance: rtl
 	tests/cases/run_tolerance.sh
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/zebsi_core.toml
 
 # ==============================================================================
 # Runs kept outside CI
 # ==============================================================================
 # The input source's 20 Mohm returned to ground and to the input node's own
 # voltage, low range, at tt and ff_hot
-input-return: rtl
+input-return: rtl layout
 	signoff sim $(CONFIG) convert --corner tt,ff_hot --at hirange=0 --at inputs=0 --at vreturn=0,0.76 -j 2 --out build/input-return
