@@ -22,12 +22,12 @@ vdd     vdd     0       {vdd}
 vhold   vddhold 0       {vdd}
 vrange  hirange 0       {hirange*vdd}
 iref    vdd     iref    dc 10u
-xbias   iref    hirange vbn  vbnc  vbp  vbpc  vmid  rng  rngb  vdd  0  zebsi_bias
+xbias   iref    hirange vbn  vbnc  vbp  vbpc  vmid  vpark rng  rngb  vdd  0  zebsi_bias
 
 * ==============================================================================
 * Holder and parked load
 * ==============================================================================
-xdut    dump    vmid    vbn  vbnc  vbp  rng  rngb  vddhold  0  zebsi_dump
+xdut    dump    vpark   vbn  vbnc  vbp  rng  rngb  vddhold  0  zebsi_dump
 xload   dump    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * 0, +2 FS, -FS, +FS, 0, one clock each
@@ -58,11 +58,12 @@ op
 let tclk  = 1e-9*v(nclk)
 let tfirst = 1e-9*v(nfirst)
 let tstop = tfirst + 4*tclk
-tran 0.05n $&tstop 0 0.1n
+let tstep = tclk/100
+tran $&tstep $&tstop 0 $&tstep
 
 * A failed measure leaves the value set just before it, which no real result
 * can take, so every figure is checked against it before it is printed.
-let offset = abs(v(dump) - v(vmid))
+let offset = abs(v(dump) - v(vpark))
 let offsetmax = -1
 meas tran offsetmax MAX offset from=200n to=$&op1.tstop
 let supply = 1

@@ -40,7 +40,7 @@ iin    ncmp  0     dc {-0.25*fs} ac -1
 * ==============================================================================
 * A sampling, H and B sampling the dump, subtractor on the dump
 * ==============================================================================
-xbias  iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd 0 zebsi_bias
+xbias  iref hirange vbn vbnc vbp vbpc vmid vpark rng rngb vdd 0 zebsi_bias
 xdump  dump vmid vbn vbnc vbp rng rngb vdd 0 zebsi_dump
 xcore  nin nh ncmp dump hi lo hi lo hi lo lo hi hi lo hi lo
 +      lo hi hi lo lo hi lo hi lo hi hi lo vbn vbnc vbpc rng rngb vdd 0 zebsi_core

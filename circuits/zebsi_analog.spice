@@ -8,8 +8,8 @@
 * ==============================================================================
 * Bias and holders
 * ==============================================================================
-xbias  iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd vss zebsi_bias
-xdump  dump vmid vbn vbnc vbp rng rngb vdd vss zebsi_dump
+xbias  iref hirange vbn vbnc vbp vbpc vmid vpark rng rngb vdd vss zebsi_bias
+xdump  dump vpark vbn vbnc vbp rng rngb vdd vss zebsi_dump
 
 * ==============================================================================
 * Switch drivers
@@ -25,5 +25,5 @@ xdrv   l_in_h l_in_d l_h_d l_a_h l_a_c l_a_d l_b_h l_b_c l_b_d l_s_h l_s_c l_s_d
 xcore  iin nh ncmp dump gh ghb ga gab gb gbb in_h in_hb in_d in_db h_d h_db a_h a_hb a_c a_cb
 +      a_d a_db b_h b_hb b_c b_cb b_d b_db vbn vbnc vbpc rng rngb vdd vss zebsi_core
 xsub   nh ncmp dump s_h s_hb s_c s_cb s_d s_db iref vbnc rng rngb vdd vss zebsi_subtractor
-xcmp   ncmp dump rst rstb strobe strobeb bit bitb vbn vbnc vbp vmid rng rngb vdd vss zebsi_comparator
+xcmp   ncmp dump rst rstb a_c strobe strobeb bit bitb vbp vdd vss zebsi_comparator
 .ends zebsi_analog

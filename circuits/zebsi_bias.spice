@@ -4,7 +4,7 @@
 * The bias voltages are the same on both ranges. Each block scales its own
 * current by switching unit legs, so only the range levels come out of here.
 
-.subckt zebsi_bias iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd vss
+.subckt zebsi_bias iref hirange vbn vbnc vbp vbpc vmid vpark rng rngb vdd vss
 
 * ==============================================================================
 * Reference diode (sets FS)
@@ -71,6 +71,23 @@ xmm    xm    vmid  vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
 xmc    vmid  vbpc  xm    vdd  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2
 xmjc   vmid  vbnc  ym    vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
 xmj    ym    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
+
+* ==============================================================================
+* Parking level
+* ==============================================================================
+* ncmp must keep the NMOS cascodes on it (gate vbnc) and the PMOS memory
+* cascodes (gate vbpc) in saturation, so it must stay between about
+* vbnc - Vtn and vbpc + |Vtp|. Followers of the two cascode devices at a low
+* current density give both edges, and two equal complementary resistors
+* split the span. vpark drives gates only.
+xkn    vdd   vbnc  kl    vss  sky130_fd_pr__nfet_01v8 w=4  l=1
+xknb   kl    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4  l=1
+xkp    vss   vbpc  kh    kh   sky130_fd_pr__pfet_01v8 w=6  l=1
+xkpb   kh    vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4  l=2
+
+xsplit1 kh    kh    vpark vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4
+xsplit2 vpark vpark kl    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4
+xdecv  vpark vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ==============================================================================
 * Range levels

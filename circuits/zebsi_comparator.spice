@@ -1,90 +1,101 @@
 * ------------------------------------------------------------------------------
 * zebsi_comparator.spice    integrating current comparator
 * ------------------------------------------------------------------------------
-* ncmp and a matched reference node nref are both reset to dump and released
-* together, so the dump level at release cancels and nref never carries the
-* ncmp current.
-* The preamplifier is AC coupled because no input pair fits on vmid at
-* ss/1.62 V, and its NMOS loads are memory devices sampled during reset, which
-* stores the pair offset.
+* ncmp integrates on its own small capacitance, 0.2 pF (low range) to 0.4 pF
+* (high range) with the cells and the subtractor joined. It and a matched
+* reference node nref are reset to dump and released together, so the dump
+* level and the switch charge cancel between them.
+* The preamplifier and the clamp sense ncmp through coupling capacitors whose
+* far plates are zeroed to vss while the cells are away from ncmp (join low).
+* The clamp is therefore already active in clock 5, when the cells join ncmp
+* and the weak reset switch lets ncmp move, and it holds the cells' current
+* before the reset is released.
 
-.subckt zebsi_comparator ncmp dump rst rstb strobe strobeb bit bitb vbn vbnc
-+ vbp vmid rng rngb vdd vss
+.subckt zebsi_comparator ncmp dump rst rstb join strobe strobeb bit bitb vbp vdd vss
 
 * ==============================================================================
 * Reset to dump
 * ==============================================================================
-* Half-width dummies on the opposite phase take back most channel charge
-xs1n   ncmp  rst   dump  vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1p   ncmp  rstb  dump  vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd1n   ncmp  rstb  ncmp  vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1p   ncmp  rst   ncmp  vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Weak on purpose: 3 to 10 kohm, so in clock 5 the clamp takes over any
+* current above a few uA before release. At 0.5 LSB ncmp moves under 1 mV.
+xs1n   ncmp  rst   dump  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1p   ncmp  rstb  dump  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2n   nref  rst   dump  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2p   nref  rstb  dump  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xs2n   nref  rst   dump  vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2p   nref  rstb  dump  vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2n   nref  rstb  nref  vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2p   nref  rst   nref  vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ncmp and nref each get 8 pF, so a full-scale current moves ncmp by about
-* 0.3 V in a clock and the cells' cascodes stay in saturation. A 0.5 LSB
-* input still leaves about 0.6 mV.
-xcint  ncmp  vss   sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-xcref  nref  vss   sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-xcrefl nref  vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Stands in for the outputs of A, B and the subtractor
+xcref  nref  vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* ==============================================================================
+* Zero phase
+* ==============================================================================
+* zero = rst and not join
+xzp1   zn    rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15
+xzp2   zero  join  zn    vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15
+xzn1   zero  rstb  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xzn2   zero  join  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ==============================================================================
 * Input coupling
 * ==============================================================================
-xcc1   ncmp  g1    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcc2   nref  g2    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xg1    g1    rst   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xg2    g2    rst   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcc1   ncmp  g1    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcc2   nref  g2    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg1    g1    zero  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg2    g2    zero  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ==============================================================================
 * Preamplifier
 * ==============================================================================
 xtail  tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=2    nf=2
-xm1    d1    g1    tail  tail  sky130_fd_pr__pfet_01v8 w=16   l=1    nf=2
-xm2    d2    g2    tail  tail  sky130_fd_pr__pfet_01v8 w=16   l=1    nf=2
+xm1    d1    g1    tail  tail  sky130_fd_pr__pfet_01v8 w=4    l=0.5
+xm2    d2    g2    tail  tail  sky130_fd_pr__pfet_01v8 w=4    l=0.5
 
-* A quarter of each load stays a diode to hold the output common mode
-xl1    d1    d1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=2
-xk1    d1    mg1   vss   vss   sky130_fd_pr__nfet_01v8 w=3    l=2
-xw1    mg1   rst   d1    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* An eighth of each load stays a diode to hold the output common mode. The
+* rest is a memory device sampled in the zero phase, which stores the pair
+* offset.
+xl1    d1    d1    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=2
+xk1    d1    mg1   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5  l=2
+xw1    mg1   zero  d1    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xh1    mg1   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-xl2    d2    d2    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=2
-xk2    d2    mg2   vss   vss   sky130_fd_pr__nfet_01v8 w=3    l=2
-xw2    mg2   rst   d2    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl2    d2    d2    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=2
+xk2    d2    mg2   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5  l=2
+xw2    mg2   zero  d2    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xh2    mg2   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ==============================================================================
 * Clamp
 * ==============================================================================
-* A separate small pair senses the coupled gates, so latch kickback on d1 and
-* d2 does not reach the clamp. Each clamp turns on only when the side current
-* of this pair leaves a band around its rest value, which gives a dead zone
-* with no standing current at a zero input.
+* A second pair senses the coupled gates, so latch kickback on d1 and d2
+* does not reach the clamp. The sink turns on when e1 carries less than a
+* third of the tail, the source when it carries more than two thirds. In
+* between neither conducts. The pair's gain and the mirrors of 24 make the
+* knee sharp, and up to 6.7 uA slews each output gate.
 xctl   ct    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=2    nf=2
 xq1    e1    g1    ct    ct    sky130_fd_pr__pfet_01v8 w=4    l=0.5
 xq2    e2    g2    ct    ct    sky130_fd_pr__pfet_01v8 w=4    l=0.5
-xe1    e1    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
-xe2    e2    e2    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
+xe1    e1    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5
+xe2    e2    e2    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5
 
 * sink side
-xms    xs    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=1
-xts    xs    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=2
-xds    xs    xs    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-xcs    ncmp  xs    vss   vss   sky130_fd_pr__nfet_01v8 w=12   l=0.5
+xms    xs    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5
+xts    xs    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=10.7 l=2
+xds    xs    xs    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xcs    ncmp  xs    vss   vss   sky130_fd_pr__nfet_01v8 w=5    l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=11.2
 
 * source side
-xmp    xp    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
-xtp    xp    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=12   l=2
-xdp    xp    xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-xcp    ncmp  xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=32   l=0.5
+xmp    xp    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5
+xtp    xp    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=21.3 l=2    nf=2
+xdp    xp    xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xcp    ncmp  xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=5    l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=11.2
+
+* Lead from ncmp straight to both output gates
+xff1   ncmp  xs    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xff2   ncmp  xp    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * Off copies on nref balance the clamp leakage and capacitance
-xcsd   nref  vss   vss   vss   sky130_fd_pr__nfet_01v8 w=12   l=0.5
-xcpd   nref  vdd   vdd   vdd   sky130_fd_pr__pfet_01v8 w=32   l=0.5
+xcsd   nref  vss   vss   vss   sky130_fd_pr__nfet_01v8 w=10   l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=11.2
+xcpd   nref  vdd   vdd   vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=11.2
 
 * ==============================================================================
 * Latch

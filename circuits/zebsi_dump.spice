@@ -1,12 +1,12 @@
 * ------------------------------------------------------------------------------
-* zebsi_dump.spice    dump-node holder at vmid
+* zebsi_dump.spice    dump-node holder at the parking level
 * ------------------------------------------------------------------------------
-* A shunt regulator. The sense pair compares dump with vmid at the memory
-* device's own operating point, so it keeps its headroom at every corner, and
+* A shunt regulator. The sense pair compares dump with level (vpark from
+* zebsi_bias, the middle of the saturation window of the stacks on ncmp), and
 * a current mirror with a gain of 16 (low range) or 64 (high range) drives the
 * shunt sink. The dump node is the loop's dominant pole.
 
-.subckt zebsi_dump dump vmid vbn vbnc vbp rng rngb vdd vss
+.subckt zebsi_dump dump level vbn vbnc vbp rng rngb vdd vss
 
 * ==============================================================================
 * Standing source
@@ -19,16 +19,15 @@ xsrchs  dump    rngb    srchi   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 * ==============================================================================
 * Sense pair
 * ==============================================================================
-* Sources on vdd: with its gate on vmid, xref runs at the memory device's
-* current density at every corner.
+* Sources on vdd, so the pair keeps its headroom at every corner
 xsense  sense   dump    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
-xref    ctl     vmid    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xref    ctl     level   vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 
 * Second half on the high range only. PMOS switches, because an NMOS one
 * barely conducts at ss/-40 C with its source near 0.75 V.
 xsenseh sensehi dump    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 xsensep sense   rngb    sensehi vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xrefh   refhi   vmid    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xrefh   refhi   level   vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 xrefp   ctl     rngb    refhi   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * Fold into ctl

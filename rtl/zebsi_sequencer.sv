@@ -33,9 +33,9 @@ module zebsi_sequencer (
     localparam int RST    = 15;
     localparam int STROBE = 16;
 
-    localparam logic [16:0] IDLE_CONTROLS = (17'd1 << IN_D) | (17'd1 << GA)  | (17'd1 << GB)
-                                          | (17'd1 << H_D)  | (17'd1 << A_D) | (17'd1 << B_D)
-                                          | (17'd1 << S_D)  | (17'd1 << RST);
+    localparam logic [15:0] IDLE_CONTROLS = (16'd1 << IN_D) | (16'd1 << GA)  | (16'd1 << GB)
+                                          | (16'd1 << H_D)  | (16'd1 << A_D) | (16'd1 << B_D)
+                                          | (16'd1 << S_D)  | (16'd1 << RST);
 
     typedef enum logic [1:0] {
         SAMPLE  = 2'd0,
@@ -85,13 +85,11 @@ module zebsi_sequencer (
     // Control decode for the coming clock
     // =========================================================================
 
-    // The edge that opens c8 takes the comparator directly, c9 reuses the stored bit
+    // The edge that opens c7 registers the bit; c8 and c9 steer the subtractor with it
     logic        deciding;
-    logic        chosen_bit;
-    logic [16:0] controls_next;
+    logic [15:0] controls_next;
 
-    assign deciding   = (phase_next == CONVERT) && (step_next == 4'd7);
-    assign chosen_bit = deciding ? decision : result[0];
+    assign deciding = (phase_next == CONVERT) && (step_next == 4'd6);
 
     always_comb begin
         controls_next = '0;
@@ -138,20 +136,18 @@ module zebsi_sequencer (
                         controls_next[S_D] = 1'b1;
                     end
                     4'd4, 4'd5, 4'd6: begin
-                        controls_next[H_D]    = 1'b1;
-                        controls_next[A_C]    = 1'b1;
-                        controls_next[B_C]    = 1'b1;
-                        controls_next[S_C]    = 1'b1;
-                        controls_next[RST]    = (step_next == 4'd4);
-                        controls_next[STROBE] = (step_next == 4'd6);
+                        controls_next[H_D] = 1'b1;
+                        controls_next[A_C] = 1'b1;
+                        controls_next[B_C] = 1'b1;
+                        controls_next[S_C] = 1'b1;
+                        controls_next[RST] = (step_next != 4'd5);
                     end
                     default: begin
-                        controls_next[GH]     = (step_next == 4'd7);
-                        controls_next[A_H]    = 1'b1;
-                        controls_next[B_H]    = 1'b1;
-                        controls_next[S_H]    = chosen_bit;
-                        controls_next[S_D]    = !chosen_bit;
-                        controls_next[STROBE] = (step_next == 4'd7);
+                        controls_next[GH]  = (step_next == 4'd7);
+                        controls_next[A_H] = 1'b1;
+                        controls_next[B_H] = 1'b1;
+                        controls_next[S_H] = result[0];
+                        controls_next[S_D] = !result[0];
                     end
                 endcase
             end
@@ -164,20 +160,31 @@ module zebsi_sequencer (
     // Registers
     // =========================================================================
 
+    logic [15:0] levels;
+    logic        strobe_window;
+    logic        strobe_armed;
+    logic        strobe_late;
+
+    assign controls = {strobe_late && strobe_window, levels};
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= IDLE;
             step      <= 4'd3;
             bit_count <= 3'd0;
             result    <= 8'd0;
-            controls  <= IDLE_CONTROLS;
+            levels    <= IDLE_CONTROLS;
+            strobe_window <= 1'b0;
+            strobe_armed  <= 1'b0;
             code      <= 8'd0;
             valid     <= 1'b0;
         end else begin
             phase     <= phase_next;
             step      <= step_next;
             bit_count <= bit_count_next;
-            controls  <= controls_next;
+            levels    <= controls_next;
+            strobe_window <= (phase_next == CONVERT) && (step_next == 4'd5 || step_next == 4'd6);
+            strobe_armed  <= (phase_next == CONVERT) && (step_next == 4'd5);
             valid     <= (phase_next == IDLE);
 
             if (deciding)
@@ -187,5 +194,14 @@ module zebsi_sequencer (
                 code <= result;
         end
     end
+
+    // The latch is strobed half way through c6 and released half way
+    // through c7, so the bit is held across the edge that registers it.
+    // strobe_late takes no reset: it copies a reset register one falling
+    // edge later, and strobe_window keeps it off the outputs until then.
+    // A reset on it would fire on the clock input's first transition in
+    // d_cosim and send an undefined output vector.
+    always_ff @(negedge clk)
+        strobe_late <= strobe_armed;
 
 endmodule

@@ -80,7 +80,7 @@ let smoke_errors = 0
 if (frame_start lt 125n) or (frame_start gt 130n)
   let smoke_errors = smoke_errors + 1
 end
-if abs(strobe_clocks - 10) gt 0.01
+if abs(strobe_clocks - 9.5) gt 0.01
   let smoke_errors = smoke_errors + 1
 end
 if abs(decide_clocks - 11) gt 0.01

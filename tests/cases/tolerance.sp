@@ -52,7 +52,7 @@ vhi    hi    0     {vdd}
 vplant pstep 0     pwl(0 {vdd} {frame+3*tclk+2n} {vdd} {frame+3*tclk+3n} 0)
 cplant pstep xcore.xh.g {plant}
 
-xbias  iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd 0 zebsi_bias
+xbias  iref hirange vbn vbnc vbp vbpc vmid vpark rng rngb vdd 0 zebsi_bias
 xdump  dump vmid vbn vbnc vbp rng rngb vdd 0 zebsi_dump
 xdrv   l_in_h l_in_d l_h_d lo lo hi lo lo hi lo lo hi l_gh hi hi lo lo
 +      in_h in_hb in_d in_db h_d h_db a_h a_hb a_c a_cb a_d a_db b_h b_hb b_c b_cb b_d b_db

@@ -29,8 +29,11 @@ module zebsi_sequencer_tb;
     localparam logic [8:0] CYCLE_S_C    = 9'b001110000;
     localparam logic [8:0] CYCLE_S_D    = 9'b000001111;
     localparam logic [8:0] CYCLE_RESULT = 9'b110000000;
-    localparam logic [8:0] CYCLE_RST    = 9'b110011111;
-    localparam logic [8:0] CYCLE_STROBE = 9'b011000000;
+    localparam logic [8:0] CYCLE_RST    = 9'b111011111;
+    // The strobe moves on the falling edge: high from the middle of c6 to
+    // the middle of c7, so after a rising edge it is high in c7 only
+    localparam logic [8:0] CYCLE_STROBE      = 9'b001000000;
+    localparam logic [8:0] CYCLE_STROBE_FALL = 9'b000100000;
 
     // Controls for frame clock n, given the bit decided in this bit cycle
     function automatic logic [16:0] reference(input int n, input logic decided);
@@ -66,6 +69,12 @@ module zebsi_sequencer_tb;
         end
 
         return value;
+    endfunction
+
+    function automatic logic strobe_after_fall(input int n);
+        if (n < 4 || n >= 76)
+            return 1'b0;
+        return CYCLE_STROBE_FALL[(n - 4) % 9];
     endfunction
 
     // =========================================================================
@@ -155,11 +164,8 @@ module zebsi_sequencer_tb;
 
         if (frame_clock >= 4 && frame_clock < 76) begin
             case ((frame_clock - 4) % 9)
-                7: begin
-                    decided_bits[7 - cycle] = sampled;
-                    decided = sampled;
-                end
-                8: decided = decided_bits[7 - cycle];
+                6: decided_bits[7 - cycle] = sampled;
+                7, 8: decided = decided_bits[7 - cycle];
                 default: ;
             endcase
         end
@@ -178,10 +184,13 @@ module zebsi_sequencer_tb;
             check(code === expected_code, $sformatf("code expected %h", expected_code));
         check_steering();
 
-        // Outputs may move only just after the rising edge
+        // Outputs other than the strobe move only just after the rising edge
         snapshot = {valid, code, controls};
         @(negedge clk);
-        check({valid, code, controls} === snapshot, "outputs changed away from the rising edge");
+        #1;
+        check({valid, code, controls[15:0]} === {snapshot[25:17], snapshot[15:0]},
+              "outputs changed away from the rising edge");
+        check(controls[16] === strobe_after_fall(frame_clock), "strobe after the falling edge");
 
         frame_clock = (frame_clock + 1) % FRAME;
     endtask
