@@ -70,20 +70,21 @@ vamin  isrc  iin   0
 * d_cosim lists vector bits MSB first. Icarus cannot step back in time, so
 * every event that reaches the sequencer comes at a time fixed before the
 * run: the clock is a digital source read from a file that the control
-* section writes, and the comparator's bit is taken by a flip-flop on the
-* falling clock edge, half a clock after the strobe clock starts and half a
-* clock before the sequencer reads it. An event made inside an analog time
-* step, which ngspice may reject and retry from an earlier time, makes the
-* Icarus shim report a time reversal.
+* section writes, and the comparator's bit is taken by a flip-flop on a
+* second file clock that rises three quarters into every clock, a quarter
+* clock after the strobe and a quarter clock before the sequencer reads
+* it. An event made inside an analog time step, which ngspice may reject
+* and retry from an earlier time, makes the Icarus shim report a time
+* reversal.
 aclk   [d_clk] clock_source
-* Analog breakpoints 60 and 40 ps before every clock edge keep the last time
-* step into an edge short, so that ngspice rarely rejects a step after the
-* sequencer has seen the edge
+* Analog breakpoints 60 and 40 ps before every clock edge, and 40 and 20 ps
+* before every capture edge, keep the last time step into an edge short, so
+* that ngspice rarely rejects a step after the sequencer has seen the edge
 vbpd   bpn   0     pulse(0 1 {tclk/2-60p} 20p 20p {tclk/4} {tclk/2})
 rbpd   bpn   0     1k
-aninv  d_clk d_clkb clock_invert
+acap   [d_cap] capture_source
 aadc   [bit] [d_bitraw] adc_edge
-abit   d_bitraw d_clkb NULL NULL d_bit NULL bit_capture
+abit   d_bitraw d_cap NULL NULL d_bit NULL bit_capture
 adut   [d_bit d_clk]
 +      [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +       d_strobe d_rst d_s_d d_s_c d_s_h d_b_d d_b_c d_b_h d_a_d d_a_c d_a_h
@@ -97,7 +98,7 @@ adac   [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 .model zebsi_sequencer d_cosim(delay=100p simulation="ivlng" sim_args=["$ROOT/build/rtl/zebsi_cosim.vvp"])
 .model adc_edge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model clock_source d_source(input_file="zebsi_clock.txt")
-.model clock_invert d_inverter(rise_delay=1p fall_delay=1p)
+.model capture_source d_source(input_file="zebsi_capture.txt")
 .model bit_capture d_dff(clk_delay=100p rise_delay=1p fall_delay=1p ic=0)
 .model dac_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 
@@ -110,23 +111,29 @@ xdut   iin iref hirange l_in_h l_in_d l_h_d l_a_h l_a_c l_a_d l_b_h l_b_c l_b_d
 xcbit  bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.save i(vdd) v(xdut.dump) v(xdut.vmid)
+.save i(vdd) v(xdut.dump) v(xdut.vpark)
 .csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count}
 .csparam in0={in0} in1={in1} in2={in2} in3={in3} in4={in4} in5={in5} in6={in6} in7={in7}
 .tran 0.5n {tstart+count*conv+tclk}
 
 .control
 set num_threads=1
-* The bench clock: one line an edge, rising at whole clocks
+* The bench clock: one line an edge, rising at whole clocks. The capture
+* clock is the same a quarter clock later, and rises at its falling edges.
 let edges = 2 * (tstart/tclk + count*80 + 2)
 echo "* bench clock, written by convert.sp" > zebsi_clock.txt
+echo "* bit capture clock, written by convert.sp" > zebsi_capture.txt
+echo "0 1s" >> zebsi_capture.txt
 let k = 0
 while k < edges
   let te = k * tclk / 2
+  let tc = te + tclk / 4
   if k - 2*floor(k/2) eq 0
     echo "$&te 1s" >> zebsi_clock.txt
+    echo "$&tc 0s" >> zebsi_capture.txt
   else
     echo "$&te 0s" >> zebsi_clock.txt
+    echo "$&tc 1s" >> zebsi_capture.txt
   end
   let k = k + 1
 end
@@ -173,7 +180,7 @@ meas tran isupply avg i(vdd) from=$&t1 to=$&t2
 let power = -isupply * vddv * 1000
 echo "power_mw = $&power"
 
-let excursion = 1000 * abs(v(xdut.dump) - v(xdut.vmid))
+let excursion = 1000 * abs(v(xdut.dump) - v(xdut.vpark))
 meas tran dump_mv max excursion from=$&t1 to=$&t2
 echo "dump_excursion_mv = $&dump_mv"
 .endc
