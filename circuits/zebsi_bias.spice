@@ -75,19 +75,22 @@ xmj    ym    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
 * ==============================================================================
 * Parking level
 * ==============================================================================
-* ncmp must keep the NMOS cascodes on it (gate vbnc) and the PMOS memory
-* cascodes (gate vbpc) in saturation, so it must stay between about
-* vbnc - Vtn and vbpc + |Vtp|. Followers of the two cascode devices at a low
-* current density give both edges, and two equal complementary resistors
-* split the span. vpark drives gates only.
-xkn    vdd   vbnc  kl    vss  sky130_fd_pr__nfet_01v8 w=4  l=1
-xknb   kl    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4  l=1
-xkp    vss   vbpc  kh    kh   sky130_fd_pr__pfet_01v8 w=6  l=1
-xkpb   kh    vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4  l=2
+* ncmp and the dump node must keep the NMOS cascodes on them (gate vbnc) in
+* saturation and the NMOS halves of the steering switches (gate vdd) on. The
+* PMOS halves are off at these levels at ss/1.62 V, and the PMOS memory
+* cascodes leave saturation only higher up. Followers of an NMOS cascode and
+* of a switch give the two edges, and two equal NMOS diodes split the span.
+* Each diode has its body on its own source (an isolated p-well in deep
+* n-well), so body effect does not pull the split low. At ss_cold the diodes
+* carry only picoamps, so vpark drives gates only and has its own capacitor.
+xkn    vdd   vbnc  kl    vss  sky130_fd_pr__nfet_01v8 w=4    l=1
+xknb   kl    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1
+xks    vdd   vdd   kh    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15
+xksb   kh    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1
 
-xsplit1 kh    kh    vpark vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4
-xsplit2 vpark vpark kl    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4
-xdecv  vpark vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsplit1 kh    kh    vpark vpark sky130_fd_pr__nfet_01v8 w=2 l=0.5
+xsplit2 vpark vpark kl    kl    sky130_fd_pr__nfet_01v8 w=2 l=0.5
+xdecv  vpark vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ==============================================================================
 * Range levels

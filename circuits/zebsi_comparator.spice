@@ -69,33 +69,44 @@ xh2    mg2   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * A second pair senses the coupled gates, so latch kickback on d1 and d2
 * does not reach the clamp. The sink turns on when e1 carries less than a
 * third of the tail, the source when it carries more than two thirds. In
-* between neither conducts. The pair's gain and the mirrors of 24 make the
-* knee sharp, and up to 6.7 uA slews each output gate.
+* between neither output conducts. The gain of the pair and the mirrors of
+* 17 make the knee sharp, and up to 6.7 uA slews each output gate.
 xctl   ct    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=2    nf=2
 xq1    e1    g1    ct    ct    sky130_fd_pr__pfet_01v8 w=4    l=0.5
 xq2    e2    g2    ct    ct    sky130_fd_pr__pfet_01v8 w=4    l=0.5
-xe1    e1    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5
-xe2    e2    e2    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5
+xe1    e1    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=1
+xe2    e2    e2    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=1
 
 * sink side
-xms    xs    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5
+xms    xs    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
 xts    xs    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=10.7 l=2
-xds    xs    xs    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xcs    ncmp  xs    vss   vss   sky130_fd_pr__nfet_01v8 w=5    l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=11.2
+xds    xs    xs    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+xcs    ncmp  xs    vss   vss   sky130_fd_pr__nfet_01v8 w=7    l=0.35 nf=2 ad=1.02 as=2.03 pd=7.6 ps=8.2
 
 * source side
-xmp    xp    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5
+xmp    xp    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
 xtp    xp    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=21.3 l=2    nf=2
-xdp    xp    xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xcp    ncmp  xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=5    l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=11.2
+xdp    xp    xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
+xcp    ncmp  xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=7    l=0.35 nf=2 ad=1.02 as=2.03 pd=7.6 ps=8.2
 
 * Lead from ncmp straight to both output gates
 xff1   ncmp  xs    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xff2   ncmp  xp    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* Off copies on nref balance the clamp leakage and capacitance
-xcsd   nref  vss   vss   vss   sky130_fd_pr__nfet_01v8 w=10   l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=11.2
-xcpd   nref  vdd   vdd   vdd   sky130_fd_pr__pfet_01v8 w=10   l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=11.2
+* Off copies on nref. Their gates sit at the idle levels of xs and xp,
+* copied by a replica of one clamp side at the pair's balance current, so
+* that they leak as much as the real outputs at ff_hot.
+xcsd   nref  xsr   vss   vss   sky130_fd_pr__nfet_01v8 w=7    l=0.35 nf=2 ad=1.02 as=2.03 pd=7.6 ps=8.2
+xcpd   nref  xpr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=7    l=0.35 nf=2 ad=1.02 as=2.03 pd=7.6 ps=8.2
+
+xer0   er    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8    l=2
+xer    er    er    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=1
+xmsr   xsr   er    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
+xtsr   xsr   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=10.7 l=2
+xdsr   xsr   xsr   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+xmpr   xpr   er    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
+xtpr   xpr   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=21.3 l=2    nf=2
+xdpr   xpr   xpr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
 
 * ==============================================================================
 * Latch

@@ -19,20 +19,23 @@ xsrchs  dump    rngb    srchi   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 * ==============================================================================
 * Sense pair
 * ==============================================================================
-* NMOS pair on a tail from vbn. level sits 0.7 to 0.9 V, too high for a PMOS
-* gate at ss/1.62 V, and the tail keeps the pair current the same at every
-* corner and on both ranges.
-xtail   st      vbn     vss     vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
-xsense  sense   dump    st      vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5
-xref    refd    level   st      vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5
+* PMOS pair on a tail from vbp. At ss/1.62 V the tail sits in triode and the
+* sources ride near vdd; at ff_hot, where level leaves the pair far more
+* overdrive, the tail caps its current at 10 uA.
+xtail   pa      vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+xsense  sense   dump    pa      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xref    ctl     level   pa      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 
-* Fold into ctl: the dump side sources, the level side sinks
-xfold   sense   sense   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1
-xfoldm  ctl     sense   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1
-xrefp   refd    refd    vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1
-xrefm   rsink   refd    vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1
-xrsd    rsink   rsink   vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=1
-xrsm    ctl     rsink   vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=1
+* Second half on the high range only. PMOS switches, because an NMOS one
+* barely conducts at ss/-40 C with its source near 0.75 V.
+xsenseh sensehi dump    pa      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xsensep sense   rngb    sensehi vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xrefh   refhi   level   pa      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xrefp   ctl     rngb    refhi   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
+
+* Fold into ctl
+xfold   sense   sense   vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=1
+xfoldm  ctl     sense   vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * Sets the shunt standing current at zero load (about 1 uA, 1/64 of 1.5 FS high)
 xbase   ctl     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=2
