@@ -9,11 +9,15 @@ zebsi comparator decisions at plus and minus 0.5 LSB, driven from the core
 * bench current r instead, so ncmp receives 2r - FS in the next cycle.
 *
 * The first transient holds the reset through clock 6 and reads the current
-* that the cells deliver into ncmp on a meter. The second one adds a bench
-* source on ncmp that trims each 0.5 LSB decision to exactly plus or minus
-* 0.5 LSB; the run keeps its mismatch sample across the reset. The same
-* source adds one more FS to two full-scale cycles, so the clamp also sees
-* plus and minus 2 FS.
+* that the cells deliver into ncmp on a meter (vmeter, between the cells and
+* the comparator). The second one adds a bench source on ncmp that trims
+* each 0.5 LSB decision to exactly plus or minus 0.5 LSB; the run keeps its
+* mismatch sample across the reset. The same source adds one more FS to two
+* full-scale cycles, so the clamp also sees plus and minus 2 FS.
+*
+* ncmp_cap_pf is the trimmed 0.5 LSB charge from an eighth of a clock after
+* release to the strobe over the mean ncmp - nref ramp of the four 0.5 LSB
+* cycles, signs folded, so a common drift cancels.
 
 .include ../circuits/zebsi_bias.spice
 .include ../circuits/zebsi_dump.spice
@@ -253,6 +257,8 @@ while k < 8
     quit 1
   end
   let said = tbit lt tbitb
+  let took = 1e9*(first - trel)
+  echo "cycle $&k: bit $&said after $&took ns"
   if said ne expect[k]
     let wrong = wrong + 1
   end
@@ -301,34 +307,24 @@ while k < 8
   let on = (time gt t0+6*period) * (time lt t0+9*period)
   let least = 10
   let this = vecmin(@m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xcore.xa.xm1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xcore.xa.xmc1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xcore.xa.xj1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xcore.xa.xjc1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xcore.xb.xm1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xb.xm1.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xcore.xb.xm1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xcore.xb.xmc1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xb.xmc1.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xcore.xb.xmc1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xcore.xb.xj1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xb.xj1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xcore.xb.xj1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xcore.xb.xjc1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xb.xjc1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xcore.xb.xjc1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xsub.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xsub.xm1 $&this"
   let least = min(least, this)
   let this = vecmin(@m.xsub.xc1.msky130_fd_pr__nfet_01v8[vds] - @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  echo "cycle $&k: xsub.xc1 $&this"
   let least = min(least, this)
   let margin[k] = least
   echo "cycle $&k: least margin $&least V"

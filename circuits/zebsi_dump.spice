@@ -53,9 +53,11 @@ xsinkhs sinkhi  rng     vss     vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4
 * ==============================================================================
 * Dump capacitance
 * ==============================================================================
-* The loop's crossover is gain over this capacitance. About 3.7 pF on the low
-* range and 18 pF on the high range keep the phase margin above 45 degrees.
-xcap    dump    vss     sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+* The loop's crossover is gain over this capacitance. About 7.4 pF on the low
+* range and 22 pF on the high range keep the phase margin above 45 degrees,
+* and the low-range part also takes the charge that ncmp returns at each
+* reset (up to about 0.12 pC after a full-scale decision).
+xcap    dump    vss     sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 xcaph   dump    caphi   sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 xcaphs  caphi   rng     vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends zebsi_dump

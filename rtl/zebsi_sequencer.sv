@@ -169,23 +169,23 @@ module zebsi_sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase     <= IDLE;
-            step      <= 4'd3;
-            bit_count <= 3'd0;
-            result    <= 8'd0;
-            levels    <= IDLE_CONTROLS;
+            phase         <= IDLE;
+            step          <= 4'd3;
+            bit_count     <= 3'd0;
+            result        <= 8'd0;
+            levels        <= IDLE_CONTROLS;
             strobe_window <= 1'b0;
             strobe_armed  <= 1'b0;
-            code      <= 8'd0;
-            valid     <= 1'b0;
+            code          <= 8'd0;
+            valid         <= 1'b0;
         end else begin
-            phase     <= phase_next;
-            step      <= step_next;
-            bit_count <= bit_count_next;
-            levels    <= controls_next;
+            phase         <= phase_next;
+            step          <= step_next;
+            bit_count     <= bit_count_next;
+            levels        <= controls_next;
             strobe_window <= (phase_next == CONVERT) && (step_next == 4'd5 || step_next == 4'd6);
             strobe_armed  <= (phase_next == CONVERT) && (step_next == 4'd5);
-            valid     <= (phase_next == IDLE);
+            valid         <= (phase_next == IDLE);
 
             if (deciding)
                 result <= {result[6:0], decision};
