@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * zebsi_comparator.spice    integrating current comparator
 * ------------------------------------------------------------------------------
-* ncmp integrates on its own small capacitance, 0.2 pF (low range) to 0.4 pF
-* (high range) with the cells and the subtractor joined. It and a matched
+* ncmp integrates on its own small capacitance, about 0.2 pF with the cells
+* and the subtractor joined. It and a matched
 * reference node nref are reset to dump and released together, so the dump
 * level and the switch charge cancel between them.
 * The preamplifier and the clamp sense ncmp through coupling capacitors whose

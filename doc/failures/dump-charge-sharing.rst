@@ -10,4 +10,10 @@ Cause
     is joined to the dump node and shares about 2.4 pC with it.
 
 Fix
-    Open. It stands in signoff/pending under dump_hold.
+    First attempt: ncmp now carries about 0.2 pF, so a reset returns at most
+    about 0.12 pC, and the dump holder holds the dump node at vpark. The
+    convert bench at tt read 32.8 mV (high range) and 55.7 mV (low range)
+    against vpark. Second attempt: the low-range dump capacitance went from
+    3.7 pF to 7.4 pF, which left dump_step unchanged (34.3 mV worst) and gave
+    52.5 mV on the low range. The low-range miss stays in signoff/pending
+    under dump_hold.
