@@ -15,5 +15,10 @@ Fix
     convert bench at tt read 32.8 mV (high range) and 55.7 mV (low range)
     against vpark. Second attempt: the low-range dump capacitance went from
     3.7 pF to 7.4 pF, which left dump_step unchanged (34.3 mV worst) and gave
-    52.5 mV on the low range. The low-range miss stays in signoff/pending
-    under dump_hold.
+    52.5 mV on the low range. The rest is not reset charge: a short
+    low-range run at tt shows the dump node 44 mV above vpark through the
+    four sampling clocks of each frame, where A and B sit on the dump node
+    with their gates closed and pull it toward their own sampling voltage,
+    near vmid. B does the same in clocks 1 and 2 of every bit cycle. Opening
+    those gates while the cells are parked is a sequencer change not made
+    here. The low-range miss stays in signoff/pending under dump_hold.
