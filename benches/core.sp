@@ -22,7 +22,7 @@ vdd    vdd   0     {vdd}
 iref   vdd   iref  10u
 vrng   rsrc  0     {hirange*vdd}
 rrng   rsrc  hirange 50
-xbias  iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd 0 zebsi_bias
+xbias  iref hirange vbn vbnc vbp vbpc vmid vpark rng rngb vdd 0 zebsi_bias
 
 * ==============================================================================
 * Input: -0.25, 0, 0.5, 1.0 and 1.25 FS, one a frame

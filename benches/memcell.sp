@@ -67,8 +67,8 @@ vhi    hi    0     {vdd}
 * ==============================================================================
 * Converter blocks
 * ==============================================================================
-xbias  iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd 0 zebsi_bias
-xdump  dump vmid vbn vbnc vbp rng rngb vdd 0 zebsi_dump
+xbias  iref hirange vbn vbnc vbp vbpc vmid vpark rng rngb vdd 0 zebsi_bias
+xdump  dump vpark vbn vbnc vbp rng rngb vdd 0 zebsi_dump
 xdrv   l_in_h l_in_d l_h_d l_a_h l_a_c l_a_d lo lo hi lo lo hi l_gh l_ga hi lo lo
 +      in_h in_hb in_d in_db h_d h_db a_h a_hb a_c a_cb a_d a_db b_h b_hb b_c b_cb b_d b_db
 +      s_h s_hb s_c s_cb s_d s_db gh ghb ga gab gb gbb rst rstb strobe strobeb vdd 0 zebsi_drivers

@@ -4,7 +4,7 @@
 * The bias voltages are the same on both ranges. Each block scales its own
 * current by switching unit legs, so only the range levels come out of here.
 
-.subckt zebsi_bias iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd vss
+.subckt zebsi_bias iref hirange vbn vbnc vbp vbpc vmid vpark rng rngb vdd vss
 
 * ==============================================================================
 * Reference diode (sets FS)
@@ -71,6 +71,26 @@ xmm    xm    vmid  vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
 xmc    vmid  vbpc  xm    vdd  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2
 xmjc   vmid  vbnc  ym    vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
 xmj    ym    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
+
+* ==============================================================================
+* Parking level
+* ==============================================================================
+* ncmp and the dump node must keep the NMOS cascodes on them (gate vbnc) in
+* saturation and the NMOS halves of the steering switches (gate vdd) on. The
+* PMOS halves are off at these levels at ss/1.62 V, and the PMOS memory
+* cascodes leave saturation only higher up. Followers of an NMOS cascode and
+* of a switch give the two edges, and two equal NMOS diodes split the span.
+* Each diode has its body on its own source (an isolated p-well in deep
+* n-well), so body effect does not pull the split low. At ss_cold the diodes
+* carry only picoamps, so vpark drives gates only and has its own capacitor.
+xkn    vdd   vbnc  kl    vss  sky130_fd_pr__nfet_01v8 w=4    l=1
+xknb   kl    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1
+xks    vdd   vdd   kh    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15
+xksb   kh    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1
+
+xsplit1 kh    kh    vpark vpark sky130_fd_pr__nfet_01v8 w=2 l=0.5
+xsplit2 vpark vpark kl    kl    sky130_fd_pr__nfet_01v8 w=2 l=0.5
+xdecv  vpark vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ==============================================================================
 * Range levels

@@ -1,12 +1,12 @@
 * ------------------------------------------------------------------------------
-* zebsi_dump.spice    dump-node holder at vmid
+* zebsi_dump.spice    dump-node holder at the parking level
 * ------------------------------------------------------------------------------
-* A shunt regulator. The sense pair compares dump with vmid at the memory
-* device's own operating point, so it keeps its headroom at every corner, and
+* A shunt regulator. The sense pair compares dump with level (vpark from
+* zebsi_bias, the middle of the saturation window of the stacks on ncmp), and
 * a current mirror with a gain of 16 (low range) or 64 (high range) drives the
 * shunt sink. The dump node is the loop's dominant pole.
 
-.subckt zebsi_dump dump vmid vbn vbnc vbp rng rngb vdd vss
+.subckt zebsi_dump dump level vbn vbnc vbp rng rngb vdd vss
 
 * ==============================================================================
 * Standing source
@@ -19,16 +19,18 @@ xsrchs  dump    rngb    srchi   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 * ==============================================================================
 * Sense pair
 * ==============================================================================
-* Sources on vdd: with its gate on vmid, xref runs at the memory device's
-* current density at every corner.
-xsense  sense   dump    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
-xref    ctl     vmid    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+* PMOS pair on a tail from vbp. At ss/1.62 V the tail sits in triode and the
+* sources ride near vdd; at ff_hot, where level leaves the pair far more
+* overdrive, the tail caps its current at 10 uA.
+xtail   pa      vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+xsense  sense   dump    pa      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xref    ctl     level   pa      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 
 * Second half on the high range only. PMOS switches, because an NMOS one
 * barely conducts at ss/-40 C with its source near 0.75 V.
-xsenseh sensehi dump    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xsenseh sensehi dump    pa      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 xsensep sense   rngb    sensehi vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xrefh   refhi   vmid    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xrefh   refhi   level   pa      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 xrefp   ctl     rngb    refhi   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * Fold into ctl
@@ -51,9 +53,11 @@ xsinkhs sinkhi  rng     vss     vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4
 * ==============================================================================
 * Dump capacitance
 * ==============================================================================
-* The loop's crossover is gain over this capacitance. About 3.7 pF on the low
-* range and 18 pF on the high range keep the phase margin above 45 degrees.
-xcap    dump    vss     sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+* The loop's crossover is gain over this capacitance. About 7.4 pF on the low
+* range and 22 pF on the high range keep the phase margin above 45 degrees,
+* and the low-range part also takes the charge that ncmp returns at each
+* reset (up to about 0.12 pC after a full-scale decision).
+xcap    dump    vss     sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 xcaph   dump    caphi   sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 xcaphs  caphi   rng     vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends zebsi_dump
