@@ -97,7 +97,7 @@ vamc   mc2   ncmp  0
 emeas2 mc2   0     vmid 0 1
 
 .csparam tclk={tclk} frame={frame} fs={fs}
-.tran 0.1n {3*frame}
+.tran {tclk/50} {3*frame} 0 {tclk/50}
 
 .control
 set num_threads=1

@@ -89,12 +89,30 @@ vamc   mc2   ncmp  0
 emeas2 mc2   0     vmid 0 1
 
 .csparam tclk={tclk} frame={frame} fs={fs}
-.tran 0.1n {5*frame}
+.tran {tclk/50} {5*frame} 0 {tclk/50}
+
+* Ammeters, the stacks of H and A (leg 1) and their gate switches
+.save vamin#branch vamh#branch vamc#branch @m.xcore.xh.xm1.msky130_fd_pr__pfet_01v8[vds]
++ @m.xcore.xh.xm1.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xh.xmc1.msky130_fd_pr__pfet_01v8[vds]
++ @m.xcore.xh.xmc1.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xh.xj1.msky130_fd_pr__nfet_01v8[vds]
++ @m.xcore.xh.xj1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xh.xjc1.msky130_fd_pr__nfet_01v8[vds]
++ @m.xcore.xh.xjc1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xh.xsn.msky130_fd_pr__nfet_01v8[vgs]
++ @m.xcore.xh.xsn.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xh.xsp.msky130_fd_pr__pfet_01v8[vgs]
++ @m.xcore.xh.xsp.msky130_fd_pr__pfet_01v8[vth] @m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vds]
++ @m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vds]
++ @m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vds]
++ @m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vds]
++ @m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xa.xsn.msky130_fd_pr__nfet_01v8[vgs]
++ @m.xcore.xa.xsn.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xa.xsp.msky130_fd_pr__pfet_01v8[vgs]
++ @m.xcore.xa.xsp.msky130_fd_pr__pfet_01v8[vth]
 
 .control
 set num_threads=1
 run
-let n = 0
+
+* ==============================================================================
+* Held-current error
+* ==============================================================================
 let worst = 0
 foreach k 0 1 2 3 4
   let t0 = $k * frame
@@ -113,5 +131,67 @@ foreach k 0 1 2 3 4
   let worst = max(worst, max(abs(eh), abs(ea)))
 end
 echo "transmission_error_pct = $&worst"
+
+* ==============================================================================
+* Headroom and switch overdrive
+* ==============================================================================
+* Frame 0 (input -0.25 FS) has H carrying 2.25 FS and A 0.75 FS, frame 4
+* (1.25 FS) the reverse. Each stack is read at the end of its sampling
+* clock and while it delivers; a gate switch counts only while it samples,
+* where the better of its two devices must keep the overdrive.
+let h_memory = abs(@m.xcore.xh.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xh.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let h_cascode = abs(@m.xcore.xh.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xh.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+let h_source = abs(@m.xcore.xh.xj1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xh.xj1.msky130_fd_pr__nfet_01v8[vdsat])
+let h_jcascode = abs(@m.xcore.xh.xjc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xh.xjc1.msky130_fd_pr__nfet_01v8[vdsat])
+let h_swn = @m.xcore.xh.xsn.msky130_fd_pr__nfet_01v8[vgs] - @m.xcore.xh.xsn.msky130_fd_pr__nfet_01v8[vth]
+let h_swp = @m.xcore.xh.xsp.msky130_fd_pr__pfet_01v8[vgs] - @m.xcore.xh.xsp.msky130_fd_pr__pfet_01v8[vth]
+let a_memory = abs(@m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let a_cascode = abs(@m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+let a_source = abs(@m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vdsat])
+let a_jcascode = abs(@m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vdsat])
+let a_swn = @m.xcore.xa.xsn.msky130_fd_pr__nfet_01v8[vgs] - @m.xcore.xa.xsn.msky130_fd_pr__nfet_01v8[vth]
+let a_swp = @m.xcore.xa.xsp.msky130_fd_pr__pfet_01v8[vgs] - @m.xcore.xa.xsp.msky130_fd_pr__pfet_01v8[vth]
+let margin = 1e6
+let overdrive = 1e6
+foreach k 0 4
+  let t0 = $k * frame
+
+  * H, then A
+  let ts = t0 + 2.9*tclk
+  let td = t0 + 5.5*tclk
+  foreach stack h_memory h_cascode h_source h_jcascode
+    meas tran ms find $stack at=$&ts
+    meas tran md find $stack at=$&td
+    let ms = 1000*ms
+    let md = 1000*md
+    echo "frame $k $stack: vds-vdsat sampling $&ms mV delivering $&md mV"
+    let margin = min(margin, min(ms, md))
+  end
+  meas tran on find h_swn at=$&ts
+  meas tran op find h_swp at=$&ts
+  let on = 1000*on
+  let op = 1000*op
+  echo "frame $k h gate switch: overdrive nmos $&on mV pmos $&op mV"
+  let overdrive = min(overdrive, max(on, op))
+
+  let ts = t0 + 6.9*tclk
+  let td = t0 + 8.75*tclk
+  foreach stack a_memory a_cascode a_source a_jcascode
+    meas tran ms find $stack at=$&ts
+    meas tran md find $stack at=$&td
+    let ms = 1000*ms
+    let md = 1000*md
+    echo "frame $k $stack: vds-vdsat sampling $&ms mV delivering $&md mV"
+    let margin = min(margin, min(ms, md))
+  end
+  meas tran on find a_swn at=$&ts
+  meas tran op find a_swp at=$&ts
+  let on = 1000*on
+  let op = 1000*op
+  echo "frame $k a gate switch: overdrive nmos $&on mV pmos $&op mV"
+  let overdrive = min(overdrive, max(on, op))
+end
+echo "min_vdsat_margin_mv = $&margin"
+echo "min_switch_overdrive_mv = $&overdrive"
 .endc
 .end

@@ -11,8 +11,7 @@
 * Memory legs
 * ==============================================================================
 * Wide PMOS in weak inversion (W/L 96) to keep Vsg low for the headroom of
-* the NMOS stack; l=1 for output resistance and matching. The headroom at
-* ss_cold and 1.62 V is not yet checked (memcell misses there, high range).
+* the NMOS stack; l=1 for output resistance and matching
 xm1    x1    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
 xm2    x2    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
 xm3    x3    g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
@@ -41,11 +40,13 @@ xjc4   d     nc    y4    vss  sky130_fd_pr__nfet_01v8 w={16*jlegs} l=1 nf={2*jle
 * Range legs
 * ==============================================================================
 * Legs 2 to 4 get their cascode bias on the high range and are cut at the
-* cascode gate on the low range.
+* cascode gate on the low range. At ss, 1.62 V and -40 C the NMOS that passes
+* vbnc is barely on, and a narrow one let the drain swing kick nc for
+* microseconds, so it is 8.4 um wide.
 xpcn   pc    rng   vbpc  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xpcp   pc    rngb  vbpc  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xpcu   pc    rng   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xncn   nc    rng   vbnc  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xncn   nc    rng   vbnc  vss  sky130_fd_pr__nfet_01v8 w=8.4  l=0.15
 xncp   nc    rngb  vbnc  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xncd   nc    rngb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
