@@ -32,9 +32,16 @@ Attempt 1
     0.058%, and one doubling sample at tt went from 0.153% to 0.176%. The
     kicks had been cancelling about half of A's error at 2.25 FS carried.
     The change is not adopted, because it takes memcell_transmission from
-    under half its limit to 86% of it. The error that the kicks were
-    hiding, most likely charge injection from the gate switch, is the
-    term to reduce first.
+    under half its limit to 86% of it.
+
+    The error that the kicks were hiding is charge injection. With the
+    attempt's lines, the memcell bench at tt on the high range gave A
+    +0.27% FS at 2.25 FS carried without the dummies, -0.13% with them and
+    -0.53% with doubled dummies, and +0.19%, +0.05% and -0.10% at 0.75 FS.
+    The one-finger dummy overcompensates at the high end of the range and
+    undercompensates at the low end, so the residual moves with the cell's
+    gm. Removing the PMOS half of the gate switch changed nothing at tt.
+    This residual is the term to reduce before the lines are made stiffer.
 
 Fix
     Open. It stands as a listed miss.
