@@ -42,17 +42,15 @@ vghb   p2    0     pwl(0 0 {4*tclk} 0 {4*tclk+edge} {vdd})
 r1     p1    gh    50
 r2     p2    ghb   50
 
-* The comparator's reset holds ncmp on the dump node while idle
-encmp  ncmp  0     dump  0  1
-
 * ==============================================================================
 * Converter blocks
 * ==============================================================================
 xbias  iref hirange vbn vbnc vbp vbpc vmid rng rngb vdd 0 zebsi_bias
 xdump  dump vmid vbn vbnc vbp rng rngb vdd 0 zebsi_dump
-xcore  nin nh ncmp dump gh ghb hi lo hi lo lo hi hi lo hi lo lo hi lo hi hi lo
+* ncmp is tied to the dump node, as the comparator's reset holds it in idle
+xcore  nin nh dump dump gh ghb hi lo hi lo lo hi hi lo hi lo lo hi lo hi hi lo
 +      lo hi lo hi hi lo vbn vbnc vbpc rng rngb vdd 0 zebsi_core
-xsub   nh ncmp dump lo hi lo hi hi lo iref vbnc rng rngb vdd 0 zebsi_subtractor
+xsub   nh dump dump lo hi lo hi hi lo iref vbnc rng rngb vdd 0 zebsi_subtractor
 
 .csparam tclk={tclk} fs={fs}
 .tran {tclk/50} {12*tclk} 0 {tclk/50}
