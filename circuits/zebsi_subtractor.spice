@@ -23,7 +23,9 @@ xc4    o     nc    y4    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
 * ==============================================================================
 * Range legs
 * ==============================================================================
-xncn   nc    rng   vbnc  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* Wide for the same reason as in zebsi_memcell: at ss and -40 C a narrow
+* switch leaves nc floating, and each output step kicks it for microseconds.
+xncn   nc    rng   vbnc  vss  sky130_fd_pr__nfet_01v8 w=8.4  l=0.15
 xncp   nc    rngb  vbnc  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xncd   nc    rngb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 

@@ -28,3 +28,10 @@ Fix
     l=0.15). The memcell bench then gave 0.045% FS at ss_cold on the high
     range. A width of 4.2 um gave 0.17%, and widening the PMOS beside it as
     well changed nothing.
+
+    zebsi_subtractor has the same switch on its own nc. In a scratch deck
+    at ss_cold on the high range, a 37 mV step of its output left the
+    current 0.19% FS low one clock later with the narrow switch and 0.04%
+    high with an 8.4 um one, settled within four clocks. Its xncn is 8.4 um
+    wide as well. The memcell bench moved from 0.045% to 0.043% at ss_cold
+    on the high range, and the subtractor bench did not change.
