@@ -18,9 +18,11 @@ xdecs  iref  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ==============================================================================
 * Cascode gate
 * ==============================================================================
-* Narrow long diode: one Vgs of the cascode plus about 0.2 V for the unit device
-xnc    vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
-xpnc   vbnc  vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+* Narrow long diode: one Vgs of the cascode plus about 0.2 V for the unit device.
+* Four narrow fingers at four unit currents keep that level at a quarter of
+* the impedance, because every drain step of a cell kicks this line.
+xnc    vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4
+xpnc   vbnc  vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8
 * Every cascode gate of the converter hangs on this line
 xdecc  vbnc  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -48,19 +50,21 @@ xcfb   vbpf  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ==============================================================================
 * J unit-leg gate
 * ==============================================================================
-xpn    vbn   vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
-xnjc   vbn   vbnc  nj    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
-xnj    nj    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+* Two unit legs, for half the impedance of one
+xpn    vbn   vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4
+xnjc   vbn   vbnc  nj    vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
+xnj    nj    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 xdecn  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ==============================================================================
 * Memory cascode gate
 * ==============================================================================
-* Narrow diode at 10 uA leaves the memory device about 0.25 V of
-* drain-source voltage at 2.25 FS carried, at every corner.
-xpcb   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=1
-xnpcc  vbpc  vbnc  npc   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
-xnpc   npc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+* Narrow diode leaves the memory device about 0.25 V of drain-source voltage
+* at 2.25 FS carried, at every corner. Two fingers at two unit currents halve
+* the line's impedance at the same level.
+xpcb   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
+xnpcc  vbpc  vbnc  npc   vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
+xnpc   npc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 xdecp  vbpc  vdd   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ==============================================================================

@@ -21,27 +21,31 @@ Cause
     0.01% over the node's swing, so the cell's own settling and output
     resistance are not the cause.
 
-Attempt 1
-    The three line generators were given lower impedance at the same
-    current density: xpcb w=3 nf=2, xnpcc and xnpc w=32 nf=4 (twice the
-    current), xnc w=8 nf=4 and xpnc w=64 nf=8 (four times), xpn, xnjc and
-    xnj w=32 nf=4 (twice). That is about 50 uA more supply current. The
-    settling change fell to 0.0025% (tt), 0.0083% (ss_cold) and 0.0010%
-    (ff_hot). The memcell bench on the high range then gave 0.129% (tt),
-    0.066% (ss_cold) and 0.116% (ff_hot) instead of 0.064%, 0.045% and
-    0.058%, and one doubling sample at tt went from 0.153% to 0.176%. The
-    kicks had been cancelling about half of A's error at 2.25 FS carried.
-    The change is not adopted, because it takes memcell_transmission from
-    under half its limit to 86% of it.
+Fix
+    The three line generators have lower impedance at the same current
+    density: xpcb w=3 nf=2, xnpcc and xnpc w=32 nf=4 (twice the current),
+    xnc w=8 nf=4 and xpnc w=64 nf=8 (four times), xpn, xnjc and xnj w=32
+    nf=4 (twice). That is about 50 uA more supply current (0.758 mW at tt
+    on the high range in the convert deck). The settling change fell to
+    0.0024% (tt), 0.0011% (ss_cold) and 0.0008% (ff_hot).
 
+    The kicks had been cancelling about half of A's error at 2.25 FS
+    carried, so the memcell bench on the high range now gives 0.129% (tt),
+    0.067% (ss_cold) and 0.116% (ff_hot) instead of 0.064%, 0.045% and
+    0.058%. The doubling bench gives 0.176% at worst (tt, high range). The
+    converter gained from the change: with the range-leg switches of
+    range-leg-cascode-gate alone, the eight test inputs at ss_cold on the
+    high range converted within 3 LSB, and with the stiffer lines within
+    1 LSB at ss_cold, tt and ff_hot (scratch copies of the convert deck,
+    high range only).
+
+Residual
     The error that the kicks were hiding is charge injection. With the
-    attempt's lines, the memcell bench at tt on the high range gave A
-    +0.27% FS at 2.25 FS carried without the dummies, -0.13% with them and
-    -0.53% with doubled dummies, and +0.19%, +0.05% and -0.10% at 0.75 FS.
-    The one-finger dummy overcompensates at the high end of the range and
+    stiffer lines, the memcell bench at tt on the high range gave A +0.27%
+    FS at 2.25 FS carried without the dummies, -0.13% with them and -0.53%
+    with doubled dummies, and +0.19%, +0.05% and -0.10% at 0.75 FS. The
+    one-finger dummy overcompensates at the high end of the range and
     undercompensates at the low end, so the residual moves with the cell's
     gm. Removing the PMOS half of the gate switch changed nothing at tt.
-    This residual is the term to reduce before the lines are made stiffer.
-
-Fix
-    Open. It stands as a listed miss.
+    This residual is the term to reduce next; it uses 86% of
+    memcell_transmission at tt.

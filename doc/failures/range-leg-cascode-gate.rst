@@ -35,3 +35,10 @@ Fix
     high with an 8.4 um one, settled within four clocks. Its xncn is 8.4 um
     wide as well. The memcell bench moved from 0.045% to 0.043% at ss_cold
     on the high range, and the subtractor bench did not change.
+
+    Tying nc firmly to vbnc also passes each drain step on to the shared
+    vbnc line. In scratch copies of the convert deck at ss_cold on the high
+    range, the eight test inputs converted within 2 LSB with both switches
+    narrow, 4 LSB with the memory cell's switch wide, 1 LSB with the
+    subtractor's alone, and 3 LSB with both. The stiffer bias lines of
+    bias-line-kicks brought it to 1 LSB with both switches wide.
