@@ -89,12 +89,17 @@ vamc   mc2   ncmp  0
 emeas2 mc2   0     vmid 0 1
 
 .csparam tclk={tclk} frame={frame} fs={fs}
-.tran 0.1n {5*frame}
+.tran {tclk/50} {5*frame} 0 {tclk/50}
+
+.save vamin#branch vamh#branch vamc#branch
 
 .control
 set num_threads=1
 run
-let n = 0
+
+* ==============================================================================
+* Held-current error
+* ==============================================================================
 let worst = 0
 foreach k 0 1 2 3 4
   let t0 = $k * frame
@@ -113,5 +118,6 @@ foreach k 0 1 2 3 4
   let worst = max(worst, max(abs(eh), abs(ea)))
 end
 echo "transmission_error_pct = $&worst"
+
 .endc
 .end
