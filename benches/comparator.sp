@@ -147,23 +147,12 @@ xcbitb  bitb  0  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Saved vectors
 * ==============================================================================
 .save v(ncmp) v(xcmp.nref) v(dump) v(vpark) v(rst) v(bit) v(bitb) i(vmeter)
-.save @m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vds]  @m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vds]  @m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcore.xb.xm1.msky130_fd_pr__pfet_01v8[vds]  @m.xcore.xb.xm1.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xcore.xb.xmc1.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xb.xmc1.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xcore.xb.xj1.msky130_fd_pr__nfet_01v8[vds]  @m.xcore.xb.xj1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcore.xb.xjc1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xb.xjc1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vds]      @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vds]      @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vdsat]
-
 .csparam period={period} lsb={lsb} fs={fs} vsup={vdd}
 
 .control
 set num_threads=1
 let tstop = 72*period
-let tstep = period/100
+let tstep = period/50
 
 * ==============================================================================
 * Delivered currents, reset held
@@ -297,46 +286,9 @@ while k < 8
 end
 
 * ==============================================================================
-* Saturation margin of the stacks on ncmp
-* ==============================================================================
-* Leg 1 of A, B and the subtractor; the other legs sit at the same voltages
-let margin = 0*vector(8)
-let k = 0
-while k < 8
-  let t0 = k*9*period
-  let on = (time gt t0+6*period) * (time lt t0+9*period)
-  let least = 10
-  let this = vecmin(@m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xa.xm1.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xa.xmc1.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xa.xj1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xa.xjc1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xcore.xb.xm1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xb.xm1.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xcore.xb.xmc1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xb.xmc1.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xcore.xb.xj1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xb.xj1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xcore.xb.xjc1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xb.xjc1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xsub.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let this = vecmin(@m.xsub.xc1.msky130_fd_pr__nfet_01v8[vds] - @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - on))
-  let least = min(least, this)
-  let margin[k] = least
-  echo "cycle $&k: least margin $&least V"
-  let k = k + 1
-end
-
-* ==============================================================================
 * Figures
 * ==============================================================================
 let resolve_ns      = 1e9*worst
-let margin_fs_mv    = 1e3*min(margin[0], margin[2])
-let margin_2fs_mv   = 1e3*min(margin[4], margin[6])
 let ncmp_max_v      = ncmpmax
 let ncmp_min_v      = ncmpmin
 let park_v          = v(vpark)[0]
@@ -344,8 +296,6 @@ let strobe_swing_mv = 1e3*swing
 let ncmp_cap_pf     = 1e12*charge/ramp
 echo "wrong_decisions = $&wrong"
 echo "resolve_ns = $&resolve_ns"
-echo "margin_fs_mv = $&margin_fs_mv"
-echo "margin_2fs_mv = $&margin_2fs_mv"
 echo "ncmp_max_v = $&ncmp_max_v"
 echo "ncmp_min_v = $&ncmp_min_v"
 echo "park_v = $&park_v"

@@ -20,6 +20,7 @@ J_W            = 16      # NMOS J and cascode leg, a unit of jlegs
 J_L            = 1
 RANGE_W        = 0.84
 RANGE_L        = 0.15
+RANGE_NC_FINGERS = 5     # J cascode-gate pass switch, 8.4 um in ten fingers
 SWITCH_W       = 0.84    # gate switch, two fingers
 SWITCH_L       = 0.15
 DUMMY_W        = 0.42    # one finger
@@ -324,7 +325,7 @@ if ROW_W > 27:
 # dummies. The PMOS pair mirrors the NMOS pair about the well edge, pads
 # included, so that sg and sgb each see the same wiring next to the held gate.
 BAND_NMOS = [(["pc", "vbpc"], "rng", RANGE_W, RANGE_L, "right"),
-             (["nc", "vbnc"], "rng", RANGE_W, RANGE_L, "right"),
+             (["nc", "vbnc"] * RANGE_NC_FINGERS + ["nc"], "rng", RANGE_W, RANGE_L, "right"),
              (["nc", "vss"], "rngb", RANGE_W, RANGE_L, "right"),
              (["g", "g"], "sgb", DUMMY_W, SWITCH_L, "right"),
              (["d", "g", "d"], "sg", SWITCH_W / 2, SWITCH_L, "right")]
