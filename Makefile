@@ -4,9 +4,9 @@
 
 CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
-BENCHES := supply memcell doubling comparator memloop dump
+BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
-.PHONY: all convert test ci signoff layout layout-png input-return $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png input-return crossings $(BENCHES)
 
 all: rtl layout
 
@@ -55,3 +55,9 @@ signoff: rtl layout
 # voltage, low range, at tt and ff_hot
 input-return: rtl layout
 	signoff sim $(CONFIG) convert --corner tt,ff_hot --at hirange=0 --at inputs=0 --at vreturn=0,0.76 -j 2 --out build/input-return
+
+# Each block's shortest bench at the crossings of tests/crossings
+CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,tt_low_supply
+crossings: rtl layout
+	signoff sim tests/crossings/zebsi_crossings.toml memloop headroom currents dump memcell --corner $(CROSSINGS) -j 2 --out build/crossings
+	signoff sim tests/crossings/zebsi_crossings.toml comparator subtractor --samples 2 --corner $(CROSSINGS) -j 2 --out build/crossings-samples

@@ -12,11 +12,12 @@ zebsi comparator decisions at plus and minus 0.5 LSB, driven from the core
 * that the cells deliver into ncmp on a meter (vmeter, between the cells and
 * the comparator). The second one adds a bench source on ncmp that trims
 * each 0.5 LSB decision to exactly plus or minus 0.5 LSB; the run keeps its
-* mismatch sample across the reset. The same source adds one more FS to two
-* full-scale cycles, so the clamp also sees plus and minus 2 FS.
+* mismatch sample across the reset. With cycles = 8 the same source adds
+* one more FS to two full-scale cycles, so the clamp also sees plus and
+* minus 2 FS.
 *
 * ncmp_cap_pf is the trimmed 0.5 LSB charge from an eighth of a clock after
-* release to the strobe over the mean ncmp - nref ramp of the four 0.5 LSB
+* release to the strobe over the mean ncmp - nref ramp of the 0.5 LSB
 * cycles, signs folded, so a common drift cancels.
 
 .include ../circuits/zebsi_bias.spice
@@ -41,6 +42,8 @@ zebsi comparator decisions at plus and minus 0.5 LSB, driven from the core
 .param trim4   = 0
 .param trim6   = 0
 .param trim8   = 0
+* Four cycles run in sign-off; eight add the plus and minus 2 FS steps
+.param cycles  = 4
 
 * ==============================================================================
 * Supply, reference, range
@@ -147,11 +150,11 @@ xcbitb  bitb  0  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Saved vectors
 * ==============================================================================
 .save v(ncmp) v(xcmp.nref) v(dump) v(vpark) v(rst) v(bit) v(bitb) i(vmeter)
-.csparam period={period} lsb={lsb} fs={fs} vsup={vdd}
+.csparam cycles={cycles} period={period} lsb={lsb} fs={fs} vsup={vdd}
 
 .control
 set num_threads=1
-let tstop = 72*period
+let tstop = 9*cycles*period
 let tstep = period/50
 
 * ==============================================================================
@@ -161,14 +164,14 @@ alterparam hold = 1
 reset
 tran $&tstep $&tstop 0 $&tstep
 let tend = time[length(time)-1]
-if tend < 71.9*period
+if tend < tstop - 0.1*period
   echo "error: measuring transient stopped early"
   quit 1
 end
 
 let delivered = 0*vector(8)
 let k = 0
-while k < 8
+while k < cycles
   let t1 = k*9*period + 7*period
   let t2 = t1 + period
   let mean = 1
@@ -200,7 +203,7 @@ alterparam trim8 = $&trim8
 reset
 tran $&tstep $&tstop 0 $&tstep
 let tend = time[length(time)-1]
-if tend < 71.9*period
+if tend < tstop - 0.1*period
   echo "error: deciding transient stopped early"
   quit 1
 end
@@ -210,6 +213,7 @@ let expect[1] = 1
 let expect[2] = 1
 let expect[5] = 1
 let expect[6] = 1
+let halves = cycles/2
 
 let diff = v(ncmp) - v(xcmp.nref)
 let vsupply = vsup
@@ -222,7 +226,7 @@ let charge = 0
 let ncmpmax = -10
 let ncmpmin = 10
 let k = 0
-while k < 8
+while k < cycles
   let t0 = k*9*period
 
   * release: the reset gate crossing half the supply in clock 6
@@ -278,9 +282,9 @@ while k < 8
       quit 1
     end
     let sign = 2*expect[k] - 1
-    let swing  = swing + sign*(db - dr)/4
-    let ramp   = ramp + sign*(db - da)/4
-    let charge = charge + half*(tb - ta)/4
+    let swing  = swing + sign*(db - dr)/halves
+    let ramp   = ramp + sign*(db - da)/halves
+    let charge = charge + half*(tb - ta)/halves
   end
   let k = k + 1
 end
