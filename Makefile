@@ -6,7 +6,7 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
-.PHONY: all convert test ci signoff layout layout-png input-return crossings $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png input-return crossings skew $(BENCHES)
 
 all: rtl layout
 
@@ -61,3 +61,7 @@ CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,tt_low_supply
 crossings: rtl layout
 	signoff sim tests/crossings/zebsi_crossings.toml memloop headroom currents dump memcell --corner $(CROSSINGS) -j 2 --out build/crossings
 	signoff sim tests/crossings/zebsi_crossings.toml comparator subtractor --samples 2 --corner $(CROSSINGS) -j 2 --out build/crossings-samples
+
+# Gate-switch phases 200 ps early and late against the steering phases
+skew: rtl layout
+	signoff sim $(CONFIG) memcell --corner ss_cold,ff_hot --at skew=-2e-10,0,2e-10 -j 2 --out build/skew

@@ -18,6 +18,8 @@ zebsi memcell: held-current error of H and A
 .param fs={hirange ? 40u : 10u}
 .param frame={9*tclk}
 .param edge=1n
+* Delay of the gate-switch phases against the steering phases
+.param skew=0
 
 * ==============================================================================
 * Supply, reference, range
@@ -45,8 +47,8 @@ vamin  isrc  nin   0
 * the second meter in 8 while H is parked on the dump.
 vin_h  p1 0 pulse({vdd} 0 {4*tclk}     {edge} {edge} {5*tclk-edge} {frame})
 vin_d  p2 0 pulse(0 {vdd} {4*tclk}     {edge} {edge} {5*tclk-edge} {frame})
-vgh    p3 0 pulse({vdd} 0 {3*tclk}     {edge} {edge} {6*tclk-edge} {frame})
-vga    p4 0 pulse({vdd} 0 {7*tclk}     {edge} {edge} {2*tclk-edge} {frame})
+vgh    p3 0 pulse({vdd} 0 {3*tclk+skew} {edge} {edge} {6*tclk-edge} {frame})
+vga    p4 0 pulse({vdd} 0 {7*tclk+skew} {edge} {edge} {2*tclk-edge} {frame})
 va_h   p5 0 pulse(0 {vdd} {6*tclk}     {edge} {edge} {2*tclk-edge} {frame})
 va_c   p6 0 pulse(0 {vdd} {8*tclk}     {edge} {edge} {1*tclk-edge} {frame})
 va_d   p7 0 pulse({vdd} 0 {6*tclk}     {edge} {edge} {3*tclk-edge} {frame})
