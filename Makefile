@@ -6,7 +6,7 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
-.PHONY: all convert test ci signoff layout layout-png input-return crossings skew $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png input-return crossings skew dummy $(BENCHES)
 
 all: rtl layout
 
@@ -64,4 +64,8 @@ crossings: rtl layout
 
 # Gate-switch phases 200 ps early and late against the steering phases
 skew: rtl layout
-	signoff sim $(CONFIG) memcell --corner ss_cold,ff_hot --at skew=-2e-10,0,2e-10 -j 2 --out build/skew
+	signoff sim $(CONFIG) memcell --corner ss_cold,ff_hot --at skew=-2e-10,0,2e-10 -j 4 --out build/skew
+
+# Held-current error of a test copy without the gate-switch dummies
+dummy: rtl layout
+	tests/cases/run_dummy.sh

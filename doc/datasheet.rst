@@ -69,10 +69,15 @@ subtractor join the comparator node under reset (clock 5), the node integrates
 make-before-break, and a gate switch opens a clock before any steering change
 on its node.
 
-The comparator resets its input node and a matched reference node to the dump
-node and releases both together, so the reference carries no signal current.
-An AC-coupled PMOS preamplifier with offset-storing loads drives an
-NMOS-input StrongARM latch.
+The comparator node ncmp carries only the outputs of A, B and the subtractor
+and the comparator's own small parts, about 0.2 pF. It and a matched
+reference node are held at the dump node through a weak reset and released
+together at the rising edge of clock 6, so the residue current integrates for
+half a clock before the latch is strobed on the falling edge. A clamp made
+sharp by gain holds ncmp inside the saturation window of the stacks on it.
+The dump node and ncmp sit at vpark, the middle of that window, which a
+replica of the switches and stacks sets at 0.49 V (ss_cold), 0.63 V (tt) and
+0.79 V (ff_hot).
 
 4. Blocks
 ---------
@@ -86,9 +91,9 @@ block               function
 zebsi_memcell       cascoded memory cell in four unit legs, J of 1 or 2 FS
 zebsi_core          H, A and B with their steering switches
 zebsi_subtractor    steered cascoded mirror of iref, one or four legs
-zebsi_comparator    reset to dump, preamplifier, latch
-zebsi_bias          bias lines and vmid from the 10 uA reference
-zebsi_dump          shunt regulator holding the dump node at vmid
+zebsi_comparator    reset to dump, clamp, AC-coupled preamplifier, latch
+zebsi_bias          bias lines, vmid and vpark from the 10 uA reference
+zebsi_dump          shunt regulator holding the dump node at vpark
 zebsi_drivers       make-before-break steering drivers, switch phases
 zebsi_analog        the analog top
 ==================  ========================================================
@@ -96,33 +101,37 @@ zebsi_analog        the analog top
 5. Results
 ----------
 
-The figures are those of the runs named in the README, on schematics with the
-project's tolerances. Rows not yet met are listed in signoff/pending.
+The figures are those of the whole sign-off run named in the README, on the
+schematic core with the project's tolerances; the drawn core's own figure is
+extracted. Rows not yet met are listed in signoff/pending.
 
 =========================================  =================  =================
 figure (typical corner, 1.8 V, 27 C)       low range          high range
 =========================================  =================  =================
 full scale                                 10 uA              40 uA
 sample rate                                50 kS/s            200 kS/s
-worst code error, eight test inputs        1 LSB              1 LSB
-supply power while converting              0.31 mW            0.67 mW
-held-current error of a cell transfer      0.031% FS          0.064% FS
-doubled residue against twice the input    0.10% FS           0.16% FS
-comparator time to a full-swing decision   3.8 ns             3.7 ns
+worst code error, eight test inputs        0 LSB              1 LSB
+supply power while converting              0.48 mW            0.84 mW
+held-current error of a cell transfer      0.035% FS          0.136% FS
+same, extracted core                       0.045% FS          0.166% FS
+doubled residue against twice the input    0.071% FS          0.169% FS
+comparator time from reset release         129.5 ns           34.9 ns
+input node while H samples                 753 mV             762 mV
 =========================================  =================  =================
 
-Runs: signoff sim convert, memcell, doubling and comparator at tt (the last
-two with 10 mismatch samples, worst sample shown); the convert codes were the
-same in the whole .ci/run of commit 41a7f10, whose convert runs were within
-2 LSB at ss_cold and ff_hot too. The curves of the datasheet are not drawn
-yet (pending datasheet_plots).
+The input node sits at 448 to 453 mV at ss_cold and 1107 to 1119 mV at
+ff_hot. The bench returns the source's 20 Mohm to 0.76 V. The curves of the
+datasheet are not drawn yet (pending datasheet_plots); the layout plot is
+doc/zebsi_core_layout.png (make layout-png).
 
-6. Limits of this first cut
----------------------------
+6. Limits of this design
+------------------------
 
-Not met yet, each with its reason in signoff/pending: the cell transfer at
-ss_cold on the high range (0.60% FS), the comparator's decisions at 0.5 LSB
-with mismatch, the dump node's excursion at comparator reset (85 to 135 mV),
-and the thresholds row of the project (2 LSB at 192.125 LSB, low range).
-Power-up takes as long as the bias filter of zebsi_bias, microseconds; the
-benches start from the operating point.
+Not met yet, each with its reason in signoff/pending: the eight test inputs
+at ss_cold on the low range (73.5 LSB after 37.5 LSB converts to 63), the
+comparator's low-range decisions at 0.5 LSB with mismatch at ss_cold and
+ff_hot, the dump node's excursion on the low range (52.6 mV), the gate-switch
+overdrive at tt, the J currents against the range table, the subtractor's
+mismatch, the settling row at tt, and the extracted core's held-current error
+on the high range. Power-up takes as long as the bias filter of zebsi_bias,
+microseconds; the benches start from the operating point.

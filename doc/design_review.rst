@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work began, and a second
-reading of the plan and specification added cases C1 to C5. Each finding is
+The plan of the converter was reviewed before design work began, a second
+reading of the plan and specification added cases C1 to C5, and a review of
+the first converter as built added R13 to R20. Each finding is
 listed with its failing case, its severity, the fix taken into the design and
 the test or run that covers it. The state is that of the current sources.
 
@@ -20,101 +21,149 @@ the test or run that covers it. The state is that of the current sources.
      - NMOS memory gate near 1.0 V at ss, 1.62 V leaves no switch overdrive
      - high
      - PMOS memory device, complementary gate switch with a dummy on each device
-     - memcell bench at ss_cold and ff_hot printing each switch's overdrive
-     - design done, overdrive print not built (pending review_r1_overdrive)
+     - headroom bench (row memcell_switch_overdrive) at every corner, 0.75 and 2.25 FS carried, both ranges
+     - design done; the headroom bench gives 90 mV at tt, 176 mV at ss_cold and 485 mV at ff_hot against 150 mV (pending memcell_switch_overdrive), with at least 92 mV of Vds - Vdsat in every stack device (whole signoff run of commit @RUNCOMMIT)
    * - R2
      - per-transfer budget of 0.15% puts the doubled residue at 0.30%
      - high
      - 0.10% per transfer; doubling bench measures A + B against twice H's current
-     - doubling bench, 10 mismatch samples, three corners
-     - met at every corner: 0.16% (tt), 0.19% (ss_cold), 0.12% (ff_hot), worst of 10 samples (signoff sim doubling at each corner)
+     - doubling bench, 10 mismatch samples, three corners (row doubling_error)
+     - met at every corner: 0.169% (tt), 0.136% (ss_cold), 0.146% (ff_hot), worst of 10 samples, schematic core (whole signoff run of commit @RUNCOMMIT)
    * - R3
      - injection and noise budgeted on 0.3 to 1 pF, low range only
      - high
      - range legs of equal current density, about 2 pF held, cascoded cells
-     - memcell at ff_hot and ss_cold on both ranges with and without dummies
-     - a scratch copy of the memcell bench without dummies gave +0.44% FS against -0.29% with them (high range, tt, first memory device); bench not built (pending review_r3_dummy)
+     - memcell at ff_hot and ss_cold on both ranges with and without dummies; .noise of the cell
+     - worst held-current error without the dummies 0.45% FS against 0.078% with them at ss_cold, and 0.093% against 0.127% at ff_hot, high range, schematic (make dummy); .noise of the cell not run (pending review_r3_noise)
    * - R4
      - A's open output dumps 20 to 50 fC on ncmp at reset release
      - high
      - idle outputs park on the dump node; A, B and subtractor join ncmp under reset
-     - convert with inputs 63.875, 64.125, 127.75, 128.25 LSB (row convert_thresholds)
-     - 2 LSB at 192.125 LSB on the low range, 1 LSB on the high range, tt (whole .ci/run of commit 41a7f10); row 1 LSB, pending convert_thresholds
+     - convert with inputs 63.875, 64.125, 127.75, 128.25 LSB (row convert_thresholds); comparator bench driven from the core
+     - comparator bench from the core met on the high range; convert_thresholds in the convert row of the same run
    * - R5
      - B never left H's node, so ncmp saw 2r - r - FS
      - high
      - nine-clock bit cycle, B leaves H's node in clock 5
      - sequencer testbench checks that nh and ncmp are never joined; convert at k = 146 and 253
-     - sequencer bench met; convert runs
+     - sequencer bench met; convert_typical and convert_corners run both inputs
    * - R6
      - H's gate opened as A and B left, in one clock
      - medium
      - H's gate opens in clock 9, in-clock orderings are fixed driver delays of at least 2 ns
-     - driver timing run at ff_hot (2.4 ns); memcell and doubling with 200 ps skew
-     - skew runs not built (pending review_r6_skew)
+     - memcell with the gate phases 200 ps early and late (make skew)
+     - memcell: the worst held-current error moves by at most 0.0006% FS with the gate phases 200 ps early or late, at ss_cold and ff_hot on both ranges, schematic (make skew); the doubling bench was not run with skew (pending review_r6_skew)
    * - R7
      - range factor applied twice gives 160 uA J and subtractor
      - high
      - each path scaled once by unit legs; bias voltages equal on both ranges
-     - operating-point bench of zebsi_analog at every corner
-     - subtractor at 10.002 and 40.004 uA in a scratch operating-point run; bench not built (pending review_r7_currents)
+     - currents bench at every corner (row bias_currents)
+     - J of the cells 3.1% (tt), 1.7% (ss_cold) and 5.0% (ff_hot) above the table, subtractor within 0.005% (pending bias_currents, whole signoff run of commit @RUNCOMMIT)
    * - R8
      - one J for every cell leaves A at 98 nA near full scale
      - high
      - jlegs parameter on kit devices: 2 FS for H, 1 FS for A and B
      - memcell for H and A over -0.25 to 1.25 FS
-     - H within 0.06% FS over -0.25 to 1.25 FS at tt; ss_cold not met (pending memcell_transmission)
+     - H and A within 0.14% FS over -0.25 to 1.25 FS at every corner, schematic (whole signoff run of commit @RUNCOMMIT)
    * - R9
      - undriven dump node returns 20 fC to ncmp
      - high
-     - zebsi_dump, a shunt regulator holding dump at vmid
+     - zebsi_dump, a shunt regulator holding the dump node at its level
      - dump bench (row dump_step) and convert's dump excursion (row dump_hold)
-     - dump_step met at tt, ss_cold and ff_hot; dump_hold missed at 85 to 135 mV (pending)
+     - dump_step met at every corner, 34 mV worst (ss_cold, low range); dump_hold 52.6 mV low range and 28.9 mV high range at tt (pending dump_hold, whole signoff run of commit @RUNCOMMIT)
    * - R10
      - half-size dummy below the smallest model bin
      - medium
      - switch of two unit fingers, dummy of one identical finger
-     - memcell bench runs at every corner
-     - runs at every corner; memcell_transmission met at tt and ff_hot, missed at ss_cold (pending)
+     - memcell bench runs at every corner; the drawn core matches in LVS
+     - runs at every corner; LVS of zebsi_core matches (signoff run signoff/zebsi_core.toml)
    * - R11
      - CI time was not estimated
      - medium
      - tolerances from the tolerance case, measured nodes saved, minutes on long decks
      - whole signoff run in CI with wall time in the README
-     - recorded in the README
+     - recorded in the README; see R17
    * - R12
      - switch pole left out of the sampling loop's stability
      - high
-     - switch, hold and drain capacitance sized together
+     - switch, hold and drain capacitance sized together (rule corrected by R16)
      - memloop at both ends of the signal range, both ranges, every corner
-     - memloop met at every corner (65 degrees at tt, 54 to 68 at the corners, high range); 16 MHz one-clock case not built (pending review_r12_sampling)
+     - memloop met at every corner: 65.5 degrees worst (tt, high range, whole signoff run of commit @RUNCOMMIT)
+   * - R13
+     - comparator time rows measured from the strobe, so they timed the latch alone
+     - high
+     - rows count from reset release to the full-swing bit; half a clock of integration, strobe on the falling edge of clock 6
+     - comparator bench printing resolve_ns from reset release, both ranges, every corner, 10 samples
+     - met: resolve_ns 129.5 ns (low range) and 36.9 ns (high range) worst of 10 samples at the three corners (whole signoff run of commit @RUNCOMMIT)
+   * - R14
+     - the 8 pF integrating node leaves 0.6 mV for 0.5 LSB and kicks the dump node
+     - high
+     - ncmp carries the outputs of A, B and the subtractor and small comparator parts only (175 fF low, 198 fF high range, AC at tt), clamp made sharp by gain
+     - comparator bench driven from the core; dump_hold; supply_midscale
+     - ncmp 175 fF (low) and 198 fF (high) in an AC estimate at tt; 0.5 LSB gives 12 to 15 mV at the strobe on the low range; dump_hold 52.6 mV on the low range (pending); supply_midscale met, 1 LSB worst (whole signoff run of commit @RUNCOMMIT)
+   * - R15
+     - no clamp room below vmid at ss_cold
+     - high
+     - ncmp and the dump node parked at vpark, set by a replica of the switches and stacks on ncmp (0.49 V ss_cold, 0.63 V tt, 0.79 V ff_hot)
+     - comparator bench from the core at every corner, ncmp extremes and stack margins at plus and minus FS and 2 FS
+     - comparator_decision: 1 wrong decision in one of 10 samples at ss_cold and at ff_hot on the low range, none at tt or on the high range (pending comparator_decision); stack margins on ncmp not printed on the drawn core (pending review_r15_margins)
+   * - R16
+     - the sampling-loop rule of R12 had hold and drain capacitance swapped
+     - medium
+     - second pole near 1/(Ron Cd); no added drain capacitance
+     - memloop at both ends of the signal range; settling bench, one sampling clock against eight at 16 MHz (row memcell_settling)
+     - memloop met; memcell_settling 0.0101% at tt (row 0.01), 0.0024% at ss_cold and 0.0079% at ff_hot (pending memcell_settling, whole signoff run of commit @RUNCOMMIT)
+   * - R17
+     - the run cost does not fit
+     - high
+     - step argument and largest step a fiftieth of each deck's clock; breakpoints only before the edges; code rows at tt in one transient a range
+     - per-bench table of runs, wall and CPU minutes in the README from a whole run; tolerance case with the benches' step settings
+     - a conversion costs about 60 CPU-seconds at tt against 124 before; the whole run's time is in the README, over the 30 minutes and 150 CPU-minutes aimed at; the tolerance case with the benches' step settings reads 0.0994% FS against 0.0992% (make test)
+   * - R18
+     - input source resistance returned to ground
+     - medium
+     - 20 Mohm returned to 0.76 V, the input node's voltage at tt
+     - convert at tt and ff_hot, low range, both returns (make input-return)
+     - worst code error 1 LSB to ground and 0 LSB to 0.76 V at tt, 2 and 1 LSB at ff_hot (make input-return, first comparator); the input node sits at 752 mV (tt), 1107 mV (ff_hot) and 453 mV (ss_cold, high range)
+   * - R19
+     - a conversion depends on the one before, and tt or ff at 1.62 V was never run
+     - high
+     - R14 and R15; repeatability row; crossings at 1.62 V
+     - row convert_repeat at tt on both ranges; supply_midscale; the crossings
+     - convert_repeat in the convert row of the same run; supply_midscale met (1 LSB worst); at ss_cold on the low range 73.5 LSB after 37.5 LSB converts to 63 (pending convert_corners, doc/failures/convert-ss-cold-history.rst); crossings not run (pending crossings)
+   * - R20
+     - port lists could not build the range scaling
+     - low
+     - zebsi_dump takes the range levels; zebsi_memcell takes vbn for J
+     - currents bench prints the holder's standing current on both ranges
+     - holder standing current 27 uA (low) and 80 uA (high) at tt in the dump bench; 17.5 and 69.6 uA in the currents bench, under the 2 FS of the range table
    * - C1
      - eight test inputs at least 37 LSB from any threshold hide a 15 LSB decision shift
      - high
      - inputs 2.5 LSB either side of the first two thresholds
-     - convert with inputs = 2 (row convert_decision_margin)
-     - met: codes within 1 LSB at tt on both ranges (whole .ci/run of commit 41a7f10)
+     - convert with inputs = 1 (row convert_decision_margin)
+     - convert_decision_margin in the convert row of the same run
    * - C2
      - subtractor mismatch sets the gain with no budget or row
      - high
-     - subtractor and its reference diode are 256 um^2 devices at equal drain voltage; no budget line written yet
-     - mismatch bench of bias plus subtractor on both ranges
-     - not built (pending case2_subtractor_mismatch)
+     - budget of 0.3% FS at 3 sigma from iref to the subtractor output
+     - subtractor bench of bias generator and subtractor, 10 samples, both ranges (row subtractor_fs)
+     - up to 0.53% FS with 10 samples at tt (row 0.3); one sigma 0.25 to 0.33% FS (pending subtractor_fs)
    * - C3
      - A and B start from an off state after power-up or a negative input
      - medium
      - gate switches of A and B are closed while parked in reset, idle and sampling
-     - convert case starting from an off state
-     - sequencer does it; case not built (pending case3_off_state)
+     - mid-scale after -5 LSB in row convert_repeat; power-up case
+     - -5 LSB before mid-scale in convert_repeat; power-up case not run (pending case3_off_state)
    * - C4
      - clock 5 puts up to FS into vcm
      - high
      - ncmp and a matched reference node reset to the dump node, which carries the current; no vcm line
      - comparator bench precedes each 0.5 LSB decision with a full-scale one of the other sign
-     - met at tt, ss and ff without mismatch
+     - in the comparator bench from the core; see R13
    * - C5
      - ncmp capacitance undefined, so the comparator's offset in LSB is unknown
      - high
-     - ncmp carries 8 pF of its own, so the cells' outputs add under 5%
-     - comparator bench with the real outputs of A, B and the subtractor
-     - stand-in capacitor only (pending case5_ncmp_load)
+     - ncmp at most 0.5 pF in all
+     - comparator bench with the real outputs of A, B and the subtractor, ncmp capacitance from a known charge
+     - met on the schematic core: ncmp 0.16 to 0.20 pF from a known charge on the low range at tt (comparator bench); the drawn core's outputs are not in this bench
