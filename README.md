@@ -68,10 +68,30 @@ schematic core; the drawn core is simulated after extraction in
 `signoff/zebsi_core.toml` only (core_transmission), because the extracted
 core's 294 devices make a whole-converter run about 2.5 times longer. The
 figures below are from one `signoff run signoff/zebsi.toml` and one `signoff
-run signoff/zebsi_core.toml` of commit @RUNCOMMIT on 8 cores, unless the row
+run signoff/zebsi_core.toml` of commit d03fad8 on 8 cores, unless the row
 names another run. A row not met is in `signoff/pending` with its reason.
 
-@RESULTS
+| row | limit | figure | run |
+|---|---|---|---|
+| convert_typical, worst code error of the eight test inputs | 2 LSB | 0 LSB low range, 1 LSB high range | whole run |
+| convert_corners, worst code error at tt, ss_cold and ff_hot | 2 LSB | 0 / 1 LSB low / high (tt), 10 / 0 (ss_cold), 1 / 2 (ff_hot); missed at ss_cold, low range | whole run |
+| power_high | 1.0 mW | 0.84 mW (tt) | whole run |
+| supply_midscale, mid-scale code between 1.62 and 1.98 V | 1 LSB | 0 / 1 LSB low / high (tt), 1 / 0 (ss_cold), 0 / 0 (ff_hot) | whole run |
+| memcell_transmission, schematic | 0.15% FS | 0.035 / 0.136% (tt), 0.037 / 0.078% (ss_cold), 0.045 / 0.127% (ff_hot) | whole run |
+| core_transmission, extracted core (own row) | 0.15% FS | 0.045 / 0.166% (tt), 0.051 / 0.301% (ss_cold), 0.050 / 0.157% (ff_hot); missed on the high range | whole run of signoff/zebsi_core.toml |
+| doubling_error, 10 mismatch samples, schematic | 0.25% FS | 0.169% (tt), 0.136% (ss_cold), 0.146% (ff_hot), high range worst | whole run |
+| comparator_decision, 10 mismatch samples | 0 | 1 wrong decision in one sample at ss_cold and at ff_hot, low range; none elsewhere | whole run |
+| comparator_time_high, from reset release | 40 ns | 36.9 ns worst (ss_cold) | whole run |
+| comparator_time_low, from reset release | 150 ns | 129.5 ns worst (tt) | whole run |
+| memcell_loop_stability | 45 degrees | 65.5 degrees worst (tt, high range) | whole run |
+| convert_thresholds, convert_decision_margin, convert_repeat (own rows) | 1, 2, 1 LSB | thresholds 0 / 1 LSB low / high, decision margin 0 / 0 LSB, repeat spread 0 / 0 LSB (tt) | whole run |
+| dump_hold (own row) | 50 mV | 52.6 mV low range, 28.9 mV high range (tt) | whole run |
+| dump_step (own row) | 50 mV | 34.1 mV worst (ss_cold, low range) | whole run |
+| memcell_switch_overdrive (own row) | 150 mV | 90 mV (tt), 176 mV (ss_cold), 485 mV (ff_hot) | whole run |
+| bias_currents (own row) | 1% | 3.1% (tt), 1.7% (ss_cold), 5.0% (ff_hot) | whole run |
+| subtractor_fs, 10 mismatch samples (own row) | 0.3% FS | 0.53% FS (tt) | whole run |
+| memcell_settling, one sampling clock against eight (own row) | 0.01% FS | 0.0101% (tt), 0.0024% (ss_cold), 0.0079% (ff_hot) | whole run |
+| drawn core: DRC (KLayout, Magic), LVS (netgen) | clean, match | 0 errors, match; 97.8 x 83.8 um, 8194 um2 | whole run of signoff/zebsi_core.toml |
 
 The codes of the eight test inputs, input against code, from the same run:
 
@@ -92,4 +112,23 @@ at ss_cold), most of it in the first nanoseconds after each clock edge, where
 the switch drivers move (doc/failures/ci-run-cost.rst). The table gives the
 runs and times of each bench in the whole run named under Results.
 
-@TIMES
+The whole `signoff run signoff/zebsi.toml` of commit d03fad8 took 65 minutes
+of wall time (3898 s) and 263 CPU-minutes on 8 cores, against the 30
+minutes and 150 CPU-minutes aimed at, so both are missed (pending
+run_budget). Other work shared the machine during it, so the times are
+upper bounds. `signoff run signoff/zebsi_core.toml` took 24 s and 1.7
+CPU-minutes. Each run's wall time is taken from its own folder's file times.
+
+| bench | runs | summed wall of its runs | longest run |
+|---|---|---|---|
+| convert (eight test inputs at three corners, code rows at tt, both ranges) | 8 | 162 min | 40 min (code rows, 20 conversions) |
+| comparator (10 mismatch samples) | 60 | 55 min | 1.2 min |
+| supply (two runs of two conversions each) | 6 | 45 min | 8.9 min |
+| doubling (10 mismatch samples) | 60 | 17 min | 0.5 min |
+| settling | 3 | 2.4 min | 0.8 min |
+| memcell | 6 | 1.7 min | 0.3 min |
+| subtractor (10 mismatch samples), currents, memloop, dump, headroom, sequencer | 45 | under 1 min | under 1 s |
+
+The whole-converter runs (convert and supply, 96 conversions) are four
+fifths of the cost, and the code rows' run is the longest single one, so it
+sets the wall time once the locked rows' runs have been started ahead of it.
