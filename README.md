@@ -129,6 +129,6 @@ CPU-minutes. Each run's wall time is taken from its own folder's file times.
 | memcell | 6 | 1.7 min | 0.3 min |
 | subtractor (10 mismatch samples), currents, memloop, dump, headroom, sequencer | 45 | under 1 min | under 1 s |
 
-The whole-converter runs (convert and supply, 96 conversions) are four
-fifths of the cost, and the code rows' run is the longest single one, so it
+The whole-converter runs (convert and supply, 112 conversions) are nearly
+three quarters of the cost, and the code rows' run is the longest single one, so it
 sets the wall time once the locked rows' runs have been started ahead of it.
