@@ -65,8 +65,10 @@ configuration in `signoff/`.
 
 Figures with the project's tolerances. The models configuration simulates the
 schematic core; the drawn core is simulated after extraction in
-`signoff/zebsi_core.toml` only (core_transmission), because the extracted
-core's 294 devices make a whole-converter run about 2.5 times longer. The
+`signoff/zebsi_core.toml` only (core_transmission). The extracted core has 294
+devices against 96 in the schematic, and in a whole run that was stopped
+early its eight-conversion convert runs took 19 minutes and more, against
+about 14 minutes for the schematic core under the same load. The
 figures below are from one `signoff run signoff/zebsi.toml` and one `signoff
 run signoff/zebsi_core.toml` of commit d03fad8 on 8 cores, unless the row
 names another run. A row not met is in `signoff/pending` with its reason.
