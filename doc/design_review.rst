@@ -130,7 +130,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - R14 and R15; repeatability row; crossings at 1.62 V
      - row convert_repeat at tt on both ranges; supply_midscale; the crossings
-     - convert_repeat in the convert row of the same run; supply_midscale met (1 LSB worst); at ss_cold on the low range 73.5 LSB after 37.5 LSB converts to 63 (pending convert_corners, doc/failures/convert-ss-cold-history.rst); crossings not run (pending crossings)
+     - convert_repeat in the convert row of the same run; supply_midscale met (1 LSB worst); at ss_cold on the low range 73.5 LSB after 37.5 LSB converts to 63 (pending convert_corners, doc/failures/convert-ss-cold-history.rst); the crossings were run once (doc/crossings.rst), where the memory cell misses at ff, 125 C and 1.62 V on the high range, 0.229% FS (pending crossing_memcell_ff_low_supply)
    * - R20
      - port lists could not build the range scaling
      - low
