@@ -120,6 +120,9 @@ minutes and 150 CPU-minutes aimed at, so both are missed (pending
 run_budget). Other work shared the machine during it, so the times are
 upper bounds. `signoff run signoff/zebsi_core.toml` took 24 s and 1.7
 CPU-minutes. Each run's wall time is taken from its own folder's file times.
+The whole `.ci/run` of commit 12ad0f2 on a clean clone with an empty HOME
+ended SIGNOFF OPEN on both configurations and exited 0, in 3818 s of wall
+time and 286 CPU-minutes.
 
 | bench | runs | summed wall of its runs | longest run |
 |---|---|---|---|
