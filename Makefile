@@ -6,7 +6,7 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
-.PHONY: all convert test ci signoff layout layout-png input-return crossings skew dummy $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png input-return crossings skew dummy noise $(BENCHES)
 
 all: rtl layout
 
@@ -65,6 +65,11 @@ crossings: rtl layout
 # Gate-switch phases 200 ps early and late against the steering phases
 skew: rtl layout
 	signoff sim $(CONFIG) memcell --corner ss_cold,ff_hot --at skew=-2e-10,0,2e-10 -j 4 --out build/skew
+	signoff sim $(CONFIG) doubling --corner ss_cold,ff_hot --samples 2 --at skew=-2e-10,0,2e-10 -j 4 --out build/skew-doubling
+
+# Noise held by H (jlegs 2) and by A or B (jlegs 1) at half of FS carried
+noise: rtl layout
+	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --at hirange=0,1 --at jlegs=1,2 -j 2 --out build/noise
 
 # Held-current error of a test copy without the gate-switch dummies
 dummy: rtl layout

@@ -17,39 +17,26 @@ zebsi convert: eight conversions through the whole converter
 * ==============================================================================
 * inputs selects the set of input currents, in LSB:
 *   0  the test inputs (k + 0.5) for k = 2, 37, 73, 109, 146, 182, 218, 253
-*   1  the project's code rows in one transient: an eighth and a quarter of
-*      an LSB either side of the major transitions (0 to 7), 2.5 LSB either
-*      side of the thresholds of the first two bits (8 to 13), and mid-scale
-*      after 0.5, 255.5 and -5 LSB (14 to 19)
+*   1  an eighth and a quarter of an LSB either side of the major transitions
 *   2  mid-scale, 128.5 LSB, count times
+*   3  2.5 LSB either side of the thresholds of the first two bits
+*   4  mid-scale after 0.5, 255.5 and -5 LSB
 .param hirange=0
 .param inputs=0
-.param count={inputs == 1 ? 20 : inputs == 2 ? 2 : 8}
+.param count={inputs == 2 ? 2 : inputs > 2 ? 6 : 8}
 .param tclk={hirange ? 62.5n : 250n}
 .param fs={hirange ? 40u : 10u}
 .param lsb={fs/256}
 .param conv={80*tclk}
 .param tstart={2*tclk}
-.param in0 ={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 : 128.5}
-.param in1 ={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 : 128.5}
-.param in2 ={inputs == 0 ?  73.5 : inputs == 1 ?  127.75 : 128.5}
-.param in3 ={inputs == 0 ? 109.5 : inputs == 1 ?  128.25 : 128.5}
-.param in4 ={inputs == 0 ? 146.5 : inputs == 1 ?  31.875 : 128.5}
-.param in5 ={inputs == 0 ? 182.5 : inputs == 1 ?  32.125 : 128.5}
-.param in6 ={inputs == 0 ? 218.5 : inputs == 1 ? 191.875 : 128.5}
-.param in7 ={inputs == 0 ? 253.5 : inputs == 1 ? 192.125 : 128.5}
-.param in8 ={inputs == 1 ?  61.5 : 128.5}
-.param in9 ={inputs == 1 ?  66.5 : 128.5}
-.param in10={inputs == 1 ? 125.5 : 128.5}
-.param in11={inputs == 1 ? 130.5 : 128.5}
-.param in12={inputs == 1 ? 189.5 : 128.5}
-.param in13={inputs == 1 ? 194.5 : 128.5}
-.param in14={inputs == 1 ?   0.5 : 128.5}
-.param in15=128.5
-.param in16={inputs == 1 ? 255.5 : 128.5}
-.param in17=128.5
-.param in18={inputs == 1 ?    -5 : 128.5}
-.param in19=128.5
+.param in0={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 : inputs == 3 ?  61.5 : inputs == 4 ?   0.5 : 128.5}
+.param in1={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 : inputs == 3 ?  66.5 : 128.5}
+.param in2={inputs == 0 ?  73.5 : inputs == 1 ?  127.75 : inputs == 3 ? 125.5 : inputs == 4 ? 255.5 : 128.5}
+.param in3={inputs == 0 ? 109.5 : inputs == 1 ?  128.25 : inputs == 3 ? 130.5 : 128.5}
+.param in4={inputs == 0 ? 146.5 : inputs == 1 ?  31.875 : inputs == 3 ? 189.5 : inputs == 4 ?    -5 : 128.5}
+.param in5={inputs == 0 ? 182.5 : inputs == 1 ?  32.125 : inputs == 3 ? 194.5 : 128.5}
+.param in6={inputs == 0 ? 218.5 : inputs == 1 ? 191.875 : 128.5}
+.param in7={inputs == 0 ? 253.5 : inputs == 1 ? 192.125 : 128.5}
 
 * The source resistance returns to the input node's own voltage at tt
 * (sampling into H), so it takes no current there; vreturn=0 returns it to
@@ -77,19 +64,7 @@ iin    0     isrc  pwl(0 {in0*lsb}
 +  {tin+ 3*conv} {in3*lsb}  {tin+ 3*conv+10n} {in4*lsb}
 +  {tin+ 4*conv} {in4*lsb}  {tin+ 4*conv+10n} {in5*lsb}
 +  {tin+ 5*conv} {in5*lsb}  {tin+ 5*conv+10n} {in6*lsb}
-+  {tin+ 6*conv} {in6*lsb}  {tin+ 6*conv+10n} {in7*lsb}
-+  {tin+ 7*conv} {in7*lsb}  {tin+ 7*conv+10n} {in8*lsb}
-+  {tin+ 8*conv} {in8*lsb}  {tin+ 8*conv+10n} {in9*lsb}
-+  {tin+ 9*conv} {in9*lsb}  {tin+ 9*conv+10n} {in10*lsb}
-+  {tin+10*conv} {in10*lsb} {tin+10*conv+10n} {in11*lsb}
-+  {tin+11*conv} {in11*lsb} {tin+11*conv+10n} {in12*lsb}
-+  {tin+12*conv} {in12*lsb} {tin+12*conv+10n} {in13*lsb}
-+  {tin+13*conv} {in13*lsb} {tin+13*conv+10n} {in14*lsb}
-+  {tin+14*conv} {in14*lsb} {tin+14*conv+10n} {in15*lsb}
-+  {tin+15*conv} {in15*lsb} {tin+15*conv+10n} {in16*lsb}
-+  {tin+16*conv} {in16*lsb} {tin+16*conv+10n} {in17*lsb}
-+  {tin+17*conv} {in17*lsb} {tin+17*conv+10n} {in18*lsb}
-+  {tin+18*conv} {in18*lsb} {tin+18*conv+10n} {in19*lsb})
++  {tin+ 6*conv} {in6*lsb}  {tin+ 6*conv+10n} {in7*lsb})
 rin    isrc  ret   20meg
 vret   ret   0     {vreturn}
 cin    isrc  0     0.5p
@@ -147,8 +122,6 @@ xcbit  bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .save i(vdd) v(xdut.dump) v(xdut.vpark) v(iin)
 .csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count} set={inputs}
 .csparam in0={in0} in1={in1} in2={in2} in3={in3} in4={in4} in5={in5} in6={in6} in7={in7}
-.csparam in8={in8} in9={in9} in10={in10} in11={in11} in12={in12} in13={in13}
-.csparam in14={in14} in15={in15} in16={in16} in17={in17} in18={in18} in19={in19}
 
 .control
 set num_threads=1
@@ -185,14 +158,14 @@ tran $&tstep $&tstop 0 $&tstep
 * ==============================================================================
 * Codes
 * ==============================================================================
-let inputs = 0 * vector(20)
+let inputs = 0 * vector(8)
 let k = 0
-foreach value $&in0 $&in1 $&in2 $&in3 $&in4 $&in5 $&in6 $&in7 $&in8 $&in9 $&in10 $&in11 $&in12 $&in13 $&in14 $&in15 $&in16 $&in17 $&in18 $&in19
+foreach value $&in0 $&in1 $&in2 $&in3 $&in4 $&in5 $&in6 $&in7
   let inputs[k] = $value
   let k = k + 1
 end
-let codes = 0 * vector(20)
-let errors = 0 * vector(20)
+let codes = 0 * vector(8)
+let errors = 0 * vector(8)
 let k = 0
 while k < count
   let at = tstart + k * conv + 78.5 * tclk
@@ -267,21 +240,18 @@ if set eq 0
 end
 
 if set eq 1
-  let worst = 0
-  let k = 0
-  while k < 8
-    let worst = max(worst, errors[k])
-    let k = k + 1
-  end
+  let worst = vecmax(errors)
   echo "thresholds_error_lsb = $&worst"
-  let worst = 0
-  while k < 14
-    let worst = max(worst, errors[k])
-    let k = k + 1
-  end
+end
+
+if set eq 3
+  let worst = vecmax(errors)
   echo "margin_error_lsb = $&worst"
-  let low = min(codes[15], min(codes[17], codes[19]))
-  let high = max(codes[15], max(codes[17], codes[19]))
+end
+
+if set eq 4
+  let low = min(codes[1], min(codes[3], codes[5]))
+  let high = max(codes[1], max(codes[3], codes[5]))
   let spread = high - low
   echo "repeat_spread_lsb = $&spread"
 end

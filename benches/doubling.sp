@@ -18,6 +18,8 @@ zebsi doubling: A plus B against twice the current that H delivers
 .param fs={hirange ? 40u : 10u}
 .param frame={12*tclk}
 .param edge=1n
+* Delay of the gate-switch phases against the steering phases
+.param skew=0
 
 * ==============================================================================
 * Supply, reference, range
@@ -45,15 +47,15 @@ vamin  isrc  nin   0
 * while H is parked on the dump.
 vin_h  p1  0 pulse({vdd} 0 {4*tclk}  {edge} {edge} {8*tclk-edge}  {frame})
 vin_d  p2  0 pulse(0 {vdd} {4*tclk}  {edge} {edge} {8*tclk-edge}  {frame})
-vgh    p3  0 pulse({vdd} 0 {3*tclk}  {edge} {edge} {9*tclk-edge}  {frame})
+vgh    p3  0 pulse({vdd} 0 {3*tclk+skew} {edge} {edge} {9*tclk-edge}  {frame})
 vmh    p4  0 pulse(0 {vdd} {4*tclk}  {edge} {edge} {2*tclk+3n}    {frame})
 va_h   p5  0 pulse(0 {vdd} {6*tclk}  {edge} {edge} {2*tclk-edge}  {frame})
-vga    p6  0 pulse({vdd} 0 {7*tclk}  {edge} {edge} {5*tclk-edge}  {frame})
+vga    p6  0 pulse({vdd} 0 {7*tclk+skew} {edge} {edge} {5*tclk-edge}  {frame})
 va_c   p7  0 pulse(0 {vdd} {10*tclk} {edge} {edge} {2*tclk-edge}  {frame})
 va_d   p8  0 pwl(0 {vdd} {6*tclk} {vdd} {6*tclk+edge} 0 {8*tclk} 0 {8*tclk+edge} {vdd}
 +                {10*tclk} {vdd} {10*tclk+edge} 0 {frame-edge} 0 {frame} {vdd}) r=0
 vb_h   p9  0 pulse(0 {vdd} {8*tclk}  {edge} {edge} {2*tclk-edge}  {frame})
-vgb    p10 0 pulse({vdd} 0 {9*tclk}  {edge} {edge} {11*tclk-edge} {frame})
+vgb    p10 0 pulse({vdd} 0 {9*tclk+skew} {edge} {edge} {11*tclk-edge} {frame})
 vb_c   p11 0 pulse(0 {vdd} {10*tclk} {edge} {edge} {2*tclk-edge}  {frame})
 vb_d   p12 0 pulse({vdd} 0 {8*tclk}  {edge} {edge} {4*tclk-edge}  {frame})
 vh_d   p13 0 pulse(0 {vdd} {10*tclk} {edge} {edge} {2*tclk-edge}  {frame})

@@ -141,7 +141,7 @@ the test or run that covers it. The state is that of the current sources.
      - eight test inputs at least 37 LSB from any threshold hide a 15 LSB decision shift
      - high
      - inputs 2.5 LSB either side of the first two thresholds
-     - convert with inputs = 1 (row convert_decision_margin)
+     - convert with inputs = 3 (row convert_decision_margin)
      - convert_decision_margin in the convert row of the same run
    * - C2
      - subtractor mismatch sets the gain with no budget or row

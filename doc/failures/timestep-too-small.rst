@@ -13,4 +13,5 @@ Cause
 
 Fix
     The project's options are those of the tolerance case: reltol 1e-4,
-    abstol 1e-13, vntol 1e-6, chgtol 1e-15, gear integration.
+    abstol 1e-13, vntol 1e-6, chgtol 1e-15, gear integration. chgtol
+    later went to 1e-14 to cut the run cost (ci-run-cost.rst, second cut).

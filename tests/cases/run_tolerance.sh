@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # run_tolerance.sh    planted 0.1% FS step under three tolerance sets
 # ------------------------------------------------------------------------------
-# The reference run uses tolerances ten times tighter than the benches'
+# The reference run uses tolerances at least ten times tighter than the benches'
 # and must see the planted step at 0.1% +- 0.01% FS. The benches' own options
 # must then see it within 0.02% FS of the reference. ngspice's defaults are
 # expected to miss it by more than that; where they do not, the case is

@@ -56,7 +56,9 @@ installed), these two commands do all the set-up they need:
 `doc/zebsi_core_layout.png` from it. Runs kept outside CI are `make
 input-return` (the input source returned to ground and to the input node's
 voltage), `make dummy` (a test copy without the gate-switch dummies), `make
-skew` (gate-switch phases 200 ps early and late) and `make crossings` (each
+skew` (gate-switch phases 200 ps early and late, memcell and doubling
+benches), `make noise` (the noise that a memory cell holds at the end of
+sampling, from `.noise`) and `make crossings` (each
 block's shortest bench at the crossings of `tests/crossings/`). `.ci/run`
 installs what is missing, runs `make test`, then `signoff run` on each
 configuration in `signoff/`.
