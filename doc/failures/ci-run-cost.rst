@@ -46,11 +46,12 @@ Second cut
 
     The code rows at tt on the low range gave the same twenty codes with
     both charge tolerances. On the high range one code moved: 125.5 LSB
-    converted to 124 in the six-conversion margin transient at chgtol
-    1e-14, and to 125 in the twenty-conversion transient of the old deck at
-    1e-15 and in three-conversion copies of the margin transient at 1e-14
-    and 1e-15. The decision at that input is near its threshold, so it
-    moves with the time points of the run as much as with the tolerance.
+    converted to 124 at chgtol 1e-14, in the twenty-conversion transient of
+    the old deck and in the six-conversion margin transient, and to 125 at
+    1e-15 in the twenty-conversion transient. Three-conversion copies of
+    the margin transient gave 125 at 1e-14 and at 1e-15. The decision at
+    that input is near its threshold, so it moves with the time points of
+    the run as much as with the tolerance.
 
     In the whole run the 20-conversion transient of the code rows was the
     last run to start, 29 minutes in, and took 33 minutes. The three code
