@@ -49,8 +49,8 @@ Second cut
     converted to 124 at chgtol 1e-14, in the twenty-conversion transient of
     the old deck and in the six-conversion margin transient, and to 125 at
     1e-15 in the twenty-conversion transient. Three-conversion copies of
-    the margin transient gave 125 at 1e-14 and at 1e-15. The decision at
-    that input is near its threshold, so it moves with the time points of
+    the margin transient gave 125 at 1e-14, 1e-15 and 1e-16. The decision
+    at that input is near its threshold, so it moves with the time points of
     the run as much as with the tolerance.
 
     In the whole run the 20-conversion transient of the code rows was the
