@@ -34,7 +34,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - range legs of equal current density, about 2 pF held, cascoded cells
      - memcell at ff_hot and ss_cold on both ranges with and without dummies; .noise of the cell
-     - worst held-current error without the dummies 0.45% FS against 0.078% with them at ss_cold, and 0.093% against 0.127% at ff_hot, high range, schematic (make dummy); .noise of the cell not run (pending review_r3_noise)
+     - worst held-current error without the dummies 0.45% FS against 0.078% with them at ss_cold, and 0.093% against 0.127% at ff_hot, high range, schematic (make dummy); .noise of the cell while it samples half of FS (make noise, schematic, bias generator included): H holds 0.63 LSB rms of noise above 1 MHz on the low range and 0.91 LSB on the high range at tt (0.62 and 0.84 at ss_cold, 0.64 and 0.92 at ff_hot), A and B 0.25 and 0.38 LSB, an estimate from .noise that the converter model has not used yet
    * - R4
      - A's open output dumps 20 to 50 fC on ncmp at reset release
      - high
@@ -51,8 +51,8 @@ the test or run that covers it. The state is that of the current sources.
      - H's gate opened as A and B left, in one clock
      - medium
      - H's gate opens in clock 9, in-clock orderings are fixed driver delays of at least 2 ns
-     - memcell with the gate phases 200 ps early and late (make skew)
-     - memcell: the worst held-current error moves by at most 0.0006% FS with the gate phases 200 ps early or late, at ss_cold and ff_hot on both ranges, schematic (make skew); the doubling bench was not run with skew (pending review_r6_skew)
+     - memcell and doubling with the gate phases 200 ps early and late (make skew)
+     - memcell: the worst held-current error moves by at most 0.0006% FS with the gate phases 200 ps early or late, at ss_cold and ff_hot on both ranges, schematic (make skew); doubling: the worst error moves by at most 0.0093% FS (ss_cold, high range, one of 2 mismatch samples), schematic (make skew)
    * - R7
      - range factor applied twice gives 160 uA J and subtractor
      - high
