@@ -109,6 +109,18 @@ xtpr   xpr   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=21.3 l=2    nf=2
 xdpr   xpr   xpr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
 
 * ==============================================================================
+* Sink flag
+* ==============================================================================
+* At small positive currents the sink side of the clamp runs in a limit
+* cycle after release, and ncmp can sit below nref at the strobe. Any sink
+* conduction after release is a positive input, so a copy of the sink
+* mirror discharges sinkb, and sunk then forces the latch to a one.
+xfpre  sinkb rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xfcopy sinkb xs    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+xfn    sunk  sinkb vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xfp    sunk  sinkb vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+
+* ==============================================================================
 * Latch
 * ==============================================================================
 * NMOS-input StrongARM. The preamplifier output sits near 0.75 V at ss,
@@ -116,6 +128,8 @@ xdpr   xpr   xpr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
 xlt    tl    strobe vss  vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15
 xli1   p1    d1    tl    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.5
 xli2   p2    d2    tl    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.5
+xlf2   p2    sunk  tl    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15
+xlf1   p1    vss   tl    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15
 xln1   o1    o2    p1    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15
 xln2   o2    o1    p2    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15
 xlp1   o1    o2    vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15
