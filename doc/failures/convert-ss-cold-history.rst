@@ -49,8 +49,9 @@ Attempts
 
 Fix
     Attempt 2. The eight test inputs then gave a worst code error of 1 LSB
-    at ss_cold, 0 at tt and 1 at ff_hot on the low range, and 0 at ss_cold
-    on the high range (schematic, signoff sim convert with inputs=0). The
+    at ss_cold, 0 at tt and 1 at ff_hot on the low range, and 0 at ss_cold,
+    1 at tt and 2 at ff_hot on the high range (schematic, signoff sim
+    convert with inputs=0). The
     comparator bench with 10 samples kept its figures: one wrong decision
     in one sample at ss_cold and at ff_hot on the low range, each a +0.5 LSB
     decision read as 0, which the flag cannot cause, and none on the high
