@@ -29,15 +29,17 @@ xdecc  vbnc  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ==============================================================================
 * PMOS mirror
 * ==============================================================================
-* No cascode here. A cascode on vbnc would close a loop through vbnc and vbp
-* that also rests at zero current.
+* vbp biases the comparator, the dump holder and the vbnc diode. Its leg has
+* no cascode, because a cascode on vbnc would close a loop through vbnc and
+* vbp that also rests at zero current.
 xsp1   vbp   iref  vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4
 xpd    vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
 
-* The vbn and vbnc diodes take their current through a filtered copy of vbp.
-* vbp also biases the comparator and the dump holder, which kick it at every
-* comparator reset; unfiltered, vbn followed by a quarter of a millivolt and
-* moved H's J by 2 LSB between sampling and delivering (high range, tt).
+* The vbnc diode takes its current through a filtered copy of vbp, and the
+* J mirror below has a filter of its own. The comparator and the dump holder
+* kick vbp at every comparator reset; unfiltered, vbn followed by a quarter
+* of a millivolt and moved H's J by 2 LSB between sampling and delivering
+* (high range, tt).
 * Four long NMOS with their gates at vdd and 1.8 pF, sized for a time
 * constant of microseconds (estimated, not measured); the filtered node
 * drives gates only, so it carries no DC current.
@@ -48,10 +50,45 @@ xfb4   fb3   vdd   vbpf  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
 xcfb   vbpf  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ==============================================================================
+* J gate mirror
+* ==============================================================================
+* J has its own PMOS mirror, away from the kicked vbp line. The NMOS leg is
+* a copy of the reference diode under a cascode at its drain voltage, with
+* the cascode gate on a quiet copy of vbnc. Both PMOS sides sit under
+* cascodes with their gates at ground, so the diode and the vbn output work
+* at the same source-drain voltage on every corner. A cascode gate line of
+* its own, kicked by vbn through xpnk, moved the held current by up to
+* 0.006% FS.
+xjrc   vbpj  vbncq njr   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xjr    njr   iref  vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4
+xjdc   vbpj  vss   pj    vdd  sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4
+xjd    pj    vbpj  vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+
+* Quiet copy of vbnc: one finger of its diode at one unit current. Kicks
+* on vbnc reached J through xjrc when its gate sat on vbnc itself.
+xncq   vbncq vbncq vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
+xpncq  vbncq vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
+xdecq  vbncq vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* The output side takes its gate through a filter of its own
+xfj1   vbpj  vdd   fj1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xfj2   fj1   vdd   vbpjf vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xcfj   vbpjf vdd   sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* At power-up vbpjf starts at vdd, where the filter devices barely conduct.
+* Until vbn is up, xfs joins vbpjf to vbpj. At the working point its gate
+* sits near ground and both its ends are at one voltage.
+xfsu1  fsu1  vss   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8
+xfsu2  fsg   vss   fsu1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8
+xfsn   fsg   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xfs    vbpjf fsg   vbpj  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5
+
+* ==============================================================================
 * J unit-leg gate
 * ==============================================================================
 * Two unit legs, for half the impedance of one
-xpn    vbn   vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4
+xpnk   vbn   vss   pn    vdd  sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8
+xpn    pn    vbpjf vdd   vdd  sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4
 xnjc   vbn   vbnc  nj    vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 xnj    nj    vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 xdecn  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
