@@ -49,3 +49,13 @@ Residual
     gm. Removing the PMOS half of the gate switch changed nothing at tt.
     This residual is the term to reduce next; it uses 86% of
     memcell_transmission at tt.
+
+Later
+    The whole run of d03fad8 gave 0.0101% (tt), 0.0024% (ss_cold) and
+    0.0079% (ff_hot). At tt the worst change is in frame 0, where A carries
+    0.75 FS and settles slowest. In scratch copies at tt with an early form
+    of the J mirror of j-mirror-kicks.rst (0.0102%), a 2 nF capacitor on vbn
+    or on vbnc left 0.0046% and 0.0037%, while twice the current in the vbn
+    or vbnc diode, or 3.2 pF on vbn, made it worse (0.0112% to 0.0202%).
+    With the J mirror as built the bench gives 0.0079% (tt), 0.0017%
+    (ss_cold) and 0.0069% (ff_hot), schematic.

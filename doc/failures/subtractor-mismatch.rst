@@ -15,7 +15,7 @@ Cause
     the cascodes carry much of it.
 
 Attempts
-    Both were run with the subtractor bench at the three corners and then
+    Each was run with the subtractor bench at the three corners and then
     set back, because they are not adopted yet.
 
     1. xref, xsp1 and the subtractor legs at w=64 l=16 nf=8 (four times
@@ -24,6 +24,28 @@ Attempts
        0.29% and 0.27%, within the row at every corner. The iref node then
        carries about 100 pF of gate, which slows the bias start-up, and
        neither the converter nor the start-up case has been run with it.
+    3. xref, xsp1, the J mirror copy xjr and the subtractor legs at w=256
+       l=20 nf=32 (20 times the area, about 260 pF on iref), with a
+       start-up on iref: a follower that charges iref while it is low, and
+       a switch across xrefc until vbnc is up. The subtractor bench gave
+       0.28% (tt), 0.28% (ss_cold) and 0.27% (ff_hot), within the row, and
+       15 times the area gave 0.30% at ss_cold. In the scratch power-up
+       deck of j-mirror-kicks.rst the subtractor took 28 us (tt) and 35 us
+       (ff_hot) to come within 0.01%, against 13 us and 14 us before. The
+       convert deck at tt on the high range (one transient from the
+       operating point, schematic) converted 2.5 LSB to 11 with the new J
+       mirror, and to 16 with the old J mirror and no start-up, against 3
+       before. The other seven inputs stayed within 1 LSB, so the first
+       conversion after the operating point is lost while the large gate
+       of iref settles.
+
+    None of the three is adopted. Area alone meets the row only with some
+    twenty times the capacitance on iref, and the first conversion and the
+    power-up both show it.
 
 Fix
-    Open. It stands as a listed miss.
+    Open. It stands as a listed miss. The draw of each mismatch sample
+    depends on the whole netlist, so each added device moves the figure.
+    With the J mirror of bias-j-current.rst the bench gives 0.79% (tt),
+    0.85% (ss_cold) and 0.76% (ff_hot), with one sigma of 0.24 to 0.42% FS
+    on the signed error.
