@@ -131,7 +131,7 @@ Not met yet, each with its reason in signoff/pending: the eight test inputs
 at ss_cold on the low range (73.5 LSB after 37.5 LSB converts to 63), the
 comparator's low-range decisions at 0.5 LSB with mismatch at ss_cold and
 ff_hot, the dump node's excursion on the low range (52.6 mV), the gate-switch
-overdrive at tt, the J currents against the range table, the subtractor's
-mismatch, the settling row at tt, and the extracted core's held-current error
+overdrive at tt, the subtractor's mismatch, and the extracted core's
+held-current error
 on the high range. Power-up takes as long as the bias filter of zebsi_bias,
 microseconds; the benches start from the operating point.

@@ -58,7 +58,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - each path scaled once by unit legs; bias voltages equal on both ranges
      - currents bench at every corner (row bias_currents)
-     - J of the cells 3.1% (tt), 1.7% (ss_cold) and 5.0% (ff_hot) above the table, subtractor within 0.005% (pending bias_currents, whole signoff run of commit d03fad8)
+     - J of the cells within 0.005% (tt), 0.37% (ss_cold) and 0.72% (ff_hot) of the table with the separate J mirror, subtractor within 0.09% (signoff sim of the currents bench, schematic)
    * - R8
      - one J for every cell leaves A at 98 nA near full scale
      - high
@@ -112,7 +112,7 @@ the test or run that covers it. The state is that of the current sources.
      - medium
      - second pole near 1/(Ron Cd); no added drain capacitance
      - memloop at both ends of the signal range; settling bench, one sampling clock against eight at 16 MHz (row memcell_settling)
-     - memloop met; memcell_settling 0.0101% at tt (row 0.01), 0.0024% at ss_cold and 0.0079% at ff_hot (pending memcell_settling, whole signoff run of commit d03fad8)
+     - memloop met; memcell_settling 0.0079% at tt, 0.0017% at ss_cold and 0.0069% at ff_hot (signoff sim of the settling bench, schematic)
    * - R17
      - the run cost does not fit
      - high
@@ -148,7 +148,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - budget of 0.3% FS at 3 sigma from iref to the subtractor output
      - subtractor bench of bias generator and subtractor, 10 samples, both ranges (row subtractor_fs)
-     - up to 0.53% FS with 10 samples at tt (row 0.3); one sigma 0.25 to 0.33% FS (pending subtractor_fs)
+     - up to 0.85% FS with 10 samples (row 0.3); one sigma 0.24 to 0.42% FS; three attempts recorded, none adopted (pending subtractor_fs)
    * - C3
      - A and B start from an off state after power-up or a negative input
      - medium

@@ -90,9 +90,9 @@ names another run. A row not met is in `signoff/pending` with its reason.
 | dump_hold (own row) | 50 mV | 52.6 mV low range, 28.9 mV high range (tt) | whole run |
 | dump_step (own row) | 50 mV | 34.1 mV worst (ss_cold, low range) | whole run |
 | memcell_switch_overdrive (own row) | 150 mV | 90 mV (tt), 176 mV (ss_cold), 485 mV (ff_hot) | whole run |
-| bias_currents (own row) | 1% | 3.1% (tt), 1.7% (ss_cold), 5.0% (ff_hot) | whole run |
-| subtractor_fs, 10 mismatch samples (own row) | 0.3% FS | 0.53% FS (tt) | whole run |
-| memcell_settling, one sampling clock against eight (own row) | 0.01% FS | 0.0101% (tt), 0.0024% (ss_cold), 0.0079% (ff_hot) | whole run |
+| bias_currents (own row) | 1% | 0.005% (tt), 0.37% (ss_cold), 0.72% (ff_hot) | `signoff sim` of the currents bench, schematic |
+| subtractor_fs, 10 mismatch samples (own row) | 0.3% FS | 0.79% (tt), 0.85% (ss_cold), 0.76% (ff_hot); missed | `signoff sim` of the subtractor bench, schematic |
+| memcell_settling, one sampling clock against eight (own row) | 0.01% FS | 0.0079% (tt), 0.0017% (ss_cold), 0.0069% (ff_hot) | `signoff sim` of the settling bench, schematic |
 | drawn core: DRC (KLayout, Magic), LVS (netgen) | clean, match | 0 errors, match; 97.8 x 83.8 um, 8194 um2 | whole run of signoff/zebsi_core.toml |
 
 The codes of the eight test inputs, input against code, from the same run:
