@@ -20,7 +20,7 @@ J_W            = 16      # NMOS J and cascode leg, a unit of jlegs
 J_L            = 1
 RANGE_W        = 0.84
 RANGE_L        = 0.15
-RANGE_NC_FINGERS = 5     # J cascode-gate pass switch, 8.4 um in ten fingers
+RANGE_NC_W     = 8.4     # J cascode-gate pass switch, one finger
 SWITCH_W       = 0.84    # gate switch, two fingers
 SWITCH_L       = 0.15
 DUMMY_W        = 0.42    # one finger
@@ -176,10 +176,21 @@ class Channel:
 class Mos:
     """Fingers side by side; strips[i] is a source or drain net, None if bare."""
 
-    def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD, tabs=None):
+    def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD, tabs=None,
+                 end_contacts=False):
         self.kind = kind
         self.tabs = tabs or {}
         self.y0, self.y1 = y0, y0 + w
+        # A tab clears the gate bar on its side
+        sides = {side for _, _, side, _, _ in bars}
+        self.tab_at = {}
+        for net, side in self.tabs.items():
+            if side == "up":
+                self.tab_at[net] = self.y1 + BAR_GAP + PAD + 0.3
+            elif "bottom" in sides:
+                self.tab_at[net] = y0 - BAR_GAP - PAD - 0.3
+            else:
+                self.tab_at[net] = y0 - 0.35
         self.strip_x = []
         self.gate_x = []
         x = x0
@@ -198,12 +209,21 @@ class Mos:
         if implant:
             rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x + 0.125, y0 + w + 0.125)
         for xs, net in zip(self.strip_x, strips):
-            if net is not None:
+            if net in self.tabs and end_contacts:
+                # One contact at the tab end, so that the li of neighbouring
+                # strips runs side by side for as short a length as it can
+                up = self.tabs[net] == "up"
+                yc = y0 + w - 0.125 if up else y0 + 0.125
+                rect("licon", xs - 0.085, yc - 0.085, xs + 0.085, yc + 0.085)
+                yt = self.tab_at[net]
+                rect("li", xs - 0.085, min(yt, yc) - 0.165, xs + 0.085, max(yt, yc) + 0.165, net)
+            elif net is not None:
                 licon_column(xs, y0 + 0.04, y0 + w - 0.04, net)
             if net in self.tabs:
                 # li alone over the diffusion, first metal beyond it
-                yt = y0 + w + BAR_GAP + PAD + 0.3 if self.tabs[net] == "up" else y0 - 0.35
-                rect("li", xs - 0.085, min(yt - 0.085, y0), xs + 0.085, max(yt + 0.085, y0 + w), net)
+                yt = self.tab_at[net]
+                rect("li", xs - 0.085, min(yt - 0.085, y0 if not end_contacts else yt), xs + 0.085,
+                     max(yt + 0.085, y0 + w if not end_contacts else yt), net)
                 mcon_column(xs, yt - 0.085, yt + 0.085, net)
                 rect("li", xs - 0.085, yt - 0.165, xs + 0.085, yt + 0.165, net)
                 rect("met1", xs - STUB / 2, yt - 0.145, xs + STUB / 2, yt + 0.145, net)
@@ -236,11 +256,7 @@ class Mos:
             rect("poly", gx, low, gx + l, high)
 
     def tab_y(self, net, y):
-        if net not in self.tabs:
-            return y
-        if self.tabs[net] == "up":
-            return self.y1 + BAR_GAP + PAD + 0.3
-        return self.y0 - 0.35
+        return self.tab_at.get(net, y)
 
     def wire(self, channel, skip=()):
         y = self.y1 if channel.bottom > self.y0 else self.y0
@@ -325,7 +341,6 @@ if ROW_W > 27:
 # dummies. The PMOS pair mirrors the NMOS pair about the well edge, pads
 # included, so that sg and sgb each see the same wiring next to the held gate.
 BAND_NMOS = [(["pc", "vbpc"], "rng", RANGE_W, RANGE_L, "right"),
-             (["nc", "vbnc"] * RANGE_NC_FINGERS + ["nc"], "rng", RANGE_W, RANGE_L, "right"),
              (["nc", "vss"], "rngb", RANGE_W, RANGE_L, "right"),
              (["g", "g"], "sgb", DUMMY_W, SWITCH_L, "right"),
              (["d", "g", "d"], "sg", SWITCH_W / 2, SWITCH_L, "right")]
@@ -351,9 +366,16 @@ def band_steps(group):
 BAND_W = band_steps(BAND_NMOS)[1] + 0.1 + band_steps(BAND_PMOS)[1] - 1.1 + 0.7
 
 
-# Room on the right for the drain trunk, the J gate pad and the taps, and
-# 0.6 um from the capacitor's bottom plate to the cell edge
-RIGHT_W = max(ROW_W, BAND_W - 0.3)
+# The J cascode-gate pass switch stands beside the cascode row as one wide
+# finger. At ss_cold it is barely on, and ten 0.84 um fingers in the band
+# passed far less current than the schematic's single 8.4 um finger, which
+# let drain steps move the cascode gates of legs 2 to 4.
+PASS_X = 0.9             # from the cascode row to the switch
+PASS_COLUMN = 1.6
+
+# Room on the right for the pass switch, the drain trunk, the J gate pad and
+# the taps, and 0.6 um from the capacitor's bottom plate to the cell edge
+RIGHT_W = max(ROW_W + PASS_COLUMN, BAND_W - 0.3)
 CELL_W = math.ceil(2 * max(DEV_X + RIGHT_W + 2.8, DEV_X + ROW_W / 2 + CAP_W / 2 + 1.1)) / 2
 
 # Row heights, bottom up, shared by the three cells
@@ -414,9 +436,12 @@ def memcell(cx, jlegs, prefix, ports):
             strips += ["%s%d" % (inner, leg), outer]
         return [n(s) for s in strips]
 
-    # P1: memory legs, sources up to vdd, drains down
+    # P1: memory legs, sources up to vdd, drains down. The drains carry li
+    # alone beside the held-gate fingers and meet first metal below the gate
+    # bar, because metal over the strips coupled the gate to the drains.
     p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, strips_of("vdd", "x"),
-             [(n("g"), middle + ends, "bottom", "left", 0.5)], sd=STRIP_PITCH - MEM_L)
+             [(n("g"), middle + ends, "bottom", "left", 0.5)], sd=STRIP_PITCH - MEM_L,
+             tabs={n("x%d" % k): "down" for k in range(1, 5)})
 
     # P2: cascode legs, drains down to the channel, sources up to P1
     p2_bars = [(n("vbpc"), ends[:2], "bottom", "left", 0.5),
@@ -441,10 +466,14 @@ def memcell(cx, jlegs, prefix, ports):
             stub(xs, nj.y1, nc_row.y0, net)
             cy.connect(net, xs, nj.y1)
     cy.draw({})
+
+    # J cascode-gate pass switch, drain and source up to the channel above
+    pass_nc = Mos("n", nc_row.x1 + PASS_X, Y_NC_TOP - RANGE_NC_W, RANGE_NC_W, RANGE_L,
+                  [n("vbnc"), n("nc")], [(n("rng"), [0], "top", "right", 0.5)])
     x_strips = []
     for xs, net in zip(p2.strip_x, p2.strips):
         if net != n("d"):
-            stub(xs, p2.y1, p1.y0, net)
+            stub(xs, p2.y1, p1.tab_y(net, p1.y0) + 0.145, net)
             x_strips.append((xs, net))
 
     # Band
@@ -456,7 +485,7 @@ def memcell(cx, jlegs, prefix, ports):
             tabs = {n("g"): "up", n("d"): "down"} if "g" in sds else None
             band.append(Mos(kind, x + left, Y_BAND, w, l, [n(s) for s in sds],
                             [(n(gate), list(range(len(sds) - 1)), "top", side, 0.5)],
-                            implant=False, tabs=tabs))
+                            implant=False, tabs=tabs, end_contacts=True))
         rect("nsdm" if kind == "n" else "psdm", x - 0.125, Y_BAND - 0.125,
              band[-1].x1 + 0.125, Y_BAND + BAND_H + 0.125)
         if kind == "n":
@@ -494,6 +523,8 @@ def memcell(cx, jlegs, prefix, ports):
             if net == n("d"):
                 cn.connect(net, xs, dev.tab_y(net, dev.y0))
     p2.wire(cp, skip=[n("x%d" % k) for k in range(1, 5)])
+    pass_nc.wire(cn, skip=(n("rng"),))
+    cm.connect(n("rng"), *pass_nc.pads[0][1])
     cx_channel.connect(n("g"), *p1.pads[0][1])
     for xs, net in x_strips:
         cx_channel.connect(net, xs, p2.y1)
