@@ -13,10 +13,10 @@ import klayout.db as db
 # ==============================================================================
 MEM_W          = 96      # memory leg, total width
 MEM_L          = 1
-MEM_FINGERS    = 4       # drawn fingers a leg, even; every leg row has as many
+MEM_FINGERS    = 4       # drawn fingers a leg, even
 CASC_W         = 24      # PMOS cascode leg
 CASC_L         = 1
-J_W            = 16      # NMOS J and cascode leg, a unit of jlegs
+J_W            = 16      # NMOS J and cascode leg, two fingers a unit of jlegs
 J_L            = 1
 RANGE_W        = 0.84
 RANGE_L        = 0.15
@@ -173,8 +173,12 @@ class Channel:
 # ==============================================================================
 # Transistors
 # ==============================================================================
+GAP = "gap"
+
+
 class Mos:
-    """Fingers side by side; strips[i] is a source or drain net, None if bare."""
+    """Fingers side by side; strips[i] is a source or drain net, None if bare,
+    GAP where the diffusion breaks (no strip and no finger beside it)."""
 
     def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD, tabs=None,
                  end_contacts=False):
@@ -205,10 +209,20 @@ class Mos:
                 x += l
         self.x0, self.x1 = x0, x
         self.strips = strips
-        rect("diff", x0, y0, x, y0 + w)
+        start = None
+        for i, net in enumerate(strips + [GAP]):
+            if net != GAP and start is None:
+                start = i
+            elif net == GAP and start is not None:
+                left = self.strip_x[start] - (SD / 2 if strips[start] is not None else SD_BARE / 2)
+                right = self.gate_x[i - 1] if i < len(strips) else x
+                rect("diff", left, y0, right, y0 + w)
+                start = None
         if implant:
             rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x + 0.125, y0 + w + 0.125)
         for xs, net in zip(self.strip_x, strips):
+            if net == GAP:
+                continue
             if net in self.tabs and end_contacts:
                 # One contact at the tab end, so that the li of neighbouring
                 # strips runs side by side for as short a length as it can
@@ -247,6 +261,8 @@ class Mos:
             rect("poly", min(left, px - PAD / 2), yb0, max(right, px + PAD / 2), yb1, net)
             self.pads.append((net, poly_pad(px, (yb0 + yb1) / 2, net)))
         for f, gx in enumerate(self.gate_x):
+            if GAP in (strips[f], strips[f + 1]):
+                continue
             low = y0 - ENDCAP
             high = y0 + w + ENDCAP
             if reach.get(f) == "bottom":
@@ -261,7 +277,7 @@ class Mos:
     def wire(self, channel, skip=()):
         y = self.y1 if channel.bottom > self.y0 else self.y0
         for xs, net in zip(self.strip_x, self.strips):
-            if net is not None and net not in skip:
+            if net not in (None, GAP) and net not in skip:
                 channel.connect(net, xs, self.tab_y(net, y))
         for net, (px, py) in self.pads:
             if net not in skip:
@@ -326,8 +342,10 @@ def tap_pad(kind, x, y, net):
 TRUNK_X = {net: 0.5 + i * PITCH for i, net in enumerate(TRUNKS)}
 DEV_X = 0.5 + len(TRUNKS) * PITCH + 1.6
 
-J_FINGER = J_W / MEM_FINGERS
-J_FINGER_MAX = J_FINGER * max(c[1] for c in CELLS)
+# J legs have the schematic's fingers, two a leg in A and B and four in H.
+# The PMOS cascode keeps four fingers a leg of 6 um: at the schematic's
+# 12 um the held-current error of A rose by 0.009% FS at tt.
+J_FINGER = J_W / 2
 MEM_FINGER = MEM_W / MEM_FINGERS
 CASC_FINGER = CASC_W / MEM_FINGERS
 STRIP_PITCH = SD + max(MEM_L, CASC_L, J_L)
@@ -382,8 +400,8 @@ CELL_W = math.ceil(2 * max(DEV_X + RIGHT_W + 2.8, DEV_X + ROW_W / 2 + CAP_W / 2 
 Y_VSS = 0.0
 Y_NJ = Y_VSS + RAIL + 0.4 + BAR_GAP + PAD
 CY_NETS = ["y4", "y3", "y2", "y1"]
-Y_CY = Y_NJ + J_FINGER_MAX + ENDCAP + 0.2
-Y_NC_TOP = Y_CY + 0.15 + len(CY_NETS) * PITCH + 0.1 + BAR_GAP + PAD + J_FINGER_MAX
+Y_CY = Y_NJ + J_FINGER + ENDCAP + 0.2
+Y_NC_TOP = Y_CY + 0.15 + len(CY_NETS) * PITCH + 0.1 + BAR_GAP + PAD + J_FINGER
 CN_NETS = ["d", "vss", "vbn", "vbnc", "nc"]
 Y_CN = Y_NC_TOP + BAR_GAP + PAD + 0.3
 Y_BAND = Y_CN + 0.15 + len(CN_NETS) * PITCH + 0.6
@@ -412,7 +430,7 @@ def memory_order():
 
 def memcell(cx, jlegs, prefix, ports):
     def n(net):
-        if net is None or net in SHARED:
+        if net in (None, GAP) or net in SHARED:
             return net
         return ports.get(net, prefix + "_" + net)
 
@@ -425,44 +443,62 @@ def memcell(cx, jlegs, prefix, ports):
         trunk_y[net] = (min(low, y), max(high, y))
 
     # Four rows of legs in the order 1 2 3 4 4 3 2 1, so each x and y strip
-    # lies straight above its partner and leg 1 sits at both ends
+    # lies straight above its partner and leg 1 sits at both ends. A row of
+    # two fingers a leg keeps the same strips and breaks its diffusion at
+    # every other outer strip, so each island holds two legs.
     order = memory_order()
-    ends = [0, 1, 2 * len(order) - 2, 2 * len(order) - 1]
-    middle = list(range(2, 2 * len(order) - 2))
 
-    def strips_of(outer, inner):
+    def strips_of(outer, inner, fingers=MEM_FINGERS):
         strips = [outer]
         for leg in order:
             strips += ["%s%d" % (inner, leg), outer]
+        if fingers == 2:
+            strips = [GAP if i % 4 == 0 else net for i, net in enumerate(strips)]
         return [n(s) for s in strips]
+
+    def fingers_of(strips):
+        """Fingers of leg 1, then those of the other legs."""
+        drawn = [f for f in range(len(strips) - 1) if GAP not in strips[f:f + 2]]
+        leg1 = [f for f in drawn if f < 2 or f > len(strips) - 4]
+        return leg1, [f for f in drawn if f not in leg1]
+
+    def split(fingers):
+        return fingers[:len(fingers) // 2], fingers[len(fingers) // 2:]
 
     # P1: memory legs, sources up to vdd, drains down. The drains carry li
     # alone beside the held-gate fingers and meet first metal below the gate
     # bar, because metal over the strips coupled the gate to the drains.
-    p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, strips_of("vdd", "x"),
-             [(n("g"), middle + ends, "bottom", "left", 0.5)], sd=STRIP_PITCH - MEM_L,
+    p1_strips = strips_of("vdd", "x")
+    p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, p1_strips,
+             [(n("g"), sum(fingers_of(p1_strips), []), "bottom", "left", 0.5)],
+             sd=STRIP_PITCH - MEM_L,
              tabs={n("x%d" % k): "down" for k in range(1, 5)})
 
     # P2: cascode legs, drains down to the channel, sources up to P1
-    p2_bars = [(n("vbpc"), ends[:2], "bottom", "left", 0.5),
-               (n("vbpc"), ends[2:], "bottom", "right", 0.5),
-               (n("pc"), middle, "top", "left", 1.2)]
-    p2 = Mos("p", x0, Y_P2, CASC_FINGER, CASC_L, strips_of("d", "x"), p2_bars,
+    p2_strips = strips_of("d", "x")
+    leg1, others = fingers_of(p2_strips)
+    p2_bars = [(n("vbpc"), split(leg1)[0], "bottom", "left", 0.5),
+               (n("vbpc"), split(leg1)[1], "bottom", "right", 0.5),
+               (n("pc"), others, "top", "left", 1.2)]
+    p2 = Mos("p", x0, Y_P2, CASC_FINGER, CASC_L, p2_strips, p2_bars,
              sd=STRIP_PITCH - CASC_L)
 
     # NJ and NC: J legs and their cascodes, y strips joined straight up
-    nj = Mos("n", x0, Y_NJ, J_FINGER * jlegs, J_L, strips_of("vss", "y"),
-             [(n("vbn"), middle + ends, "bottom", "right",
+    nj_strips = strips_of("vss", "y", 2 * jlegs)
+    nj = Mos("n", x0, Y_NJ, J_FINGER, J_L, nj_strips,
+             [(n("vbn"), sum(fingers_of(nj_strips), []), "bottom", "right",
                RIGHT_W + 1.5 - (STRIP_PITCH * 4 * MEM_FINGERS + STRIP_PITCH - J_L))],
              sd=STRIP_PITCH - J_L)
-    nc_bars = [(n("vbnc"), ends[:2], "top", "left", 0.5),
-               (n("vbnc"), ends[2:], "top", "right", 0.5),
-               (n("nc"), middle, "bottom", "left", 1.2)]
-    nc_row = Mos("n", x0, Y_NC_TOP - J_FINGER * jlegs, J_FINGER * jlegs, J_L,
-                 strips_of("d", "y"), nc_bars, sd=STRIP_PITCH - J_L)
+    nc_strips = strips_of("d", "y", 2 * jlegs)
+    leg1, others = fingers_of(nc_strips)
+    nc_bars = [(n("vbnc"), split(leg1)[0], "top", "left", 0.5),
+               (n("vbnc"), split(leg1)[1], "top", "right", 0.5),
+               (n("nc"), others, "bottom", "left", 1.2)]
+    nc_row = Mos("n", x0, Y_NC_TOP - J_FINGER, J_FINGER, J_L, nc_strips, nc_bars,
+                 sd=STRIP_PITCH - J_L)
     cy = Channel(Y_CY, [n(s) for s in CY_NETS])
     for xs, net in zip(nj.strip_x, nj.strips):
-        if net != "vss":
+        if net not in ("vss", GAP):
             stub(xs, nj.y1, nc_row.y0, net)
             cy.connect(net, xs, nj.y1)
     cy.draw({})
@@ -472,7 +508,7 @@ def memcell(cx, jlegs, prefix, ports):
                   [n("vbnc"), n("nc")], [(n("rng"), [0], "top", "right", 0.5)])
     x_strips = []
     for xs, net in zip(p2.strip_x, p2.strips):
-        if net != n("d"):
+        if net not in (n("d"), GAP):
             stub(xs, p2.y1, p1.tab_y(net, p1.y0) + 0.145, net)
             x_strips.append((xs, net))
 

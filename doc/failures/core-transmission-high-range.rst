@@ -53,7 +53,10 @@ Fix
     ========  ==========  ==========
     corner    low range   high range
     ========  ==========  ==========
-    tt        0.040%      0.144%
-    ss_cold   0.046%      0.074%
-    ff_hot    0.045%      0.139%
+    tt        0.034%      0.143%
+    ss_cold   0.037%      0.068%
+    ff_hot    0.039%      0.140%
     ========  ==========  ==========
+
+    These figures include the J rows of A and B in two fingers a leg
+    (doc/failures/core-extracted-cost.rst).
