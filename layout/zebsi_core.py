@@ -13,14 +13,14 @@ import klayout.db as db
 # ==============================================================================
 MEM_W          = 96      # memory leg, total width
 MEM_L          = 1
-MEM_FINGERS    = 4       # drawn fingers a leg, even; every leg row has as many
+MEM_FINGERS    = 4       # drawn fingers a leg, even
 CASC_W         = 24      # PMOS cascode leg
 CASC_L         = 1
-J_W            = 16      # NMOS J and cascode leg, a unit of jlegs
+J_W            = 16      # NMOS J and cascode leg, two fingers a unit of jlegs
 J_L            = 1
 RANGE_W        = 0.84
 RANGE_L        = 0.15
-RANGE_NC_FINGERS = 5     # J cascode-gate pass switch, 8.4 um in ten fingers
+RANGE_NC_W     = 8.4     # J cascode-gate pass switch, one finger
 SWITCH_W       = 0.84    # gate switch, two fingers
 SWITCH_L       = 0.15
 DUMMY_W        = 0.42    # one finger
@@ -173,13 +173,28 @@ class Channel:
 # ==============================================================================
 # Transistors
 # ==============================================================================
-class Mos:
-    """Fingers side by side; strips[i] is a source or drain net, None if bare."""
+GAP = "gap"
 
-    def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD, tabs=None):
+
+class Mos:
+    """Fingers side by side; strips[i] is a source or drain net, None if bare,
+    GAP where the diffusion breaks (no strip and no finger beside it)."""
+
+    def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD, tabs=None,
+                 end_contacts=False):
         self.kind = kind
         self.tabs = tabs or {}
         self.y0, self.y1 = y0, y0 + w
+        # A tab clears the gate bar on its side
+        sides = {side for _, _, side, _, _ in bars}
+        self.tab_at = {}
+        for net, side in self.tabs.items():
+            if side == "up":
+                self.tab_at[net] = self.y1 + BAR_GAP + PAD + 0.3
+            elif "bottom" in sides:
+                self.tab_at[net] = y0 - BAR_GAP - PAD - 0.3
+            else:
+                self.tab_at[net] = y0 - 0.35
         self.strip_x = []
         self.gate_x = []
         x = x0
@@ -194,16 +209,35 @@ class Mos:
                 x += l
         self.x0, self.x1 = x0, x
         self.strips = strips
-        rect("diff", x0, y0, x, y0 + w)
+        start = None
+        for i, net in enumerate(strips + [GAP]):
+            if net != GAP and start is None:
+                start = i
+            elif net == GAP and start is not None:
+                left = self.strip_x[start] - (SD / 2 if strips[start] is not None else SD_BARE / 2)
+                right = self.gate_x[i - 1] if i < len(strips) else x
+                rect("diff", left, y0, right, y0 + w)
+                start = None
         if implant:
             rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x + 0.125, y0 + w + 0.125)
         for xs, net in zip(self.strip_x, strips):
-            if net is not None:
+            if net == GAP:
+                continue
+            if net in self.tabs and end_contacts:
+                # One contact at the tab end, so that the li of neighbouring
+                # strips runs side by side for as short a length as it can
+                up = self.tabs[net] == "up"
+                yc = y0 + w - 0.125 if up else y0 + 0.125
+                rect("licon", xs - 0.085, yc - 0.085, xs + 0.085, yc + 0.085)
+                yt = self.tab_at[net]
+                rect("li", xs - 0.085, min(yt, yc) - 0.165, xs + 0.085, max(yt, yc) + 0.165, net)
+            elif net is not None:
                 licon_column(xs, y0 + 0.04, y0 + w - 0.04, net)
             if net in self.tabs:
                 # li alone over the diffusion, first metal beyond it
-                yt = y0 + w + BAR_GAP + PAD + 0.3 if self.tabs[net] == "up" else y0 - 0.35
-                rect("li", xs - 0.085, min(yt - 0.085, y0), xs + 0.085, max(yt + 0.085, y0 + w), net)
+                yt = self.tab_at[net]
+                rect("li", xs - 0.085, min(yt - 0.085, y0 if not end_contacts else yt), xs + 0.085,
+                     max(yt + 0.085, y0 + w if not end_contacts else yt), net)
                 mcon_column(xs, yt - 0.085, yt + 0.085, net)
                 rect("li", xs - 0.085, yt - 0.165, xs + 0.085, yt + 0.165, net)
                 rect("met1", xs - STUB / 2, yt - 0.145, xs + STUB / 2, yt + 0.145, net)
@@ -227,6 +261,8 @@ class Mos:
             rect("poly", min(left, px - PAD / 2), yb0, max(right, px + PAD / 2), yb1, net)
             self.pads.append((net, poly_pad(px, (yb0 + yb1) / 2, net)))
         for f, gx in enumerate(self.gate_x):
+            if GAP in (strips[f], strips[f + 1]):
+                continue
             low = y0 - ENDCAP
             high = y0 + w + ENDCAP
             if reach.get(f) == "bottom":
@@ -236,16 +272,12 @@ class Mos:
             rect("poly", gx, low, gx + l, high)
 
     def tab_y(self, net, y):
-        if net not in self.tabs:
-            return y
-        if self.tabs[net] == "up":
-            return self.y1 + BAR_GAP + PAD + 0.3
-        return self.y0 - 0.35
+        return self.tab_at.get(net, y)
 
     def wire(self, channel, skip=()):
         y = self.y1 if channel.bottom > self.y0 else self.y0
         for xs, net in zip(self.strip_x, self.strips):
-            if net is not None and net not in skip:
+            if net not in (None, GAP) and net not in skip:
                 channel.connect(net, xs, self.tab_y(net, y))
         for net, (px, py) in self.pads:
             if net not in skip:
@@ -310,8 +342,10 @@ def tap_pad(kind, x, y, net):
 TRUNK_X = {net: 0.5 + i * PITCH for i, net in enumerate(TRUNKS)}
 DEV_X = 0.5 + len(TRUNKS) * PITCH + 1.6
 
-J_FINGER = J_W / MEM_FINGERS
-J_FINGER_MAX = J_FINGER * max(c[1] for c in CELLS)
+# J legs have the schematic's fingers, two a leg in A and B and four in H.
+# The PMOS cascode keeps four fingers a leg of 6 um: at the schematic's
+# 12 um the held-current error of A rose by 0.009% FS at tt.
+J_FINGER = J_W / 2
 MEM_FINGER = MEM_W / MEM_FINGERS
 CASC_FINGER = CASC_W / MEM_FINGERS
 STRIP_PITCH = SD + max(MEM_L, CASC_L, J_L)
@@ -325,7 +359,6 @@ if ROW_W > 27:
 # dummies. The PMOS pair mirrors the NMOS pair about the well edge, pads
 # included, so that sg and sgb each see the same wiring next to the held gate.
 BAND_NMOS = [(["pc", "vbpc"], "rng", RANGE_W, RANGE_L, "right"),
-             (["nc", "vbnc"] * RANGE_NC_FINGERS + ["nc"], "rng", RANGE_W, RANGE_L, "right"),
              (["nc", "vss"], "rngb", RANGE_W, RANGE_L, "right"),
              (["g", "g"], "sgb", DUMMY_W, SWITCH_L, "right"),
              (["d", "g", "d"], "sg", SWITCH_W / 2, SWITCH_L, "right")]
@@ -351,17 +384,24 @@ def band_steps(group):
 BAND_W = band_steps(BAND_NMOS)[1] + 0.1 + band_steps(BAND_PMOS)[1] - 1.1 + 0.7
 
 
-# Room on the right for the drain trunk, the J gate pad and the taps, and
-# 0.6 um from the capacitor's bottom plate to the cell edge
-RIGHT_W = max(ROW_W, BAND_W - 0.3)
+# The J cascode-gate pass switch stands beside the cascode row as one wide
+# finger. At ss_cold it is barely on, and ten 0.84 um fingers in the band
+# passed far less current than the schematic's single 8.4 um finger, which
+# let drain steps move the cascode gates of legs 2 to 4.
+PASS_X = 0.9             # from the cascode row to the switch
+PASS_COLUMN = 1.6
+
+# Room on the right for the pass switch, the drain trunk, the J gate pad and
+# the taps, and 0.6 um from the capacitor's bottom plate to the cell edge
+RIGHT_W = max(ROW_W + PASS_COLUMN, BAND_W - 0.3)
 CELL_W = math.ceil(2 * max(DEV_X + RIGHT_W + 2.8, DEV_X + ROW_W / 2 + CAP_W / 2 + 1.1)) / 2
 
 # Row heights, bottom up, shared by the three cells
 Y_VSS = 0.0
 Y_NJ = Y_VSS + RAIL + 0.4 + BAR_GAP + PAD
 CY_NETS = ["y4", "y3", "y2", "y1"]
-Y_CY = Y_NJ + J_FINGER_MAX + ENDCAP + 0.2
-Y_NC_TOP = Y_CY + 0.15 + len(CY_NETS) * PITCH + 0.1 + BAR_GAP + PAD + J_FINGER_MAX
+Y_CY = Y_NJ + J_FINGER + ENDCAP + 0.2
+Y_NC_TOP = Y_CY + 0.15 + len(CY_NETS) * PITCH + 0.1 + BAR_GAP + PAD + J_FINGER
 CN_NETS = ["d", "vss", "vbn", "vbnc", "nc"]
 Y_CN = Y_NC_TOP + BAR_GAP + PAD + 0.3
 Y_BAND = Y_CN + 0.15 + len(CN_NETS) * PITCH + 0.6
@@ -390,7 +430,7 @@ def memory_order():
 
 def memcell(cx, jlegs, prefix, ports):
     def n(net):
-        if net is None or net in SHARED:
+        if net in (None, GAP) or net in SHARED:
             return net
         return ports.get(net, prefix + "_" + net)
 
@@ -403,48 +443,73 @@ def memcell(cx, jlegs, prefix, ports):
         trunk_y[net] = (min(low, y), max(high, y))
 
     # Four rows of legs in the order 1 2 3 4 4 3 2 1, so each x and y strip
-    # lies straight above its partner and leg 1 sits at both ends
+    # lies straight above its partner and leg 1 sits at both ends. A row of
+    # two fingers a leg keeps the same strips and breaks its diffusion at
+    # every other outer strip, so each island holds two legs.
     order = memory_order()
-    ends = [0, 1, 2 * len(order) - 2, 2 * len(order) - 1]
-    middle = list(range(2, 2 * len(order) - 2))
 
-    def strips_of(outer, inner):
+    def strips_of(outer, inner, fingers=MEM_FINGERS):
         strips = [outer]
         for leg in order:
             strips += ["%s%d" % (inner, leg), outer]
+        if fingers == 2:
+            strips = [GAP if i % 4 == 0 else net for i, net in enumerate(strips)]
         return [n(s) for s in strips]
 
-    # P1: memory legs, sources up to vdd, drains down
-    p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, strips_of("vdd", "x"),
-             [(n("g"), middle + ends, "bottom", "left", 0.5)], sd=STRIP_PITCH - MEM_L)
+    def fingers_of(strips):
+        """Fingers of leg 1, then those of the other legs."""
+        drawn = [f for f in range(len(strips) - 1) if GAP not in strips[f:f + 2]]
+        leg1 = [f for f in drawn if f < 2 or f > len(strips) - 4]
+        return leg1, [f for f in drawn if f not in leg1]
+
+    def split(fingers):
+        return fingers[:len(fingers) // 2], fingers[len(fingers) // 2:]
+
+    # P1: memory legs, sources up to vdd, drains down. The drains carry li
+    # alone beside the held-gate fingers and meet first metal below the gate
+    # bar, because metal over the strips coupled the gate to the drains.
+    p1_strips = strips_of("vdd", "x")
+    p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, p1_strips,
+             [(n("g"), sum(fingers_of(p1_strips), []), "bottom", "left", 0.5)],
+             sd=STRIP_PITCH - MEM_L,
+             tabs={n("x%d" % k): "down" for k in range(1, 5)})
 
     # P2: cascode legs, drains down to the channel, sources up to P1
-    p2_bars = [(n("vbpc"), ends[:2], "bottom", "left", 0.5),
-               (n("vbpc"), ends[2:], "bottom", "right", 0.5),
-               (n("pc"), middle, "top", "left", 1.2)]
-    p2 = Mos("p", x0, Y_P2, CASC_FINGER, CASC_L, strips_of("d", "x"), p2_bars,
+    p2_strips = strips_of("d", "x")
+    leg1, others = fingers_of(p2_strips)
+    p2_bars = [(n("vbpc"), split(leg1)[0], "bottom", "left", 0.5),
+               (n("vbpc"), split(leg1)[1], "bottom", "right", 0.5),
+               (n("pc"), others, "top", "left", 1.2)]
+    p2 = Mos("p", x0, Y_P2, CASC_FINGER, CASC_L, p2_strips, p2_bars,
              sd=STRIP_PITCH - CASC_L)
 
     # NJ and NC: J legs and their cascodes, y strips joined straight up
-    nj = Mos("n", x0, Y_NJ, J_FINGER * jlegs, J_L, strips_of("vss", "y"),
-             [(n("vbn"), middle + ends, "bottom", "right",
+    nj_strips = strips_of("vss", "y", 2 * jlegs)
+    nj = Mos("n", x0, Y_NJ, J_FINGER, J_L, nj_strips,
+             [(n("vbn"), sum(fingers_of(nj_strips), []), "bottom", "right",
                RIGHT_W + 1.5 - (STRIP_PITCH * 4 * MEM_FINGERS + STRIP_PITCH - J_L))],
              sd=STRIP_PITCH - J_L)
-    nc_bars = [(n("vbnc"), ends[:2], "top", "left", 0.5),
-               (n("vbnc"), ends[2:], "top", "right", 0.5),
-               (n("nc"), middle, "bottom", "left", 1.2)]
-    nc_row = Mos("n", x0, Y_NC_TOP - J_FINGER * jlegs, J_FINGER * jlegs, J_L,
-                 strips_of("d", "y"), nc_bars, sd=STRIP_PITCH - J_L)
+    nc_strips = strips_of("d", "y", 2 * jlegs)
+    leg1, others = fingers_of(nc_strips)
+    nc_bars = [(n("vbnc"), split(leg1)[0], "top", "left", 0.5),
+               (n("vbnc"), split(leg1)[1], "top", "right", 0.5),
+               (n("nc"), others, "bottom", "left", 1.2)]
+    nc_row = Mos("n", x0, Y_NC_TOP - J_FINGER, J_FINGER, J_L, nc_strips, nc_bars,
+                 sd=STRIP_PITCH - J_L)
     cy = Channel(Y_CY, [n(s) for s in CY_NETS])
     for xs, net in zip(nj.strip_x, nj.strips):
-        if net != "vss":
+        if net not in ("vss", GAP):
             stub(xs, nj.y1, nc_row.y0, net)
             cy.connect(net, xs, nj.y1)
     cy.draw({})
+
+    # J cascode-gate pass switch, drain and source up to the channel above
+    pass_nc = Mos("n", nc_row.x1 + PASS_X, Y_NC_TOP - RANGE_NC_W, RANGE_NC_W, RANGE_L,
+                  [n("vbnc"), n("nc")], [(n("rng"), [0], "top", "right", 0.5)])
     x_strips = []
     for xs, net in zip(p2.strip_x, p2.strips):
-        if net != n("d"):
-            stub(xs, p2.y1, p1.y0, net)
+        if net not in (n("d"), GAP):
+            stub(xs, p2.y1, p1.tab_y(net, p1.y0) + 0.145, net)
             x_strips.append((xs, net))
 
     # Band
@@ -456,7 +521,7 @@ def memcell(cx, jlegs, prefix, ports):
             tabs = {n("g"): "up", n("d"): "down"} if "g" in sds else None
             band.append(Mos(kind, x + left, Y_BAND, w, l, [n(s) for s in sds],
                             [(n(gate), list(range(len(sds) - 1)), "top", side, 0.5)],
-                            implant=False, tabs=tabs))
+                            implant=False, tabs=tabs, end_contacts=True))
         rect("nsdm" if kind == "n" else "psdm", x - 0.125, Y_BAND - 0.125,
              band[-1].x1 + 0.125, Y_BAND + BAND_H + 0.125)
         if kind == "n":
@@ -494,6 +559,8 @@ def memcell(cx, jlegs, prefix, ports):
             if net == n("d"):
                 cn.connect(net, xs, dev.tab_y(net, dev.y0))
     p2.wire(cp, skip=[n("x%d" % k) for k in range(1, 5)])
+    pass_nc.wire(cn, skip=(n("rng"),))
+    cm.connect(n("rng"), *pass_nc.pads[0][1])
     cx_channel.connect(n("g"), *p1.pads[0][1])
     for xs, net in x_strips:
         cx_channel.connect(net, xs, p2.y1)
