@@ -106,7 +106,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - ncmp and the dump node parked at vpark, set by a replica of the switches and stacks on ncmp (0.49 V ss_cold, 0.63 V tt, 0.79 V ff_hot)
      - comparator bench from the core at every corner, ncmp extremes and stack margins at plus and minus FS and 2 FS
-     - comparator_decision: 1 wrong decision in one of 10 samples at ss_cold and at ff_hot on the low range, none at tt or on the high range (pending comparator_decision); stack margins on ncmp not printed on the drawn core (pending review_r15_margins)
+     - comparator_decision: no wrong decision in 10 samples at any corner on either range, with the sink flag of the comparator (whole .ci/run of commit dc907ee); stack margins on ncmp not printed on the drawn core (pending review_r15_margins)
    * - R16
      - the sampling-loop rule of R12 had hold and drain capacitance swapped
      - medium
@@ -116,9 +116,9 @@ the test or run that covers it. The state is that of the current sources.
    * - R17
      - the run cost does not fit
      - high
-     - step argument and largest step a fiftieth of each deck's clock; breakpoints only before the edges; code rows at tt in one transient a range
+     - step argument and largest step a fiftieth of each deck's clock; breakpoints only before the edges; chgtol 1e-14 (the tolerance case still reads the planted step within 0.001% FS of its reference); code rows at tt in three transients a range of at most eight conversions, because one transient of twenty was the last run to finish
      - per-bench table of runs, wall and CPU minutes in the README from a whole run; tolerance case with the benches' step settings
-     - a conversion costs about 60 CPU-seconds at tt against 124 before; the whole run's time is in the README, over the 30 minutes and 150 CPU-minutes aimed at; the tolerance case with the benches' step settings reads 0.0994% FS against 0.0992% (make test)
+     - a conversion costs about 50 CPU-seconds at tt; the whole .ci/run of commit dc907ee took 22 minutes (met) and 150.5 CPU-minutes (missed by half a minute, pending run_budget), with the per-bench table in the README; the tolerance case passes with the benches' step settings (make test)
    * - R18
      - input source resistance returned to ground
      - medium
@@ -130,7 +130,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - R14 and R15; repeatability row; crossings at 1.62 V
      - row convert_repeat at tt on both ranges; supply_midscale; the crossings
-     - convert_repeat in the convert row of the same run; supply_midscale met (1 LSB worst); at ss_cold on the low range 73.5 LSB after 37.5 LSB converts to 63 (pending convert_corners, doc/failures/convert-ss-cold-history.rst); the crossings were run once (doc/crossings.rst), where the memory cell misses at ff, 125 C and 1.62 V on the high range, 0.229% FS (pending crossing_memcell_ff_low_supply)
+     - convert_repeat in the convert row of the same run; supply_midscale met (1 LSB worst); convert_corners met at every corner on both ranges, 1 LSB worst, after the comparator's sink flag (doc/failures/convert-ss-cold-history.rst, whole .ci/run of commit dc907ee); the crossings were run once (doc/crossings.rst), where the memory cell misses at ff, 125 C and 1.62 V on the high range, 0.229% FS (pending crossing_memcell_ff_low_supply)
    * - R20
      - port lists could not build the range scaling
      - low

@@ -67,75 +67,75 @@ configuration in `signoff/`.
 
 Figures with the project's tolerances. The models configuration simulates the
 schematic core; the drawn core is simulated after extraction in
-`signoff/zebsi_core.toml` only (core_transmission). The extracted core has 294
-devices against 96 in the schematic, and in a whole run that was stopped
-early its eight-conversion convert runs took 19 minutes and more, against
-about 14 minutes for the schematic core under the same load. The
-figures below are from one `signoff run signoff/zebsi.toml` and one `signoff
-run signoff/zebsi_core.toml` of commit d03fad8 on 8 cores, unless the row
-names another run. A row not met is in `signoff/pending` with its reason.
+`signoff/zebsi_core.toml` only (core_transmission). Magic extracts each drawn
+finger as a device of its own, so the core extracts to 232 transistors
+against 96 in the schematic, and a doubling transient costs about 1.5 times
+as much (doc/failures/core-extracted-cost.rst), which the run budget cannot
+carry (pending core_extracted_models). The figures below are from the whole
+`.ci/run` of commit dc907ee on a clean clone (both sign-off configurations),
+unless the row names another run. A row not met is in `signoff/pending` with
+its reason.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| convert_typical, worst code error of the eight test inputs | 2 LSB | 0 LSB low range, 1 LSB high range | whole run |
-| convert_corners, worst code error at tt, ss_cold and ff_hot | 2 LSB | 0 / 1 LSB low / high (tt), 10 / 0 (ss_cold), 1 / 2 (ff_hot); missed at ss_cold, low range | whole run |
-| power_high | 1.0 mW | 0.84 mW (tt) | whole run |
-| supply_midscale, mid-scale code between 1.62 and 1.98 V | 1 LSB | 0 / 1 LSB low / high (tt), 1 / 0 (ss_cold), 0 / 0 (ff_hot) | whole run |
-| memcell_transmission, schematic | 0.15% FS | 0.035 / 0.136% (tt), 0.037 / 0.078% (ss_cold), 0.045 / 0.127% (ff_hot) | whole run |
-| core_transmission, extracted core (own row) | 0.15% FS | 0.045 / 0.166% (tt), 0.051 / 0.301% (ss_cold), 0.050 / 0.157% (ff_hot); missed on the high range | whole run of signoff/zebsi_core.toml |
-| doubling_error, 10 mismatch samples, schematic | 0.25% FS | 0.169% (tt), 0.136% (ss_cold), 0.146% (ff_hot), high range worst | whole run |
-| comparator_decision, 10 mismatch samples | 0 | 1 wrong decision in one sample at ss_cold and at ff_hot, low range; none elsewhere | whole run |
-| comparator_time_high, from reset release | 40 ns | 36.9 ns worst (ss_cold) | whole run |
-| comparator_time_low, from reset release | 150 ns | 129.5 ns worst (tt) | whole run |
-| memcell_loop_stability | 45 degrees | 65.5 degrees worst (tt, high range) | whole run |
-| convert_thresholds, convert_decision_margin, convert_repeat (own rows) | 1, 2, 1 LSB | thresholds 0 / 1 LSB low / high, decision margin 0 / 0 LSB, repeat spread 0 / 0 LSB (tt) | whole run |
-| dump_hold (own row) | 50 mV | 52.6 mV low range, 28.9 mV high range (tt) | whole run |
-| dump_step (own row) | 50 mV | 34.1 mV worst (ss_cold, low range) | whole run |
-| memcell_switch_overdrive (own row) | 150 mV | 90 mV (tt), 176 mV (ss_cold), 485 mV (ff_hot) | whole run |
-| bias_currents (own row) | 1% | 0.005% (tt), 0.37% (ss_cold), 0.72% (ff_hot) | `signoff sim` of the currents bench, schematic |
-| subtractor_fs, 10 mismatch samples (own row) | 0.3% FS | 0.79% (tt), 0.85% (ss_cold), 0.76% (ff_hot); missed | `signoff sim` of the subtractor bench, schematic |
-| memcell_settling, one sampling clock against eight (own row) | 0.01% FS | 0.0079% (tt), 0.0017% (ss_cold), 0.0069% (ff_hot) | `signoff sim` of the settling bench, schematic |
+| convert_typical, worst code error of the eight test inputs, schematic | 2 LSB | 0 LSB low range, 1 LSB high range | whole run |
+| convert_corners, worst code error at tt, ss_cold and ff_hot, schematic | 2 LSB | 0 / 1 LSB low / high (tt), 1 / 0 (ss_cold), 1 / 1 (ff_hot) | whole run |
+| power_high, schematic | 1.0 mW | 0.868 mW (tt) | whole run |
+| supply_midscale, mid-scale code between 1.62 and 1.98 V, schematic | 1 LSB | 0 / 0 LSB low / high (tt), 1 / 0 (ss_cold), 0 / 0 (ff_hot) | whole run |
+| memcell_transmission, schematic | 0.15% FS | 0.031 / 0.139% (tt), 0.036 / 0.077% (ss_cold), 0.042 / 0.135% (ff_hot) | whole run |
+| core_transmission, extracted core (own row) | 0.15% FS | 0.033 / 0.145% (tt), 0.037 / 0.066% (ss_cold), 0.045 / 0.141% (ff_hot) | whole run of signoff/zebsi_core.toml |
+| doubling_error, 10 mismatch samples, schematic | 0.25% FS | 0.088 / 0.177% (tt), 0.088 / 0.127% (ss_cold), 0.071 / 0.168% (ff_hot) | whole run |
+| comparator_decision, 10 mismatch samples, schematic | 0 | 0 at every corner on both ranges | whole run |
+| comparator_time_high, from reset release, schematic | 40 ns | 35.0 (tt), 36.3 (ss_cold), 35.0 ns (ff_hot) | whole run |
+| comparator_time_low, from reset release, schematic | 150 ns | 129.0 (tt), 129.5 (ss_cold), 129.1 ns (ff_hot) | whole run |
+| memcell_loop_stability, schematic | 45 degrees | 65.7 degrees worst (tt, high range) | whole run |
+| convert_thresholds, convert_decision_margin, convert_repeat (own rows), schematic | 1, 2, 1 LSB | thresholds 0 / 1 LSB low / high, decision margin 0 / 1 LSB, repeat spread 0 / 0 LSB (tt) | whole run |
+| dump_hold (own row), schematic | 50 mV | 52.3 mV low range, 29.2 mV high range (tt); missed | whole run |
+| dump_step (own row), schematic | 50 mV | 34.3 mV worst (ss_cold, low range) | whole run |
+| memcell_switch_overdrive (own row), schematic | 150 mV | 87.6 mV (tt), 174.9 mV (ss_cold), 488.7 mV (ff_hot); missed at tt | whole run |
+| bias_currents (own row), schematic | 1% | 0.005% (tt), 0.37% (ss_cold), 0.72% (ff_hot) | whole run |
+| subtractor_fs, 10 mismatch samples (own row), schematic | 0.3% FS | 0.79% low range, 0.55% high range (tt); missed | whole run |
+| memcell_settling, one sampling clock against eight (own row), schematic | 0.01% FS | 0.0078% (tt), 0.0029% (ss_cold), 0.0065% (ff_hot) | whole run |
 | drawn core: DRC (KLayout, Magic), LVS (netgen) | clean, match | 0 errors, match; 97.8 x 83.8 um, 8194 um2 | whole run of signoff/zebsi_core.toml |
 
-The codes of the eight test inputs, input against code, from the same run:
+The codes of the eight test inputs, input against code, from the same run
+(schematic):
 
 | input (LSB) | 2.5 | 37.5 | 73.5 | 109.5 | 146.5 | 182.5 | 218.5 | 253.5 |
 |---|---|---|---|---|---|---|---|---|
 | tt, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
 | tt, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
-| ss_cold, low range | 2 | 38 | 63 | 109 | 147 | 182 | 218 | 253 |
+| ss_cold, low range | 2 | 37 | 73 | 109 | 147 | 182 | 218 | 253 |
 | ss_cold, high range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
 | ff_hot, low range | 2 | 37 | 72 | 108 | 145 | 181 | 217 | 252 |
-| ff_hot, high range | 4 | 38 | 73 | 109 | 146 | 181 | 217 | 252 |
+| ff_hot, high range | 3 | 37 | 73 | 109 | 146 | 181 | 217 | 252 |
 
 ## Simulation time
 
-One ngspice thread a run. A whole-converter conversion costs about 60
-CPU-seconds at tt on either range with the schematic core (64 at ff_hot, 67
-at ss_cold), most of it in the first nanoseconds after each clock edge, where
-the switch drivers move (doc/failures/ci-run-cost.rst). The table gives the
-runs and times of each bench in the whole run named under Results.
+One ngspice thread a run. A whole-converter conversion costs about 50
+CPU-seconds at tt on either range with the schematic core, most of it in the
+first nanoseconds after each clock edge, where the switch drivers move
+(doc/failures/ci-run-cost.rst). The table gives the runs and times of each
+bench in the whole `.ci/run` of commit dc907ee on a clean clone with an empty
+HOME, on 8 cores. Each run's wall time is taken from its own folder's file
+times.
 
-The whole `signoff run signoff/zebsi.toml` of commit d03fad8 took 65 minutes
-of wall time (3898 s) and 263 CPU-minutes on 8 cores, against the 30
-minutes and 150 CPU-minutes aimed at, so both are missed (pending
-run_budget). Other work shared the machine during it, so the times are
-upper bounds. `signoff run signoff/zebsi_core.toml` took 24 s and 1.7
-CPU-minutes. Each run's wall time is taken from its own folder's file times.
-The whole `.ci/run` of commit 12ad0f2 on a clean clone with an empty HOME
-ended SIGNOFF OPEN on both configurations and exited 0, in 3818 s of wall
-time and 286 CPU-minutes.
+That run took 22 minutes of wall time (1320 s) and 150.5 CPU-minutes (8932 s
+user, 100 s system), against the 30 minutes and 150 CPU-minutes aimed at, so
+the wall time is met and the CPU time is missed by half a minute (pending
+run_budget). `signoff run signoff/zebsi.toml` took 21 minutes of it and
+`signoff run signoff/zebsi_core.toml` under 1 minute.
 
 | bench | runs | summed wall of its runs | longest run |
 |---|---|---|---|
-| convert (eight test inputs at three corners, code rows at tt, both ranges) | 8 | 162 min | 40 min (code rows, 20 conversions) |
-| comparator (10 mismatch samples) | 60 | 55 min | 1.2 min |
-| supply (two runs of two conversions each) | 6 | 45 min | 8.9 min |
-| doubling (10 mismatch samples) | 60 | 17 min | 0.5 min |
-| settling | 3 | 2.4 min | 0.8 min |
-| memcell | 6 | 1.7 min | 0.3 min |
+| convert (eight test inputs at three corners, three code-row transients at tt, both ranges) | 12 | 85.7 min | 8.2 min |
+| comparator (10 mismatch samples) | 60 | 27.6 min | 0.5 min |
+| supply (two runs of two conversions each) | 6 | 22.4 min | 3.9 min |
+| doubling (10 mismatch samples) | 60 | 9.8 min | 0.2 min |
+| settling | 3 | 2.0 min | 0.7 min |
+| memcell | 6 | 1.1 min | 0.2 min |
 | subtractor (10 mismatch samples), currents, memloop, dump, headroom, sequencer | 45 | under 1 min | under 1 s |
 
-The whole-converter runs (convert and supply, 112 conversions) are nearly
-three quarters of the cost, and the code rows' run is the longest single one, so it
-sets the wall time once the locked rows' runs have been started ahead of it.
+The whole-converter runs (convert and supply, 112 conversions) are nearly three
+quarters of the cost. The last code-row transient ended 21 minutes into the
+sign-off run.
