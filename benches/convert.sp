@@ -200,8 +200,9 @@ end
 * ==============================================================================
 * Figures
 * ==============================================================================
+let worst = vecmax(errors)
+
 if set eq 0
-  let worst = vecmax(errors)
   echo "max_error_lsb = $&worst"
 
   * From the second conversion on, so the start from the operating point
@@ -240,12 +241,10 @@ if set eq 0
 end
 
 if set eq 1
-  let worst = vecmax(errors)
   echo "thresholds_error_lsb = $&worst"
 end
 
 if set eq 3
-  let worst = vecmax(errors)
   echo "margin_error_lsb = $&worst"
 end
 

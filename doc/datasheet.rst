@@ -111,15 +111,15 @@ figure (typical corner, 1.8 V, 27 C)       low range          high range
 full scale                                 10 uA              40 uA
 sample rate                                50 kS/s            200 kS/s
 worst code error, eight test inputs        0 LSB              1 LSB
-supply power while converting              0.48 mW            0.84 mW
-held-current error of a cell transfer      0.035% FS          0.136% FS
-same, extracted core                       0.045% FS          0.166% FS
-doubled residue against twice the input    0.071% FS          0.169% FS
-comparator time from reset release         129.5 ns           34.9 ns
-input node while H samples                 753 mV             762 mV
+supply power while converting              0.51 mW            0.87 mW
+held-current error of a cell transfer      0.031% FS          0.139% FS
+same, extracted core                       0.033% FS          0.145% FS
+doubled residue against twice the input    0.088% FS          0.177% FS
+comparator time from reset release         129.0 ns           35.0 ns
+input node while H samples                 755 mV             764 mV
 =========================================  =================  =================
 
-The input node sits at 448 to 453 mV at ss_cold and 1107 to 1119 mV at
+The input node sits at 449 to 454 mV at ss_cold and 1111 to 1122 mV at
 ff_hot. The bench returns the source's 20 Mohm to 0.76 V. The curves of the
 datasheet are not drawn yet (pending datasheet_plots); the layout plot is
 doc/zebsi_core_layout.png (make layout-png).
@@ -127,11 +127,7 @@ doc/zebsi_core_layout.png (make layout-png).
 6. Limits of this design
 ------------------------
 
-Not met yet, each with its reason in signoff/pending: the eight test inputs
-at ss_cold on the low range (73.5 LSB after 37.5 LSB converts to 63), the
-comparator's low-range decisions at 0.5 LSB with mismatch at ss_cold and
-ff_hot, the dump node's excursion on the low range (52.6 mV), the gate-switch
-overdrive at tt, the subtractor's mismatch, and the extracted core's
-held-current error
-on the high range. Power-up takes as long as the bias filter of zebsi_bias,
+Not met yet, each with its reason in signoff/pending: the dump node's
+excursion on the low range (52.3 mV), the gate-switch overdrive at tt, and
+the subtractor's mismatch. Power-up takes as long as the bias filter of zebsi_bias,
 microseconds; the benches start from the operating point.
