@@ -22,13 +22,13 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - PMOS memory device, complementary gate switch with a dummy on each device
      - headroom bench (row memcell_switch_overdrive) at every corner, 0.75 and 2.25 FS carried, both ranges
-     - design done; the headroom bench gives 90 mV at tt, 176 mV at ss_cold and 485 mV at ff_hot against 150 mV (pending memcell_switch_overdrive), with at least 92 mV of Vds - Vdsat in every stack device (whole signoff run of commit d03fad8)
+     - design done; the headroom bench gives 87.6 mV at tt, 174.9 mV at ss_cold and 488.7 mV at ff_hot against 150 mV (pending memcell_switch_overdrive), with at least 90.7 mV of Vds - Vdsat in every stack device (whole .ci/run of commit dc907ee)
    * - R2
      - per-transfer budget of 0.15% puts the doubled residue at 0.30%
      - high
      - 0.10% per transfer; doubling bench measures A + B against twice H's current
      - doubling bench, 10 mismatch samples, three corners (row doubling_error)
-     - met at every corner: 0.169% (tt), 0.136% (ss_cold), 0.146% (ff_hot), worst of 10 samples, schematic core (whole signoff run of commit d03fad8)
+     - met at every corner: 0.177% (tt), 0.127% (ss_cold), 0.168% (ff_hot), worst of 10 samples, schematic core (whole .ci/run of commit dc907ee)
    * - R3
      - injection and noise budgeted on 0.3 to 1 pF, low range only
      - high
@@ -64,13 +64,13 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - jlegs parameter on kit devices: 2 FS for H, 1 FS for A and B
      - memcell for H and A over -0.25 to 1.25 FS
-     - H and A within 0.14% FS over -0.25 to 1.25 FS at every corner, schematic (whole signoff run of commit d03fad8)
+     - H and A within 0.139% FS over -0.25 to 1.25 FS at every corner, schematic (whole .ci/run of commit dc907ee)
    * - R9
      - undriven dump node returns 20 fC to ncmp
      - high
      - zebsi_dump, a shunt regulator holding the dump node at its level
      - dump bench (row dump_step) and convert's dump excursion (row dump_hold)
-     - dump_step met at every corner, 34 mV worst (ss_cold, low range); dump_hold 52.6 mV low range and 28.9 mV high range at tt (pending dump_hold, whole signoff run of commit d03fad8)
+     - dump_step met at every corner, 34.3 mV worst (ss_cold, low range); dump_hold 52.3 mV low range and 29.2 mV high range at tt (pending dump_hold, whole .ci/run of commit dc907ee)
    * - R10
      - half-size dummy below the smallest model bin
      - medium
@@ -88,19 +88,19 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - switch, hold and drain capacitance sized together (rule corrected by R16)
      - memloop at both ends of the signal range, both ranges, every corner
-     - memloop met at every corner: 65.5 degrees worst (tt, high range, whole signoff run of commit d03fad8)
+     - memloop met at every corner: 65.7 degrees worst (tt, high range, whole .ci/run of commit dc907ee)
    * - R13
      - comparator time rows measured from the strobe, so they timed the latch alone
      - high
      - rows count from reset release to the full-swing bit; half a clock of integration, strobe on the falling edge of clock 6
      - comparator bench printing resolve_ns from reset release, both ranges, every corner, 10 samples
-     - met: resolve_ns 129.5 ns (low range) and 36.9 ns (high range) worst of 10 samples at the three corners (whole signoff run of commit d03fad8)
+     - met: resolve_ns 129.5 ns (low range) and 36.3 ns (high range) worst of 10 samples at the three corners (whole .ci/run of commit dc907ee)
    * - R14
      - the 8 pF integrating node leaves 0.6 mV for 0.5 LSB and kicks the dump node
      - high
      - ncmp carries the outputs of A, B and the subtractor and small comparator parts only (175 fF low, 198 fF high range, AC at tt), clamp made sharp by gain
      - comparator bench driven from the core; dump_hold; supply_midscale
-     - ncmp 175 fF (low) and 198 fF (high) in an AC estimate at tt; 0.5 LSB gives 12 to 15 mV at the strobe on the low range; dump_hold 52.6 mV on the low range (pending); supply_midscale met, 1 LSB worst (whole signoff run of commit d03fad8)
+     - ncmp 175 fF (low) and 198 fF (high) in an AC estimate at tt; 0.5 LSB gives 12 to 15 mV at the strobe on the low range; dump_hold 52.3 mV on the low range (pending) and supply_midscale met, 1 LSB worst (whole .ci/run of commit dc907ee); the capacitances are from the AC estimate at commit d03fad8
    * - R15
      - no clamp room below vmid at ss_cold
      - high
