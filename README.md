@@ -122,8 +122,10 @@ times.
 
 That run took 22 minutes of wall time (1320 s) and 150.5 CPU-minutes (8932 s
 user, 100 s system), against the 30 minutes and 150 CPU-minutes aimed at, so
-the wall time is met and the CPU time is missed by half a minute (pending
-run_budget). `signoff run signoff/zebsi.toml` took 21 minutes of it and
+the wall time is met and the CPU time is missed by half a minute. The whole
+`.ci/run` of commit a4defa6 took 23 minutes and 158 CPU-minutes, and that of
+commit ec91cf9 21 minutes and 145.6 CPU-minutes, so the CPU time lies on
+the budget and stays pending (run_budget). `signoff run signoff/zebsi.toml` took 21 minutes of it and
 `signoff run signoff/zebsi_core.toml` under 1 minute.
 
 | bench | runs | summed wall of its runs | longest run |
