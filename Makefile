@@ -6,9 +6,9 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
-.PHONY: all convert test ci signoff layout layout-png input-return crossings skew dummy noise $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png extract input-return crossings skew dummy noise $(BENCHES)
 
-all: rtl layout
+all: rtl layout extract
 
 include mk/sequencer.mk
 
@@ -16,10 +16,10 @@ include mk/sequencer.mk
 # Benches at one corner
 # ==============================================================================
 # signoff sim runs the bench at both ranges, because every row sets hirange
-$(BENCHES): rtl layout
+$(BENCHES): rtl layout extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-convert: rtl layout
+convert: rtl layout extract
 	signoff sim $(CONFIG) convert --corner tt
 
 # ==============================================================================
@@ -33,18 +33,25 @@ build/layout/zebsi_core.gds: layout/zebsi_core.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/zebsi_core.py $@
 
+# Netlist of the drawn core for the models configuration
+extract: build/extracted/zebsi_core_merged.spice
+
+build/extracted/zebsi_core_merged.spice: build/layout/zebsi_core.gds layout/merge_fingers.py
+	signoff extract signoff/zebsi_core.toml zebsi_core
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/zebsi_core.spice $@
+
 layout-png: build/layout/zebsi_core.gds
 	$(PYTHON_EXE) layout/zebsi_core_png.py $< doc/zebsi_core_layout.png
 
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
-test: rtl layout test-sequencer test-cosim-smoke test-tolerance
+test: rtl layout extract test-sequencer test-cosim-smoke test-tolerance
 
 test-tolerance: rtl
 	tests/cases/run_tolerance.sh
 
-signoff: rtl layout
+signoff: rtl layout extract
 	signoff run $(CONFIG)
 	signoff run signoff/zebsi_core.toml
 
@@ -53,7 +60,7 @@ signoff: rtl layout
 # ==============================================================================
 # The input source's 20 Mohm returned to ground and to the input node's own
 # voltage, low range, at tt and ff_hot
-input-return: rtl layout
+input-return: rtl layout extract
 	signoff sim $(CONFIG) convert --corner tt,ff_hot --at hirange=0 --at inputs=0 --at vreturn=0,0.76 -j 2 --out build/input-return
 
 # Each block's shortest bench at the crossings of tests/crossings
@@ -63,7 +70,7 @@ crossings: rtl layout
 	signoff sim tests/crossings/zebsi_crossings.toml comparator subtractor --samples 2 --corner $(CROSSINGS) -j 2 --out build/crossings-samples
 
 # Gate-switch phases 200 ps early and late against the steering phases
-skew: rtl layout
+skew: rtl layout extract
 	signoff sim $(CONFIG) memcell --corner ss_cold,ff_hot --at skew=-2e-10,0,2e-10 -j 4 --out build/skew
 	signoff sim $(CONFIG) doubling --corner ss_cold,ff_hot --samples 2 --at skew=-2e-10,0,2e-10 -j 4 --out build/skew-doubling
 

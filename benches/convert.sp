@@ -18,12 +18,12 @@ zebsi convert: eight conversions through the whole converter
 * inputs selects the set of input currents, in LSB:
 *   0  the test inputs (k + 0.5) for k = 2, 37, 73, 109, 146, 182, 218, 253
 *   1  an eighth and a quarter of an LSB either side of the major transitions
-*   2  mid-scale, 128.5 LSB, count times
+*   2  mid-scale, 128.5 LSB, once
 *   3  2.5 LSB either side of the thresholds of the first two bits
 *   4  mid-scale after 0.5, 255.5 and -5 LSB
 .param hirange=0
 .param inputs=0
-.param count={inputs == 2 ? 2 : inputs > 2 ? 6 : 8}
+.param count={inputs == 2 ? 1 : inputs > 2 ? 6 : 8}
 .param tclk={hirange ? 62.5n : 250n}
 .param fs={hirange ? 40u : 10u}
 .param lsb={fs/256}

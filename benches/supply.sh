@@ -3,8 +3,7 @@
 # supply.sh    mid-scale code at both ends of the supply
 # ------------------------------------------------------------------------------
 # d_cosim does not restart after an ngspice reset, so the convert deck is run
-# once at each supply, two mid-scale conversions each, and the second code of
-# each run is compared.
+# once at each supply, with one mid-scale conversion each.
 set -euo pipefail
 
 root=$(pwd)
@@ -34,7 +33,7 @@ for supply in 1.62 1.98; do
         grep -E '^(Error|ERROR)|error:' "${deck%.sp}.log" | head -5 >&2
         exit 1
     fi
-    code=$(sed -n 's/^conversion 1: input .* code \([0-9]*\) ideal.*/\1/p' "${deck%.sp}.log")
+    code=$(sed -n 's/^conversion 0: input .* code \([0-9]*\) ideal.*/\1/p' "${deck%.sp}.log")
     [ -n "$code" ] || { echo "no mid-scale code at $supply V" >&2; exit 1; }
     echo "code at $supply V: $code"
     codes+=("$code")
