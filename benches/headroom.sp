@@ -61,7 +61,7 @@ let m  = 1000*(abs(@m.xh1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh1.xm1.ms
 let c  = 1000*(abs(@m.xh1.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh1.xmc1.msky130_fd_pr__pfet_01v8[vdsat]))
 let j  = 1000*(abs(@m.xh1.xj1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh1.xj1.msky130_fd_pr__nfet_01v8[vdsat]))
 let jc = 1000*(abs(@m.xh1.xjc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh1.xjc1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sn = 1000*(@m.xh1.xsn.msky130_fd_pr__nfet_01v8[vgs] - @m.xh1.xsn.msky130_fd_pr__nfet_01v8[vth])
+let sn = 1000*(@m.xh1.xsn.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xh1.xsn.msky130_fd_pr__nfet_01v8_lvt[vth])
 let sp = 1000*(@m.xh1.xsp.msky130_fd_pr__pfet_01v8[vgs] - @m.xh1.xsp.msky130_fd_pr__pfet_01v8[vth])
 echo "xh1: vds-vdsat memory $&m cascode $&c source $&j jcascode $&jc mV; overdrive nmos $&sn pmos $&sp mV"
 let margin = min(margin, min(min(m, c), min(j, jc)))
@@ -71,7 +71,7 @@ let m  = 1000*(abs(@m.xh2.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh2.xm1.ms
 let c  = 1000*(abs(@m.xh2.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh2.xmc1.msky130_fd_pr__pfet_01v8[vdsat]))
 let j  = 1000*(abs(@m.xh2.xj1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh2.xj1.msky130_fd_pr__nfet_01v8[vdsat]))
 let jc = 1000*(abs(@m.xh2.xjc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh2.xjc1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sn = 1000*(@m.xh2.xsn.msky130_fd_pr__nfet_01v8[vgs] - @m.xh2.xsn.msky130_fd_pr__nfet_01v8[vth])
+let sn = 1000*(@m.xh2.xsn.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xh2.xsn.msky130_fd_pr__nfet_01v8_lvt[vth])
 let sp = 1000*(@m.xh2.xsp.msky130_fd_pr__pfet_01v8[vgs] - @m.xh2.xsp.msky130_fd_pr__pfet_01v8[vth])
 echo "xh2: vds-vdsat memory $&m cascode $&c source $&j jcascode $&jc mV; overdrive nmos $&sn pmos $&sp mV"
 let margin = min(margin, min(min(m, c), min(j, jc)))
@@ -81,7 +81,7 @@ let m  = 1000*(abs(@m.xa1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa1.xm1.ms
 let c  = 1000*(abs(@m.xa1.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa1.xmc1.msky130_fd_pr__pfet_01v8[vdsat]))
 let j  = 1000*(abs(@m.xa1.xj1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa1.xj1.msky130_fd_pr__nfet_01v8[vdsat]))
 let jc = 1000*(abs(@m.xa1.xjc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa1.xjc1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sn = 1000*(@m.xa1.xsn.msky130_fd_pr__nfet_01v8[vgs] - @m.xa1.xsn.msky130_fd_pr__nfet_01v8[vth])
+let sn = 1000*(@m.xa1.xsn.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xa1.xsn.msky130_fd_pr__nfet_01v8_lvt[vth])
 let sp = 1000*(@m.xa1.xsp.msky130_fd_pr__pfet_01v8[vgs] - @m.xa1.xsp.msky130_fd_pr__pfet_01v8[vth])
 echo "xa1: vds-vdsat memory $&m cascode $&c source $&j jcascode $&jc mV; overdrive nmos $&sn pmos $&sp mV"
 let margin = min(margin, min(min(m, c), min(j, jc)))
@@ -91,7 +91,7 @@ let m  = 1000*(abs(@m.xa2.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa2.xm1.ms
 let c  = 1000*(abs(@m.xa2.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa2.xmc1.msky130_fd_pr__pfet_01v8[vdsat]))
 let j  = 1000*(abs(@m.xa2.xj1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa2.xj1.msky130_fd_pr__nfet_01v8[vdsat]))
 let jc = 1000*(abs(@m.xa2.xjc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa2.xjc1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sn = 1000*(@m.xa2.xsn.msky130_fd_pr__nfet_01v8[vgs] - @m.xa2.xsn.msky130_fd_pr__nfet_01v8[vth])
+let sn = 1000*(@m.xa2.xsn.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xa2.xsn.msky130_fd_pr__nfet_01v8_lvt[vth])
 let sp = 1000*(@m.xa2.xsp.msky130_fd_pr__pfet_01v8[vgs] - @m.xa2.xsp.msky130_fd_pr__pfet_01v8[vth])
 echo "xa2: vds-vdsat memory $&m cascode $&c source $&j jcascode $&jc mV; overdrive nmos $&sn pmos $&sp mV"
 let margin = min(margin, min(min(m, c), min(j, jc)))

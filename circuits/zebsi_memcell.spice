@@ -53,11 +53,14 @@ xncd   nc    rngb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 * ==============================================================================
 * Gate switch and dummies
 * ==============================================================================
+* The NMOS pair is low-threshold, because at tt the held gate sits near
+* 0.78 V, where a standard NMOS keeps about 90 mV of overdrive. The PMOS
+* pair stays standard, since the kit's low-threshold PMOS needs l=0.35.
 * Two unit fingers a device; each dummy is one identical finger, shorted,
 * on the opposite phase. The shared middle diffusion faces the held gate.
-xsn    d     sg    g     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.84 ps=1.42
+xsn    d     sg    g     vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.84 ps=1.42
 xsp    d     sgb   g     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.84 ps=1.42
-xdn    g     sgb   g     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdn    g     sgb   g     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdp    g     sg    g     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ==============================================================================

@@ -24,6 +24,7 @@ RANGE_NC_W     = 8.4     # J cascode-gate pass switch, one finger
 SWITCH_W       = 0.84    # gate switch, two fingers
 SWITCH_L       = 0.15
 DUMMY_W        = 0.42    # one finger
+SWITCH_LVT     = ("n",)  # gate switch kinds under the low-threshold implant
 STEER_W        = 1.68    # steering switch, two fingers
 STEER_L        = 0.15
 CAP_W          = 24      # hold capacitor, MIM
@@ -50,7 +51,7 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
           "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
           "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
           "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-          "psdm": (94, 20), "npc": (95, 20), "met1.label": (68, 5),
+          "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "met1.label": (68, 5),
           "met2.label": (69, 5)}
 
 SD        = 0.29     # contacted source or drain strip
@@ -62,6 +63,7 @@ STUB      = 0.26     # met1 stub width
 TRACK     = 0.30     # met2 track width
 PITCH     = 0.60     # track and trunk pitch
 RAIL      = 1.00
+LVT_EDGE  = 0.25     # low-threshold implant beyond the diffusion
 
 # Trunks at the left of each cell, one a net that runs between channels. The
 # held gate and the drain sit at the two ends, each beside a supply: every fF
@@ -524,6 +526,13 @@ def memcell(cx, jlegs, prefix, ports):
                             implant=False, tabs=tabs, end_contacts=True))
         rect("nsdm" if kind == "n" else "psdm", x - 0.125, Y_BAND - 0.125,
              band[-1].x1 + 0.125, Y_BAND + BAND_H + 0.125)
+
+        # One implant over the switch and its dummy
+        switch = [dev for dev, (sds, *_) in zip(band[-len(group):], group) if "g" in sds]
+        if kind in SWITCH_LVT:
+            rect("lvtn", switch[0].x0 - LVT_EDGE, min(dev.y0 for dev in switch) - LVT_EDGE,
+                 switch[-1].x1 + LVT_EDGE, max(dev.y1 for dev in switch) + LVT_EDGE)
+
         if kind == "n":
             nwell_x = x + width + 0.1
             x = nwell_x

@@ -26,7 +26,56 @@ Attempt 1
     w=16 the memory device left saturation. vbpc cannot move down to make
     room at ss_cold, where its generator is already starved.
 
+Attempt 2
+    The NMOS switch and its dummy are low-threshold devices
+    (nfet_01v8_lvt) at the same sizes, two 0.42 um fingers for the switch
+    and one for the dummy, which is the narrowest width the model covers.
+    The PMOS pair stays standard, because the kit's low-threshold PMOS has
+    no model under l=0.35. The layout draws one low-threshold implant
+    (lvtn) over the NMOS switch and dummy of each cell.
+
+    The figures below are from signoff sim of each bench on the schematic,
+    except core_transmission, which is the extracted core of signoff run
+    signoff/zebsi_core.toml. Where a cell holds two figures, they are the
+    low and the high range. Errors are in % of FS. memcell_settling runs
+    on the high range only, and doubling_error takes 10 mismatch samples.
+
+    ========================  ======  ===========  ===========  ===========
+    row                       limit   tt           ss_cold      ff_hot
+    ========================  ======  ===========  ===========  ===========
+    memcell_switch_overdrive  150 mV  293.4 mV     324.6 mV     488.7 mV
+    memcell_transmission      0.15%   0.033/0.132  0.036/0.073  0.044/0.129
+    memcell_settling          0.01%   0.0034       0.0050       0.0051
+    memcell_loop_stability    45 deg  89.3/72.3    89.4/72.6    89.3/72.8
+    doubling_error            0.25%   0.050/0.158  0.059/0.085  0.059/0.142
+    core_transmission         0.15%   0.036/0.135  0.043/0.069  0.039/0.140
+    ========================  ======  ===========  ===========  ===========
+
+    The overdrive at tt and ss_cold is now the NMOS's. At ff_hot the PMOS
+    still gives the figure, and the NMOS keeps 256 mV there. The least
+    Vds - Vdsat of the stacks is unchanged at 90.7 mV (ss_cold). Leakage
+    of the held gate at ff_hot does not show, since memcell_transmission
+    there went from 0.135 to 0.129% on the high range. The loop margin at
+    tt on the high range went from 65.7 degrees (memloop on the unchanged
+    tree) to 72.3, because the switch resistance in the loop is lower.
+
+    The drawn core stays clean. After make layout, signoff run
+    signoff/zebsi_core.toml gave no DRC violation in KLayout or Magic and
+    an LVS match of 99 devices and 35 ports, with the nine low-threshold
+    fingers extracted as nfet_01v8_lvt. The dummy_gate_phase fault is
+    still caught by LVS, and the area is unchanged at 8194 um2. With the
+    gate_switch_phase fault applied, memcell_loop_stability keeps 68.2
+    degrees at ff_hot on the high range, so that case still misses.
+
+    A variant with the PMOS pair also low-threshold (pfet_01v8_lvt at
+    l=0.35, same widths) was run in a scratch copy on the headroom and
+    memcell benches only. It gave 356.2 mV (tt), 324.6 mV (ss_cold) and
+    962.5 mV (ff_hot), and a held-current error of 0.036 / 0.126% (tt),
+    0.036 / 0.069% (ss_cold) and 0.047 / 0.112% (ff_hot). It is not
+    adopted, because the NMOS alone meets the row with 143 mV to spare and
+    the longer PMOS would have to be redrawn in the band with its own
+    implant. Its settling and layout were not run.
+
 Fix
-    Open. With nfet_01v8 and pfet_01v8 alone the overdrive at tt and the
-    memory device's headroom at ss_cold conflict. It stands as a listed
-    miss.
+    The NMOS half of each gate switch and its dummy are nfet_01v8_lvt
+    (Attempt 2). The row is met at every corner on both ranges.
