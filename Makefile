@@ -6,7 +6,7 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
-.PHONY: all convert test ci signoff layout layout-png extract input-return crossings skew dummy noise $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png extract input-return crossings skew dummy noise ncmp-margin $(BENCHES)
 
 all: rtl layout extract
 
@@ -77,6 +77,11 @@ skew: rtl layout extract
 # Noise held by H (jlegs 2) and by A or B (jlegs 1) at half of FS carried
 noise: rtl layout
 	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --at hirange=0,1 --at jlegs=1,2 -j 2 --out build/noise
+
+# Least Vds - Vdsat of the stacks on ncmp at plus and minus FS and 2 FS,
+# schematic core, whose devices keep their names
+ncmp-margin:
+	tests/cases/run_ncmp_margin.sh
 
 # Held-current error of a test copy without the gate-switch dummies
 dummy: rtl layout

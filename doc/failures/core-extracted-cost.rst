@@ -31,8 +31,15 @@ Attempt 1
     schematic (runs of the two decks side by side, three pairs).
 
 Fix
-    Open. The memory rows keep four fingers a leg for the interdigitated
-    order of the legs, the cascode rows for the held-current error, and
-    the steering and gate switches their two unit fingers, so the core
-    stays above the 1.3 times that the models configuration needs before
-    it takes the drawn core.
+    The models configuration takes the extraction with each leg's finger
+    stacks merged into one instance (layout/merge_fingers.py, run by
+    ``make extract``). Stacks between the same two nets with the same
+    devices and gates in the same order are one leg; the first is kept with
+    m set to their number, its diffusion areas and perimeters averaged over
+    them, and the inner nodes of the others renamed to its own, so every
+    capacitor stays. The core simulates as 96 transistors and three MIM
+    capacitors, and signoff matches it against the schematic before it is
+    used. On commit 0b25456 at tt on the high range, one doubling transient
+    took 12.2 CPU-seconds against 11.6 on the schematic, and a convert run of
+    the eight test inputs 581 against 558 (``signoff sim`` with and without
+    ``--schematic``, the two runs side by side).

@@ -16,8 +16,8 @@ patch -s -d "$copy" -p1 < tests/cases/no_dummies.patch
 # signoff sim exits non-zero when the copy misses its row, which is the
 # expected result here, so each run is judged by its logs below
 corners=ss_cold,ff_hot
-signoff sim signoff/zebsi.toml memcell --corner $corners -j 2 --out build/dummy/with > build/dummy-with.log || true
-(cd "$copy" && signoff sim signoff/zebsi.toml memcell --corner $corners -j 2 --out build/dummy/without) > build/dummy-without.log || true
+signoff sim signoff/zebsi.toml memcell --schematic --corner $corners -j 2 --out build/dummy/with > build/dummy-with.log || true
+(cd "$copy" && signoff sim signoff/zebsi.toml memcell --schematic --corner $corners -j 2 --out build/dummy/without) > build/dummy-without.log || true
 
 # Frame errors of both copies, side by side
 for run in build/dummy/with/spec/memcell/*/; do
