@@ -24,6 +24,7 @@ RANGE_NC_W     = 8.4     # J cascode-gate pass switch, one finger
 SWITCH_W       = 0.84    # gate switch, two fingers
 SWITCH_L       = 0.15
 DUMMY_W        = 0.42    # one finger
+SWITCH_D_SD    = 0.36    # gate switch drain strips, room for li collars
 SWITCH_LVT     = ("n",)  # gate switch kinds under the low-threshold implant
 STEER_W        = 1.68    # steering switch, two fingers
 STEER_L        = 0.15
@@ -183,7 +184,7 @@ class Mos:
     GAP where the diffusion breaks (no strip and no finger beside it)."""
 
     def __init__(self, kind, x0, y0, w, l, strips, bars, implant=True, sd=SD, tabs=None,
-                 end_contacts=False):
+                 end_contacts=False, outer=None, contact_length=None):
         self.kind = kind
         self.tabs = tabs or {}
         self.y0, self.y1 = y0, y0 + w
@@ -200,11 +201,18 @@ class Mos:
         self.strip_x = []
         self.gate_x = []
         x = x0
+        last = len(strips) - 1
         for i, net in enumerate(strips):
             width = sd if net is not None else SD_BARE
+            if outer is not None and i in (0, last):
+                width = outer
             # Contacts keep to the left of a wide strip, so strips of rows
-            # with other lengths still line up
-            self.strip_x.append(x + (SD / 2 if net is not None else width / 2))
+            # with other lengths still line up. A wide outer strip keeps its
+            # contact at its outer edge.
+            if outer is not None and i == last > 0:
+                self.strip_x.append(x + width - SD / 2)
+            else:
+                self.strip_x.append(x + (SD / 2 if net is not None else width / 2))
             x += width
             if i < len(strips) - 1:
                 self.gate_x.append(x)
@@ -232,14 +240,32 @@ class Mos:
                 yc = y0 + w - 0.125 if up else y0 + 0.125
                 rect("licon", xs - 0.085, yc - 0.085, xs + 0.085, yc + 0.085)
                 yt = self.tab_at[net]
-                rect("li", xs - 0.085, min(yt, yc) - 0.165, xs + 0.085, max(yt, yc) + 0.165, net)
+                if outer is None:
+                    rect("li", xs - 0.085, min(yt, yc) - 0.165, xs + 0.085, max(yt, yc) + 0.165, net)
+                else:
+                    # The li ends flush with the contact on the side that
+                    # faces the channel and encloses it sideways instead,
+                    # so the li of the drain and the held gate never run
+                    # side by side
+                    inner = yc - 0.085 if up else yc + 0.085
+                    rect("li", xs - 0.085, min(yt - 0.165, inner), xs + 0.085, max(yt + 0.165, inner), net)
+                    rect("li", xs - 0.165, yc - 0.085, xs + 0.165, yc + 0.085, net)
+            elif net in self.tabs and contact_length:
+                low = y0 + w - contact_length if self.tabs[net] == "up" else y0 + 0.04
+                licon_column(xs, low, low + contact_length - 0.04, net)
             elif net is not None:
                 licon_column(xs, y0 + 0.04, y0 + w - 0.04, net)
             if net in self.tabs:
                 # li alone over the diffusion, first metal beyond it
                 yt = self.tab_at[net]
-                rect("li", xs - 0.085, min(yt - 0.085, y0 if not end_contacts else yt), xs + 0.085,
-                     max(yt + 0.085, y0 + w if not end_contacts else yt), net)
+                low, high = y0, y0 + w
+                if end_contacts:
+                    low = high = yt
+                elif contact_length and self.tabs[net] == "up":
+                    low = y0 + w - contact_length
+                elif contact_length:
+                    high = y0 + contact_length
+                rect("li", xs - 0.085, min(yt - 0.085, low), xs + 0.085, max(yt + 0.085, high), net)
                 mcon_column(xs, yt - 0.085, yt + 0.085, net)
                 rect("li", xs - 0.085, yt - 0.165, xs + 0.085, yt + 0.165, net)
                 rect("met1", xs - STUB / 2, yt - 0.145, xs + STUB / 2, yt + 0.145, net)
@@ -350,6 +376,15 @@ DEV_X = 0.5 + len(TRUNKS) * PITCH + 1.6
 J_FINGER = J_W / 2
 MEM_FINGER = MEM_W / MEM_FINGERS
 CASC_FINGER = CASC_W / MEM_FINGERS
+
+# The memory drains are contacted over the lower two thirds of each strip,
+# because their li beside the held-gate fingers put 3.4 fF a leg on the
+# gate. The top 8 um of each strip carries its share of the current down
+# through the diffusion (about 200 ohm a square) and drops at most 10 mV at
+# 2.25 FS, the same when sampling and delivering. The extracted netlist holds
+# no resistance, so this drop is not simulated.
+MEM_D_CONTACT = 2 * MEM_FINGER / 3
+
 STRIP_PITCH = SD + max(MEM_L, CASC_L, J_L)
 ROW_W = STRIP_PITCH * 4 * MEM_FINGERS + STRIP_PITCH - min(MEM_L, CASC_L, J_L)
 if ROW_W > 27:
@@ -372,6 +407,11 @@ BAND_PMOS = [(["d", "g", "d"], "sgb", SWITCH_W / 2, SWITCH_L, "left"),
 BAND_H = max(w for group in (BAND_NMOS, BAND_PMOS) for _, _, w, _, _ in group)
 
 
+def outer_strip(sds):
+    """Width of the outer drain strips of a gate switch, None elsewhere."""
+    return SWITCH_D_SD if sds[0] == "d" else None
+
+
 def band_steps(group):
     """Left edges of a group's devices from its start, and where it ends."""
     x, edges = 0.0, []
@@ -380,6 +420,8 @@ def band_steps(group):
             x += 0.6
         edges.append(x)
         x += len(sds) * SD + (len(sds) - 1) * l + (1.1 if side == "right" else 0.5)
+        if outer_strip(sds):
+            x += 2 * (outer_strip(sds) - SD)
     return edges, x
 
 
@@ -470,11 +512,14 @@ def memcell(cx, jlegs, prefix, ports):
     # P1: memory legs, sources up to vdd, drains down. The drains carry li
     # alone beside the held-gate fingers and meet first metal below the gate
     # bar, because metal over the strips coupled the gate to the drains.
+    # The drain contacts and their li stop short of the top of each strip
+    # for the same reason (see MEM_D_CONTACT).
     p1_strips = strips_of("vdd", "x")
     p1 = Mos("p", x0, Y_P1, MEM_FINGER, MEM_L, p1_strips,
              [(n("g"), sum(fingers_of(p1_strips), []), "bottom", "left", 0.5)],
              sd=STRIP_PITCH - MEM_L,
-             tabs={n("x%d" % k): "down" for k in range(1, 5)})
+             tabs={n("x%d" % k): "down" for k in range(1, 5)},
+             contact_length=MEM_D_CONTACT)
 
     # P2: cascode legs, drains down to the channel, sources up to P1
     p2_strips = strips_of("d", "x")
@@ -523,7 +568,8 @@ def memcell(cx, jlegs, prefix, ports):
             tabs = {n("g"): "up", n("d"): "down"} if "g" in sds else None
             band.append(Mos(kind, x + left, Y_BAND, w, l, [n(s) for s in sds],
                             [(n(gate), list(range(len(sds) - 1)), "top", side, 0.5)],
-                            implant=False, tabs=tabs, end_contacts=True))
+                            implant=False, tabs=tabs, end_contacts=True,
+                            outer=outer_strip(sds)))
         rect("nsdm" if kind == "n" else "psdm", x - 0.125, Y_BAND - 0.125,
              band[-1].x1 + 0.125, Y_BAND + BAND_H + 0.125)
 
@@ -623,6 +669,13 @@ def memcell(cx, jlegs, prefix, ports):
             rect("via3", xv - 0.1, yv - 0.1, xv + 0.1, yv + 0.1)
     for i in range(int((CAP_W - 1.0) / 0.6)):
         via2(cap_x0 + 0.5 + i * 0.6, Y_VDD + RAIL / 2, "vdd")
+
+    # Shields of vdd over the cascode drains, joined to the bottom plate.
+    # Without them the extraction coupled the top plate's edge to the drain
+    # strips 5 um below it, 0.014 fF in all.
+    for xs, net in zip(p2.strip_x, p2.strips):
+        if net == n("d"):
+            rect("met3", xs - 0.15, p2.y0, xs + 0.15, cap_y0, "vdd")
 
     # Top plate straight down to the held-gate track under the memory row
     gx = x0 - 1.0
