@@ -20,7 +20,7 @@ Cause
     ==============================================  ==========
     none                                            0.1554%
     na to A's held gate (0.080 fF)                  0.1372%
-    A's four memory drains to its held gate (14 fF)  0.1458%
+    A's memory drains to its held gate (14 fF)      0.1458%
     every coupling of H's held gate                 0.1556%
     every coupling of A's held gate but vdd         0.1263%
     ==============================================  ==========
@@ -85,9 +85,10 @@ Attempt 6
     3.3 fF a leg back on the gate in the extraction, so it was not kept.
 
 Fix
-    Attempt 6 with two thirds is kept. The memcell bench on the extracted
-    core gives the figures below (``signoff sim signoff/zebsi.toml memcell
-    --corner tt,ss_cold,ff_hot -j 2``).
+    Attempt 6, with contacts over two thirds of each strip, is kept. The
+    memcell bench on the extracted core gives the figures below
+    (``signoff sim signoff/zebsi.toml memcell --corner tt,ss_cold,ff_hot
+    -j 2``).
 
     ========  ==========  ==========
     corner    low range   high range
@@ -96,3 +97,23 @@ Fix
     ss_cold   0.0330%     0.0796%
     ff_hot    0.0454%     0.1353%
     ========  ==========  ==========
+
+    The other benches on the same extracted core give the figures below.
+    The settling bench was also run on the low range, which its row does
+    not ask for.
+
+    ============================  ==========  =============  =============
+    figure                        corner      low range      high range
+    ============================  ==========  =============  =============
+    settling change (max 0.01%)   tt          0.0019%        0.0016%
+    settling change               ss_cold     0.0035%        0.0030%
+    settling change               ff_hot      0.0060%        0.0024%
+    loop phase margin (min 45)    tt          88.0 degrees   63.2 degrees
+    core_transmission (max 0.15)  tt          0.0328%        0.1189%
+    core_transmission             ss_cold     0.0401%        0.0666%
+    core_transmission             ff_hot      0.0363%        0.1280%
+    ============================  ==========  =============  =============
+
+    The core_transmission figures are from ``signoff run
+    signoff/zebsi_core.toml -j 2``, which also passed DRC, LVS and the
+    extraction and still caught the fault dummy_gate_phase by LVS.
