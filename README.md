@@ -31,7 +31,12 @@ note in `doc/failures/`.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines. `signoff/zebsi.toml` (kind models) runs every bench at the corners
-of `signoff/zebsi.limits.toml` and holds each figure to its row.
+of `signoff/zebsi.limits.toml` and holds each figure to its row. Every bench
+that holds the core simulates the drawn core as extracted: `make extract`
+takes Magic's capacitance extraction from `signoff extract` and merges each
+leg's finger stacks into one instance (`layout/merge_fingers.py`, every
+capacitor kept), and signoff matches that netlist against the schematic
+before it uses it.
 `signoff/zebsi_core.toml` (kind analog) checks the drawn core in DRC (KLayout
 and Magic) and LVS (netgen), extracts its capacitance and simulates the
 extracted core in its own bench. Only a final line of `SIGNOFF PASS` is signed
@@ -47,8 +52,8 @@ installed), these two commands do all the set-up they need:
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the sequencer and the core layout, and converts through the whole transistor circuit at the typical corner, on both ranges, the eight test inputs and the project's code rows (major transitions, decision margins, repeatability), printing each code (`code0`, ...) against ideal (`ideal0`, ...) |
-| `make test` | builds the sequencer and the core layout and runs the tests: the sequencer's self-checking Icarus testbench with its reset test, the d_cosim smoke deck, and the tolerance case |
+| `make convert` | builds the sequencer, the core layout and its extracted netlist, and converts through the whole transistor circuit at the typical corner, on both ranges, the eight test inputs and the project's code rows (major transitions, decision margins, repeatability), printing each code (`code0`, ...) against ideal (`ideal0`, ...) |
+| `make test` | builds the sequencer, the core layout and its extracted netlist, and runs the tests: the sequencer's self-checking Icarus testbench with its reset test, the d_cosim smoke deck, and the tolerance case |
 
 `make BENCH` runs one bench at the typical corner (`CORNER=ss_cold` or
 `ff_hot` for another), and `make signoff` runs both sign-off configurations.
@@ -58,8 +63,11 @@ input-return` (the input source returned to ground and to the input node's
 voltage), `make dummy` (a test copy without the gate-switch dummies), `make
 skew` (gate-switch phases 200 ps early and late, memcell and doubling
 benches), `make noise` (the noise that a memory cell holds at the end of
-sampling, from `.noise`) and `make crossings` (each
-block's shortest bench at the crossings of `tests/crossings/`). `.ci/run`
+sampling, from `.noise`), `make ncmp-margin` (the least Vds - Vdsat of the
+stacks on ncmp at plus and minus FS and 2 FS, on a test copy of the
+comparator bench that probes the schematic core's devices) and `make
+crossings` (each block's shortest bench at the crossings of
+`tests/crossings/`, schematic core). `.ci/run`
 installs what is missing, runs `make test`, then `signoff run` on each
 configuration in `signoff/`.
 
