@@ -64,7 +64,7 @@ vin_d   p_in_d   0 pulse(0 {vdd} {2*period} {edge} {edge} {7*period-edge} {cycle
 vgh     p_gh     0 pulse({vdd} 0 {1*period} {edge} {edge} {8*period-edge} {cycle})
 vh_d    p_h_d    0 pulse(0 {vdd} {6*period} {edge} {edge} {3*period-edge} {cycle})
 vga     p_ga     0 pulse(0 {vdd} {2*period} {edge} {edge} {1*period-edge} {cycle})
-vgb     p_gb     0 pulse(0 {vdd} {2*period} {edge} {edge} {3*period-edge} {cycle})
+vgb     p_gb     0 pulse(0 {vdd} {4*period} {edge} {edge} {1*period-edge} {cycle})
 va_h    p_a_h    0 pulse(0 {vdd} {2*period} {edge} {edge} {2*period-edge} {cycle})
 va_c    p_a_c    0 pulse(0 {vdd} {6*period} {edge} {edge} {3*period-edge} {cycle})
 va_d1   p_a_d1   0 pulse({vdd} 0 {2*period} {edge} {edge} {7*period-edge} {cycle})

@@ -35,7 +35,8 @@ vamin  isrc  dump  0
 * Idle controls
 * ==============================================================================
 * H samples the dump for four clocks and then holds there, as after a
-* conversion; A, B, the input and the subtractor stay on the dump.
+* conversion. A and B stay on the dump diode-connected, as under reset, and
+* so do the input and the subtractor.
 vgh    p1    0     pwl(0 {vdd} {4*tclk} {vdd} {4*tclk+edge} 0)
 vghb   p2    0     pwl(0 0 {4*tclk} 0 {4*tclk+edge} {vdd})
 r1     p1    gh    50

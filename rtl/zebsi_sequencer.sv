@@ -33,9 +33,12 @@ module zebsi_sequencer (
     localparam int RST    = 15;
     localparam int STROBE = 16;
 
-    localparam logic [15:0] IDLE_CONTROLS = (16'd1 << IN_D) | (16'd1 << GA)  | (16'd1 << GB)
-                                          | (16'd1 << H_D)  | (16'd1 << A_D) | (16'd1 << B_D)
-                                          | (16'd1 << S_D)  | (16'd1 << RST);
+    // A and B sit on the dump with their gates open, as held sources, because
+    // a closed gate pulls the dump toward the cell's own diode level. Only
+    // reset closes them there, so the cells leave reset at a defined gate.
+    localparam logic [15:0] IDLE_CONTROLS  = (16'd1 << IN_D) | (16'd1 << H_D) | (16'd1 << A_D)
+                                           | (16'd1 << B_D)  | (16'd1 << S_D) | (16'd1 << RST);
+    localparam logic [15:0] RESET_CONTROLS = IDLE_CONTROLS | (16'd1 << GA) | (16'd1 << GB);
 
     typedef enum logic [1:0] {
         SAMPLE  = 2'd0,
@@ -98,9 +101,7 @@ module zebsi_sequencer (
             SAMPLE: begin
                 controls_next[IN_H] = 1'b1;
                 controls_next[GH]   = (step_next != 4'd3);
-                controls_next[GA]   = 1'b1;
                 controls_next[A_D]  = 1'b1;
-                controls_next[GB]   = 1'b1;
                 controls_next[B_D]  = 1'b1;
                 controls_next[S_D]  = 1'b1;
                 controls_next[RST]  = 1'b1;
@@ -114,13 +115,11 @@ module zebsi_sequencer (
                     4'd0: begin
                         controls_next[GA]  = 1'b1;
                         controls_next[A_H] = 1'b1;
-                        controls_next[GB]  = 1'b1;
                         controls_next[B_D] = 1'b1;
                         controls_next[S_D] = 1'b1;
                     end
                     4'd1: begin
                         controls_next[A_H] = 1'b1;
-                        controls_next[GB]  = 1'b1;
                         controls_next[B_D] = 1'b1;
                         controls_next[S_D] = 1'b1;
                     end
@@ -173,7 +172,7 @@ module zebsi_sequencer (
             step          <= 4'd3;
             bit_count     <= 3'd0;
             result        <= 8'd0;
-            levels        <= IDLE_CONTROLS;
+            levels        <= RESET_CONTROLS;
             strobe_window <= 1'b0;
             strobe_armed  <= 1'b0;
             code          <= 8'd0;

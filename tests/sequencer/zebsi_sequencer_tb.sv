@@ -17,7 +17,7 @@ module zebsi_sequencer_tb;
 
     // Masks over the nine clocks of a bit cycle, c1 in bit 0
     localparam logic [8:0] CYCLE_GA     = 9'b000000001;
-    localparam logic [8:0] CYCLE_GB     = 9'b000000111;
+    localparam logic [8:0] CYCLE_GB     = 9'b000000100;
     localparam logic [8:0] CYCLE_GH     = 9'b010000000;
     localparam logic [8:0] CYCLE_H_D    = 9'b001110000;
     localparam logic [8:0] CYCLE_A_H    = 9'b110000011;
@@ -44,7 +44,7 @@ module zebsi_sequencer_tb;
 
         // strobe, rst, s_d s_c s_h, b_d b_c b_h, a_d a_c a_h, h_d, gb, ga, gh, in_d in_h
         if (n < 4) begin
-            value = {1'b0, 1'b1, 3'b100, 3'b100, 3'b100, 1'b0, 1'b1, 1'b1, n != 3, 2'b01};
+            value = {1'b0, 1'b1, 3'b100, 3'b100, 3'b100, 1'b0, 1'b0, 1'b0, n != 3, 2'b01};
         end else if (n < 76) begin
             step = (n - 4) % 9;
             value[0]  = 1'b0;
@@ -65,11 +65,14 @@ module zebsi_sequencer_tb;
             value[15] = CYCLE_RST[step];
             value[16] = CYCLE_STROBE[step];
         end else begin
-            value = {1'b0, 1'b1, 3'b100, 3'b100, 3'b100, 1'b1, 1'b1, 1'b1, 1'b0, 2'b10};
+            value = {1'b0, 1'b1, 3'b100, 3'b100, 3'b100, 1'b1, 1'b0, 1'b0, 1'b0, 2'b10};
         end
 
         return value;
     endfunction
+
+    // Idle levels with A and B diode-connected on the dump
+    localparam logic [16:0] RESET_CONTROLS = {1'b0, 1'b1, 3'b100, 3'b100, 3'b100, 1'b1, 1'b1, 1'b1, 1'b0, 2'b10};
 
     function automatic logic strobe_after_fall(input int n);
         if (n < 4 || n >= 76)
@@ -148,6 +151,7 @@ module zebsi_sequencer_tb;
         check($countones(controls[11:9])  == 1,                      "B steering not exactly one");
         check($countones(controls[14:12]) == 1,                      "subtractor steering not exactly one");
         check(!(controls[6] && controls[7]) && !(controls[9] && controls[10]), "nh joined to ncmp");
+        check(!(controls[3] && controls[8]) && !(controls[4] && controls[11]), "A or B gate closed on the dump");
     endtask
 
     // One clock of normal operation, model updated on the edge
@@ -200,6 +204,8 @@ module zebsi_sequencer_tb;
         repeat (clocks) begin
             @(posedge clk);
             #1 check_known();
+            check(controls === RESET_CONTROLS, $sformatf("reset controls expected %b", RESET_CONTROLS));
+            check(valid === 1'b0 && code === 8'd0, "valid or code out of reset");
         end
         @(negedge clk);
         rst_n         = 1'b1;
