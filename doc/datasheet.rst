@@ -67,7 +67,9 @@ subtractor join the comparator node under reset (clock 5), the node integrates
 2r - FS for a clock (clock 6), the latch decides (clock 7), and H samples
 2r less FS when the bit is one (clock 8). Every steering move is
 make-before-break, and a gate switch opens a clock before any steering change
-on its node.
+on its node. A and B close their gate switches only in their own sampling
+clock and while the sequencer is in reset, so a cell parked on the dump node
+is a held source there.
 
 The comparator node ncmp carries only the outputs of A, B and the subtractor
 and the comparator's own small parts, about 0.2 pF. It and a matched

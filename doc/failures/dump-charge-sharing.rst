@@ -22,3 +22,33 @@ Fix
     near vmid. B does the same in clocks 1 and 2 of every bit cycle. Opening
     those gates while the cells are parked is a sequencer change not made
     here. The low-range miss stays in signoff/pending under dump_hold.
+
+Attempt 3
+    The sequencer now closes the gate switches of A and B only in their own
+    sampling clock (clock 1 for A, clock 3 for B) and while it is in reset.
+    Parked on the dump node through the sampling and idle clocks, and B in
+    clocks 1 and 2, each cell is a held source and no longer a diode. The
+    dummies are driven by the same phase drivers, so they follow.
+
+    The convert bench with the test inputs at tt (schematic, signoff sim
+    run folder tt) read 16.1 mV on the low range and 21.9 mV on the high
+    range, against 52.3 mV and 29.2 mV before. The codes were those of the
+    last whole run on both ranges (worst error 0 and 1 LSB). At ss_cold the
+    excursion was 32.3 mV (low range) and 24.0 mV (high range), and at
+    ff_hot 79.5 mV and 42.7 mV, again with unchanged codes. A scratch copy
+    of the ff_hot low-range run with the previous sequencer read 138.2 mV,
+    most of it in the sampling clocks and clock 1. With the change, the
+    ff_hot peak is a 79.5 mV dip in clocks 7 and 8, the same in both runs,
+    so it does not come from the parked cells.
+
+    The code rows at tt gave thresholds 0 and 1 LSB, decision margin 0 and
+    1 LSB, and a repeat spread of 1 LSB on both ranges (low and high). The
+    spread was 0 before. The mid-scale input after -5 LSB now converts to
+    129, one code above the other two. The likely cause, not yet seen in a
+    waveform, is that an input below zero drives the residue out of range,
+    so A and B hold currents far outside their normal span through the
+    idle and sampling clocks, and A starts its next sample from that gate.
+    The row (1 LSB) is still met. The comparator bench at tt with two
+    mismatch samples, B closing its gate in clock 3 only, gave no wrong
+    decision and resolved in 128.8 ns (low range) and 34.8 ns (high range).
+    dump_hold is met at tt on both ranges.
