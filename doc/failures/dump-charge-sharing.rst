@@ -44,11 +44,21 @@ Attempt 3
     The code rows at tt gave thresholds 0 and 1 LSB, decision margin 0 and
     1 LSB, and a repeat spread of 1 LSB on both ranges (low and high). The
     spread was 0 before. The mid-scale input after -5 LSB now converts to
-    129, one code above the other two. The likely cause, not yet seen in a
-    waveform, is that an input below zero drives the residue out of range,
-    so A and B hold currents far outside their normal span through the
-    idle and sampling clocks, and A starts its next sample from that gate.
-    The row (1 LSB) is still met. The comparator bench at tt with two
-    mismatch samples, B closing its gate in clock 3 only, gave no wrong
-    decision and resolved in 128.8 ns (low range) and 34.8 ns (high range).
-    dump_hold is met at tt on both ranges.
+    129, one code above the other two. A scratch copy of the high-range
+    run with the gates and the dump node saved shows that after the -5 LSB
+    input, whose residue runs out of range, A and B hold their gates at
+    1.44 V, nearly off, so their J legs pull the dump node down to 513 mV
+    below vpark through the idle and sampling clocks that follow. A's first
+    sample of the next conversion still settles to within 0.1 mV of its
+    gate in the other mid-scale conversions, so the shifted code most
+    likely comes from the low dump node, which was not traced further. The
+    row (1 LSB) is still met, but dump_hold does not see this case because
+    it is read with the test inputs only. Closing the gates of A and B in
+    the idle clocks, or in the first of them, would clear such a hold at
+    the end of every conversion and bring back part of the diode pull.
+    That was not run.
+
+    The comparator bench at tt with two mismatch samples, B closing its
+    gate in clock 3 only, gave no wrong decision and resolved in 128.8 ns
+    (low range) and 34.8 ns (high range). dump_hold is met at tt on both
+    ranges.
