@@ -56,7 +56,18 @@ Attempt 3
     it is read with the test inputs only. Closing the gates of A and B in
     the idle clocks, or in the first of them, would clear such a hold at
     the end of every conversion and bring back part of the diode pull.
-    That was not run.
+
+    That variant was then run: the sequencer closed the gates of A and B in
+    the first idle clock as well (frame clock 76), with its testbench
+    changed to match. The convert bench at tt with the extracted core
+    (signoff sim, run folder build/try/idle, not committed) gave a repeat
+    spread of 0 on both ranges (codes 0, 128, 255, 128, 0, 128 low and 1,
+    128, 254, 128, 0, 128 high), but a dump excursion of 52.9 mV on the low
+    range (at 140.5 us, in the idle clock) and 29.6 mV on the high range,
+    so the low range missed dump_hold again. The diode pull of the idle
+    clock costs more than the 1 LSB shift it removes, and the variant was
+    not adopted: the sequencer keeps the gates open while the cells are
+    parked.
 
     The comparator bench at tt with two mismatch samples, B closing its
     gate in clock 3 only, gave no wrong decision and resolved in 128.8 ns
