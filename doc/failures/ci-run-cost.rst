@@ -58,3 +58,40 @@ Second cut
     rows now run as one transient each a range, of eight, six and six
     conversions, which costs two clocks and an operating point more a
     transient and lets them finish with the corner runs.
+
+Third look
+    The whole run of commit 5ba5289, the first with the extracted core in
+    the models configuration, took 35.9 minutes and 235.9 CPU-minutes. One
+    mid-scale conversion (``signoff sim signoff/zebsi.toml convert --corner
+    tt --at inputs=2``, copies of its decks with ``rusage all``, four runs
+    side by side) took 22,470 time points with the extracted core and
+    22,846 with ``--schematic``, 4,198 and 4,267 of them rejected, in 104
+    and 107 CPU-seconds of analysis; the schematic deck alone on the
+    machine took 91. The device load was 70% of it, the factor and solve
+    18%. So the extracted core costs no more than the schematic. Copies
+    with standard-threshold NMOS gate switches and with the sequencer of
+    commit dc907ee took 22,837 and 22,774 points, so neither change since
+    that run added work either: the same points took about twice the
+    CPU time of the conversions measured for commit dc907ee, and a convert
+    run of eight conversions took 1,131 s with all eight cores busy
+    against 721 s for a comparable run with four.
+
+    Of the accepted points, 48% lie in the first 2.5% of each clock, after
+    the rising edge where the drivers' outputs move, and 11% in the 2.5%
+    either side of the falling edge. The drivers are 300 of the 537
+    transistors of the converter (twelve steering drivers of 20 and five
+    phase drivers of 12), so they take over half of the device load.
+    Without the breakpoint source the conversion took 16% fewer points
+    but the Icarus shim reported a time reversal, so it stays. KLU took
+    the same time. Device bypass converted mid-scale to 0, as before.
+    reltol 1e-3 took 36% fewer points (14,312) and 40% less time, but at
+    tt it moved the doubling figures by up to 0.012% FS (0.0487 to
+    0.0607% on the low range), the memory cell's by 0.006% and the
+    settling figure from 0.0016% to 0.0023%, and it changed a code next to
+    a threshold (192.125 LSB to 192 instead of 191 on the low range, both
+    within the row), so the tolerances stay as the tolerance case set them.
+
+    The run budget stays a miss (pending run_budget), with the per-bench
+    times in the README. The remaining levers are fewer driver devices
+    and fewer whole-converter transients, both changes to the design or
+    to the rows, left to a later issue.
