@@ -72,9 +72,9 @@ Third look
     with standard-threshold NMOS gate switches and with the sequencer of
     commit dc907ee took 22,837 and 22,774 points, so neither change since
     that run added work either: the same points took about twice the
-    CPU time of the conversions measured for commit dc907ee, and a convert
-    run of eight conversions took 1,131 s with all eight cores busy
-    against 721 s for a comparable run with four.
+    CPU time of the conversions measured for commit dc907ee on this
+    machine, and the eight threshold conversions on the low range at tt
+    took 1,131 s with all eight cores busy.
 
     Of the accepted points, 48% lie in the first 2.5% of each clock, after
     the rising edge where the drivers' outputs move, and 11% in the 2.5%
