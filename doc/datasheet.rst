@@ -103,9 +103,11 @@ zebsi_analog        the analog top
 5. Results
 ----------
 
-The figures are those of the whole sign-off run named in the README, on the
-schematic core with the project's tolerances; the drawn core's own figure is
-extracted. Rows not yet met are listed in signoff/pending.
+The figures are those of the whole sign-off run of commit 6dbdef5 named in
+the README, with the project's tolerances. H, A and B with their switches
+are the drawn core as extracted; the other blocks are simulated from their
+schematics. The row of the core's own bench is marked. Rows not yet met are
+listed in signoff/pending.
 
 =========================================  =================  =================
 figure (typical corner, 1.8 V, 27 C)       low range          high range
@@ -113,23 +115,32 @@ figure (typical corner, 1.8 V, 27 C)       low range          high range
 full scale                                 10 uA              40 uA
 sample rate                                50 kS/s            200 kS/s
 worst code error, eight test inputs        0 LSB              1 LSB
-supply power while converting              0.51 mW            0.87 mW
-held-current error of a cell transfer      0.031% FS          0.139% FS
-same, extracted core                       0.033% FS          0.145% FS
-doubled residue against twice the input    0.088% FS          0.177% FS
-comparator time from reset release         129.0 ns           35.0 ns
-input node while H samples                 755 mV             764 mV
+supply power while converting              0.50 mW            0.84 mW
+held-current error of a cell transfer      0.032% FS          0.139% FS
+same, core's own bench                     0.033% FS          0.119% FS
+doubled residue against twice the input    0.084% FS          0.194% FS
+comparator time from reset release         129.4 ns           35.5 ns
+dump node against vpark while converting   18.6 mV            22.3 mV
+input node while H samples                 752 mV             762 mV
 =========================================  =================  =================
 
-The input node sits at 449 to 454 mV at ss_cold and 1111 to 1122 mV at
-ff_hot. The bench returns the source's 20 Mohm to 0.76 V. The curves of the
-datasheet are not drawn yet (pending datasheet_plots); the layout plot is
-doc/zebsi_core_layout.png (make layout-png).
+The doubled residue and the comparator time are the worst of 10 mismatch
+samples. Over the three corners the worst code error of the eight test
+inputs is 1 LSB on either range, supply power while converting is 0.43 to
+0.57 mW on the low range and 0.74 to 0.95 mW on the high range, and the
+worst comparator time is 130.1 ns (low range) and 36.6 ns (high range),
+both at ss_cold. The input node sits at 447 to 453 mV at ss_cold and 1108
+to 1119 mV at ff_hot. The bench returns the source's 20 Mohm to 0.76 V. The
+curves of the datasheet are not drawn yet (pending datasheet_plots); the
+layout plot is doc/zebsi_core_layout.png (make layout-png). The core is
+97.8 x 83.8 um, 8194 um2.
 
 6. Limits of this design
 ------------------------
 
-Not met yet, each with its reason in signoff/pending: the dump node's
-excursion on the low range (52.3 mV), the gate-switch overdrive at tt, and
-the subtractor's mismatch. Power-up takes as long as the bias filter of zebsi_bias,
+Not met yet, each with its reason in signoff/pending: the subtractor's
+mismatch (up to 0.79% FS at tt against 0.3%), the saturation margin of the
+stacks on ncmp after a full-scale step at ff_hot, the memory cell at ff,
+125 C and 1.62 V on the high range (0.228% FS), and the run budget of the
+sign-off. Power-up takes as long as the bias filter of zebsi_bias,
 microseconds; the benches start from the operating point.

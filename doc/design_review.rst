@@ -22,13 +22,13 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - PMOS memory device, complementary gate switch with a dummy on each device
      - headroom bench (row memcell_switch_overdrive) at every corner, 0.75 and 2.25 FS carried, both ranges
-     - design done; the headroom bench gives 87.6 mV at tt, 174.9 mV at ss_cold and 488.7 mV at ff_hot against 150 mV (pending memcell_switch_overdrive), with at least 90.7 mV of Vds - Vdsat in every stack device (whole .ci/run of commit dc907ee)
+     - met with the low-threshold NMOS gate switch: the headroom bench gives 293.4 mV at tt, 324.6 mV at ss_cold and 488.7 mV at ff_hot against 150 mV, with at least 90.7 mV of Vds - Vdsat in every stack device (memory cell schematic, whole .ci/run of commit 6dbdef5)
    * - R2
      - per-transfer budget of 0.15% puts the doubled residue at 0.30%
      - high
      - 0.10% per transfer; doubling bench measures A + B against twice H's current
      - doubling bench, 10 mismatch samples, three corners (row doubling_error)
-     - met at every corner: 0.177% (tt), 0.127% (ss_cold), 0.168% (ff_hot), worst of 10 samples, schematic core (whole .ci/run of commit dc907ee)
+     - met at every corner on the extracted core: 0.194% (tt), 0.136% (ss_cold), 0.154% (ff_hot), worst of 10 samples on the high range (whole .ci/run of commit 6dbdef5)
    * - R3
      - injection and noise budgeted on 0.3 to 1 pF, low range only
      - high
@@ -64,13 +64,13 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - jlegs parameter on kit devices: 2 FS for H, 1 FS for A and B
      - memcell for H and A over -0.25 to 1.25 FS
-     - H and A within 0.139% FS over -0.25 to 1.25 FS at every corner, schematic (whole .ci/run of commit dc907ee)
+     - H and A within 0.139% FS over -0.25 to 1.25 FS at every corner, extracted core (whole .ci/run of commit 6dbdef5)
    * - R9
      - undriven dump node returns 20 fC to ncmp
      - high
      - zebsi_dump, a shunt regulator holding the dump node at its level
      - dump bench (row dump_step) and convert's dump excursion (row dump_hold)
-     - dump_step met at every corner, 34.3 mV worst (ss_cold, low range); dump_hold 52.3 mV low range and 29.2 mV high range at tt (pending dump_hold, whole .ci/run of commit dc907ee)
+     - dump_step met at every corner, 34.3 mV worst (ss_cold, low range, schematic); dump_hold met, 18.6 mV low range and 22.3 mV high range at tt, extracted core (whole .ci/run of commit 6dbdef5), after three attempts on the dump node's charge sharing (doc/failures/dump-charge-sharing.rst)
    * - R10
      - half-size dummy below the smallest model bin
      - medium
@@ -88,37 +88,37 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - switch, hold and drain capacitance sized together (rule corrected by R16)
      - memloop at both ends of the signal range, both ranges, every corner
-     - memloop met at every corner: 65.7 degrees worst (tt, high range, whole .ci/run of commit dc907ee)
+     - memloop met at every corner: 63.2 degrees worst (tt, high range), extracted core (whole .ci/run of commit 6dbdef5)
    * - R13
      - comparator time rows measured from the strobe, so they timed the latch alone
      - high
      - rows count from reset release to the full-swing bit; half a clock of integration, strobe on the falling edge of clock 6
      - comparator bench printing resolve_ns from reset release, both ranges, every corner, 10 samples
-     - met: resolve_ns 129.5 ns (low range) and 36.3 ns (high range) worst of 10 samples at the three corners (whole .ci/run of commit dc907ee)
+     - met: resolve_ns 130.1 ns (low range) and 36.6 ns (high range) worst of 10 samples at the three corners, both at ss_cold, extracted core (whole .ci/run of commit 6dbdef5)
    * - R14
      - the 8 pF integrating node leaves 0.6 mV for 0.5 LSB and kicks the dump node
      - high
      - ncmp carries the outputs of A, B and the subtractor and small comparator parts only (175 fF low, 198 fF high range, AC at tt), clamp made sharp by gain
      - comparator bench driven from the core; dump_hold; supply_midscale
-     - ncmp 175 fF (low) and 198 fF (high) in an AC estimate at tt; 0.5 LSB gives 12 to 15 mV at the strobe on the low range; dump_hold 52.3 mV on the low range (pending) and supply_midscale met, 1 LSB worst (whole .ci/run of commit dc907ee); the capacitances are from the AC estimate at commit d03fad8
+     - ncmp carries 0.25 to 0.38 pF from a known charge at tt and ff_hot, and 0.34 to 0.62 pF at ss_cold, on the extracted core (see C5); dump_hold met, 18.6 and 22.3 mV; supply_midscale met, 1 LSB worst (whole .ci/run of commit 6dbdef5)
    * - R15
      - no clamp room below vmid at ss_cold
      - high
      - ncmp and the dump node parked at vpark, set by a replica of the switches and stacks on ncmp (0.49 V ss_cold, 0.63 V tt, 0.79 V ff_hot)
      - comparator bench from the core at every corner, ncmp extremes and stack margins at plus and minus FS and 2 FS
-     - comparator_decision: no wrong decision in 10 samples at any corner on either range, with the sink flag of the comparator (whole .ci/run of commit dc907ee); stack margins on ncmp not printed on the drawn core (pending review_r15_margins)
+     - comparator_decision: no wrong decision in 10 samples at any corner on either range, extracted core; ncmp stays within 0.07 to 1.22 V (whole .ci/run of commit 6dbdef5); the stacks on ncmp leave saturation after a full-scale step at ff_hot, -232 to -276 mV of Vds - Vdsat (make ncmp-margin, schematic core; pending review_r15_margins)
    * - R16
      - the sampling-loop rule of R12 had hold and drain capacitance swapped
      - medium
      - second pole near 1/(Ron Cd); no added drain capacitance
      - memloop at both ends of the signal range; settling bench, one sampling clock against eight at 16 MHz (row memcell_settling)
-     - memloop met; memcell_settling 0.0079% at tt, 0.0017% at ss_cold and 0.0069% at ff_hot (signoff sim of the settling bench, schematic)
+     - memloop met; memcell_settling 0.0016% at tt, 0.0030% at ss_cold and 0.0024% at ff_hot, extracted core (whole .ci/run of commit 6dbdef5)
    * - R17
      - the run cost does not fit
      - high
      - step argument and largest step a fiftieth of each deck's clock; breakpoints only before the edges; chgtol 1e-14 (the tolerance case still reads the planted step within 0.001% FS of its reference); code rows at tt in three transients a range of at most eight conversions, because one transient of twenty was the last run to finish
      - per-bench table of runs, wall and CPU minutes in the README from a whole run; tolerance case with the benches' step settings
-     - a conversion costs about 50 CPU-seconds at tt; the whole .ci/run of commit dc907ee took 22 minutes (met) and 150.5 CPU-minutes (missed by half a minute, pending run_budget), with the per-bench table in the README; the tolerance case passes with the benches' step settings (make test)
+     - missed: the whole .ci/run of commit 6dbdef5 took 45.3 minutes and 314.2 CPU-minutes against 30 and 150, with the per-bench table in the README; a conversion costs 157 to 171 CPU-seconds at tt with all eight cores busy, the same time points as before at about twice the CPU time a point (doc/failures/ci-run-cost.rst, third look; pending run_budget); the tolerance case passes with the benches' step settings (make test)
    * - R18
      - input source resistance returned to ground
      - medium
@@ -130,7 +130,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - R14 and R15; repeatability row; crossings at 1.62 V
      - row convert_repeat at tt on both ranges; supply_midscale; the crossings
-     - convert_repeat in the convert row of the same run; supply_midscale met (1 LSB worst); convert_corners met at every corner on both ranges, 1 LSB worst, after the comparator's sink flag (doc/failures/convert-ss-cold-history.rst, whole .ci/run of commit dc907ee); the crossings were run once (doc/crossings.rst), where the memory cell misses at ff, 125 C and 1.62 V on the high range, 0.229% FS (pending crossing_memcell_ff_low_supply)
+     - convert_repeat met, spread 1 LSB on both ranges; supply_midscale met (1 LSB worst); convert_corners met at every corner on both ranges, 1 LSB worst, extracted core (whole .ci/run of commit 6dbdef5); the crossings were run once (doc/crossings.rst), where the memory cell misses at ff, 125 C and 1.62 V on the high range, 0.229% FS (pending crossing_memcell_ff_low_supply)
    * - R20
      - port lists could not build the range scaling
      - low
@@ -152,9 +152,9 @@ the test or run that covers it. The state is that of the current sources.
    * - C3
      - A and B start from an off state after power-up or a negative input
      - medium
-     - gate switches of A and B are closed while parked in reset, idle and sampling
+     - gate switches of A and B closed in reset, so the cells leave it at a defined gate; while parked on the dump node they hold, as sources
      - mid-scale after -5 LSB in row convert_repeat; power-up case
-     - -5 LSB before mid-scale in convert_repeat; power-up case not run (pending case3_off_state)
+     - -5 LSB before mid-scale in convert_repeat; A and B now keep their gates open while parked (closed only in their own sampling clock and in reset), and closing them in the first idle clock was tried and not adopted (doc/failures/dump-charge-sharing.rst); power-up case not run (pending case3_off_state)
    * - C4
      - clock 5 puts up to FS into vcm
      - high
@@ -166,4 +166,4 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - ncmp at most 0.5 pF in all
      - comparator bench with the real outputs of A, B and the subtractor, ncmp capacitance from a known charge
-     - met on the schematic core: ncmp 0.16 to 0.20 pF from a known charge on the low range at tt (comparator bench); the drawn core's outputs are not in this bench
+     - met at tt and ff_hot on the extracted core: ncmp 0.25 to 0.38 pF from a known charge; missed at ss_cold on the high range, 0.35 to 0.62 pF, 8 of 10 samples above 0.5 pF, where the figure, charge over the ncmp - nref ramp, also takes in the output conductance of stacks near the edge of saturation (comparator bench, whole .ci/run of commit 6dbdef5); the schematic core reads 0.36 and 0.37 pF there, so the drawn devices on ncmp add it (doc/failures/ncmp-capacitance-extracted.rst; pending review_c5_ncmp_cap)

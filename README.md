@@ -73,79 +73,88 @@ configuration in `signoff/`.
 
 ## Results
 
-Figures with the project's tolerances. The models configuration simulates the
-schematic core; the drawn core is simulated after extraction in
-`signoff/zebsi_core.toml` only (core_transmission). Magic extracts each drawn
-finger as a device of its own, so the core extracts to 232 transistors
-against 96 in the schematic, and a doubling transient costs about 1.5 times
-as much (doc/failures/core-extracted-cost.rst), which the run budget cannot
-carry (pending core_extracted_models). The figures below are from the whole
-`.ci/run` of commit dc907ee on a clean clone (both sign-off configurations),
-unless the row names another run. A row not met is in `signoff/pending` with
-its reason.
+Figures with the project's tolerances, from the whole `.ci/run` of commit
+6dbdef5 on a clean clone with an empty HOME (both sign-off configurations),
+unless the row names another run. H, A and B with their switches are the
+drawn core as extracted (Magic's capacitance extraction, finger stacks
+merged, every capacitor kept) in every bench that holds the core: convert,
+supply, memcell, doubling, comparator, memloop and settling. The other
+blocks (bias generator, dump holder, drivers, subtractor, comparator) are
+simulated from their schematics, which is why signoff labels each figure
+"schematic" in its values table. Rows marked schematic below have no core
+in their bench. A row not met is in `signoff/pending` with its reason.
 
-| row | limit | figure | run |
+| row | limit | figure (low / high range) | run |
 |---|---|---|---|
-| convert_typical, worst code error of the eight test inputs, schematic | 2 LSB | 0 LSB low range, 1 LSB high range | whole run |
-| convert_corners, worst code error at tt, ss_cold and ff_hot, schematic | 2 LSB | 0 / 1 LSB low / high (tt), 1 / 0 (ss_cold), 1 / 1 (ff_hot) | whole run |
-| power_high, schematic | 1.0 mW | 0.868 mW (tt) | whole run |
-| supply_midscale, mid-scale code between 1.62 and 1.98 V, schematic | 1 LSB | 0 / 0 LSB low / high (tt), 1 / 0 (ss_cold), 0 / 0 (ff_hot) | whole run |
-| memcell_transmission, schematic | 0.15% FS | 0.031 / 0.139% (tt), 0.036 / 0.077% (ss_cold), 0.042 / 0.135% (ff_hot) | whole run |
-| core_transmission, extracted core (own row) | 0.15% FS | 0.033 / 0.145% (tt), 0.037 / 0.066% (ss_cold), 0.045 / 0.141% (ff_hot) | whole run of signoff/zebsi_core.toml |
-| doubling_error, 10 mismatch samples, schematic | 0.25% FS | 0.088 / 0.177% (tt), 0.088 / 0.127% (ss_cold), 0.071 / 0.168% (ff_hot) | whole run |
-| comparator_decision, 10 mismatch samples, schematic | 0 | 0 at every corner on both ranges | whole run |
-| comparator_time_high, from reset release, schematic | 40 ns | 35.0 (tt), 36.3 (ss_cold), 35.0 ns (ff_hot) | whole run |
-| comparator_time_low, from reset release, schematic | 150 ns | 129.0 (tt), 129.5 (ss_cold), 129.1 ns (ff_hot) | whole run |
-| memcell_loop_stability, schematic | 45 degrees | 65.7 degrees worst (tt, high range) | whole run |
-| convert_thresholds, convert_decision_margin, convert_repeat (own rows), schematic | 1, 2, 1 LSB | thresholds 0 / 1 LSB low / high, decision margin 0 / 1 LSB, repeat spread 0 / 0 LSB (tt) | whole run |
-| dump_hold (own row), schematic | 50 mV | 52.3 mV low range, 29.2 mV high range (tt); missed | whole run |
+| convert_typical, worst code error of the eight test inputs, extracted core | 2 LSB | 0 / 1 LSB (tt) | whole run |
+| convert_corners, extracted core | 2 LSB | 0 / 1 LSB (tt), 0 / 1 (ss_cold), 1 / 1 (ff_hot) | whole run |
+| power_high, extracted core | 1.0 mW | 0.840 mW (tt) | whole run |
+| supply_midscale, mid-scale code between 1.62 and 1.98 V, extracted core | 1 LSB | 0 / 1 LSB (tt), 0 / 0 (ss_cold), 1 / 1 (ff_hot) | whole run |
+| memcell_transmission, extracted core | 0.15% FS | 0.032 / 0.139% (tt), 0.033 / 0.080% (ss_cold), 0.045 / 0.135% (ff_hot) | whole run |
+| core_transmission, extracted core driven by bench phases (own row) | 0.15% FS | 0.033 / 0.119% (tt), 0.040 / 0.067% (ss_cold), 0.036 / 0.128% (ff_hot) | whole run of signoff/zebsi_core.toml |
+| doubling_error, 10 mismatch samples, extracted core | 0.25% FS | 0.084 / 0.194% (tt), 0.097 / 0.136% (ss_cold), 0.067 / 0.154% (ff_hot) | whole run |
+| comparator_decision, 10 mismatch samples, extracted core | 0 | 0 in every sample at every corner on both ranges | whole run |
+| comparator_time_high, from reset release, extracted core | 40 ns | 35.5 (tt), 36.6 (ss_cold), 35.4 ns (ff_hot), worst of 10 samples | whole run |
+| comparator_time_low, from reset release, extracted core | 150 ns | 129.4 (tt), 130.1 (ss_cold), 129.5 ns (ff_hot), worst of 10 samples | whole run |
+| memcell_loop_stability, extracted core | 45 degrees | 63.2 degrees worst (tt, high range); 88.0 or more on the low range | whole run |
+| convert_thresholds, convert_decision_margin, convert_repeat (own rows), extracted core | 1, 2, 1 LSB | thresholds 1 / 1 LSB, decision margin 0 / 0 LSB, repeat spread 1 / 1 LSB (tt) | whole run |
+| dump_hold (own row), extracted core | 50 mV | 18.6 / 22.3 mV (tt) | whole run |
 | dump_step (own row), schematic | 50 mV | 34.3 mV worst (ss_cold, low range) | whole run |
-| memcell_switch_overdrive (own row), schematic | 150 mV | 87.6 mV (tt), 174.9 mV (ss_cold), 488.7 mV (ff_hot); missed at tt | whole run |
+| memcell_switch_overdrive (own row), memory cell schematic | 150 mV | 293.4 mV (tt), 324.6 mV (ss_cold), 488.7 mV (ff_hot) | whole run |
 | bias_currents (own row), schematic | 1% | 0.005% (tt), 0.37% (ss_cold), 0.72% (ff_hot) | whole run |
-| subtractor_fs, 10 mismatch samples (own row), schematic | 0.3% FS | 0.79% low range, 0.55% high range (tt); missed | whole run |
-| memcell_settling, one sampling clock against eight (own row), schematic | 0.01% FS | 0.0078% (tt), 0.0029% (ss_cold), 0.0065% (ff_hot) | whole run |
+| subtractor_fs, 10 mismatch samples (own row), schematic | 0.3% FS | 0.79 / 0.55% (tt, the one corner the run took for this row); missed | whole run |
+| memcell_settling, one sampling clock against eight (own row), extracted core | 0.01% FS | 0.0016% (tt), 0.0030% (ss_cold), 0.0024% (ff_hot), high range | whole run |
 | drawn core: DRC (KLayout, Magic), LVS (netgen) | clean, match | 0 errors, match; 97.8 x 83.8 um, 8194 um2 | whole run of signoff/zebsi_core.toml |
 
 The codes of the eight test inputs, input against code, from the same run
-(schematic):
+(extracted core):
 
 | input (LSB) | 2.5 | 37.5 | 73.5 | 109.5 | 146.5 | 182.5 | 218.5 | 253.5 |
 |---|---|---|---|---|---|---|---|---|
 | tt, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
 | tt, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
-| ss_cold, low range | 2 | 37 | 73 | 109 | 147 | 182 | 218 | 253 |
-| ss_cold, high range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
-| ff_hot, low range | 2 | 37 | 72 | 108 | 145 | 181 | 217 | 252 |
+| ss_cold, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
+| ss_cold, high range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
+| ff_hot, low range | 2 | 37 | 73 | 108 | 145 | 181 | 217 | 252 |
 | ff_hot, high range | 3 | 37 | 73 | 109 | 146 | 181 | 217 | 252 |
 
 ## Simulation time
 
-One ngspice thread a run. A whole-converter conversion costs about 50
-CPU-seconds at tt on either range with the schematic core, most of it in the
-first nanoseconds after each clock edge, where the switch drivers move
-(doc/failures/ci-run-cost.rst). The table gives the runs and times of each
-bench in the whole `.ci/run` of commit dc907ee on a clean clone with an empty
+One ngspice thread a run. The table gives the runs and times of each bench
+in the whole `.ci/run` of commit 6dbdef5 on a clean clone with an empty
 HOME, on 8 cores. Each run's wall time is taken from its own folder's file
-times.
+times; the summed wall of the runs, 314 minutes, equals the CPU time of the
+whole run.
 
-That run took 22 minutes of wall time (1320 s) and 150.5 CPU-minutes (8932 s
-user, 100 s system), against the 30 minutes and 150 CPU-minutes aimed at, so
-the wall time is met and the CPU time is missed by half a minute. The whole
-`.ci/run` of commit a4defa6 took 23 minutes and 158 CPU-minutes, and that of
-commit ec91cf9 21 minutes and 145.6 CPU-minutes, so the CPU time lies on
-the budget and stays pending (run_budget). `signoff run signoff/zebsi.toml` took 21 minutes of it and
-`signoff run signoff/zebsi_core.toml` under 1 minute.
+That run took 45.3 minutes of wall time (2716 s) and 314.2 CPU-minutes
+(18,727 s user, 123 s system), against the 30 minutes and 150 CPU-minutes
+aimed at, so both are missed (pending run_budget). `signoff run
+signoff/zebsi.toml` took 44 minutes of it, `signoff run
+signoff/zebsi_core.toml` under half a minute, and the build and `make test`
+about a minute.
 
 | bench | runs | summed wall of its runs | longest run |
 |---|---|---|---|
-| convert (eight test inputs at three corners, three code-row transients at tt, both ranges) | 12 | 85.7 min | 8.2 min |
-| comparator (10 mismatch samples) | 60 | 27.6 min | 0.5 min |
-| supply (two runs of two conversions each) | 6 | 22.4 min | 3.9 min |
-| doubling (10 mismatch samples) | 60 | 9.8 min | 0.2 min |
-| settling | 3 | 2.0 min | 0.7 min |
-| memcell | 6 | 1.1 min | 0.2 min |
-| subtractor (10 mismatch samples), currents, memloop, dump, headroom, sequencer | 45 | under 1 min | under 1 s |
+| convert (eight test inputs at three corners, three code-row transients at tt, both ranges) | 12 | 200.3 min | 24.5 min |
+| comparator (10 mismatch samples) | 60 | 41.0 min | 1.1 min |
+| doubling (10 mismatch samples) | 60 | 33.1 min | 0.9 min |
+| supply (one conversion at each supply) | 12 | 32.5 min | 3.4 min |
+| memcell | 6 | 3.7 min | 0.7 min |
+| settling | 3 | 2.9 min | 1.1 min |
+| currents, subtractor (10 mismatch samples, tt), dump, headroom, memloop, sequencer | 45 | 0.6 min | under 0.1 min |
 
-The whole-converter runs (convert and supply, 112 conversions) are nearly three
-quarters of the cost. The last code-row transient ended 21 minutes into the
-sign-off run.
+The budget from the convert timings: an eight-conversion run at tt took
+1368 s on the low range and 1256 s on the high range with all eight cores
+busy, 157 to 171 CPU-seconds a conversion. The whole run holds 100
+whole-converter conversions (48 test-input conversions at the corners, 40 in
+the code rows, 12 in the supply bench), so they alone come to 260 to 285
+CPU-minutes at that rate. One conversion took 91 CPU-seconds alone on the
+machine and 102 to 107 with four runs side by side; the extracted core costs
+no more than the schematic, and copies of the deck with the sequencer and
+gate switches of commit dc907ee take the same number of time points, where
+a conversion cost about 50 CPU-seconds in the whole run of that commit
+(doc/failures/ci-run-cost.rst, third look). The corner runs started first
+and took 19 to 25 minutes; the six code-row transients started 30 minutes
+in, as the corner runs ended, and took 10 to 14 minutes, so they set the
+wall time. On a two-core machine, at the same CPU time, the run would take
+over two and a half hours, past the 120 minutes in which a CI run lands.
