@@ -6,7 +6,7 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
-.PHONY: all convert test ci signoff layout layout-png extract input-return crossings skew dummy noise ncmp-margin $(BENCHES)
+.PHONY: all convert test ci signoff layout layout-png extract flow input-return crossings skew dummy noise ncmp-margin $(BENCHES)
 
 all: rtl layout extract
 
@@ -42,6 +42,13 @@ build/extracted/zebsi_core_merged.spice: build/layout/zebsi_core.gds layout/merg
 
 layout-png: build/layout/zebsi_core.gds
 	$(PYTHON_EXE) layout/zebsi_core_png.py $< doc/zebsi_core_layout.png
+
+# ==============================================================================
+# Sequencer flow
+# ==============================================================================
+# Stock OpenROAD flow on sky130hd in build/flow, slack at slow and fast corners
+flow:
+	flow/run_flow.sh
 
 # ==============================================================================
 # Tests and sign-off
