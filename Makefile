@@ -6,7 +6,7 @@ CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
 BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
-.PHONY: all convert test ci signoff layout layout-png extract input-return crossings skew dummy noise ncmp-margin $(BENCHES)
+.PHONY: all convert test test-model ci signoff layout layout-png extract input-return crossings skew dummy noise ncmp-margin $(BENCHES)
 
 all: rtl layout extract
 
@@ -46,7 +46,10 @@ layout-png: build/layout/zebsi_core.gds
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
-test: rtl layout extract test-sequencer test-cosim-smoke test-tolerance
+test: rtl layout extract test-sequencer test-cosim-smoke test-tolerance test-model
+
+test-model:
+	python3 -m unittest discover -s tests/model -v
 
 test-tolerance: rtl
 	tests/cases/run_tolerance.sh

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# zebsi_fit.py    model parameters from the block bench logs
+# ------------------------------------------------------------------------------
+"""Writes the model's parameter file from the logs of one corner's block decks.
+
+    memcell     H's held error against its input: h_gain, h_offset_fs.
+                A's held error against H's current: its offset is injection_fs.
+    doubling    A + B against twice H's current: doubling_gain, and
+                doubling_offset_fs once the two injections are taken out.
+    subtractor  fs_error_signed_pct: subtractor_error.
+    offset      comparator_offset_lsb: comparator_offset_fs.
+    noise       held_noise_lsb of H (jlegs 2) and of A or B (jlegs 1).
+
+The comparator's noise is kT/C of ncmp and nref over half a clock, with
+0.29 pF on each (the MIM capacitor that stands in for the cells on nref).
+It is an estimate, like the cells' noise.
+"""
+
+import argparse
+import json
+import math
+import re
+import sys
+
+from zebsi_model import ParameterError, check_parameters
+
+BOLTZMANN = 1.380649e-23
+NCMP_FARADS = 0.29e-12
+NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+
+
+class LogError(Exception):
+    pass
+
+
+def read(path):
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            return handle.read()
+    except OSError as error:
+        raise LogError(f"cannot read {path}: {error.strerror}") from None
+
+
+def figure(path, name):
+    found = re.findall(rf"^{name} = {NUMBER}\s*$", read(path), re.MULTILINE)
+    if not found:
+        raise LogError(f"{path}: no {name} line")
+    return float(found[-1])
+
+
+def rows(path, pattern, count):
+    found = re.findall(pattern, read(path), re.MULTILINE)
+    if len(found) != count:
+        raise LogError(f"{path}: {len(found)} frame lines, expected {count}")
+    return [[float(value) for value in row] for row in found]
+
+
+def line_fit(xs, ys):
+    n = len(xs)
+    mean_x = sum(xs) / n
+    mean_y = sum(ys) / n
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+# ==============================================================================
+# Fits
+# ==============================================================================
+
+def fit(logs, hirange, temp):
+    full_scale = 40e-6 if hirange else 10e-6
+    clock = 62.5e-9 if hirange else 250e-9
+    lsb = 1.0 / 256
+
+    # memcell: frame k: in I held_h IH held_a IA err_h EH err_a EA
+    frames = rows(logs["memcell"],
+                  rf"^frame \d+: in {NUMBER} held_h {NUMBER} held_a {NUMBER} err_h {NUMBER} err_a {NUMBER}",
+                  5)
+    h_gain, h_offset = line_fit([row[0] / full_scale for row in frames], [row[3] / 100 for row in frames])
+    _, injection = line_fit([row[1] / full_scale for row in frames], [row[4] / 100 for row in frames])
+
+    # doubling: frame k: held_h IH held_ab IAB err E
+    frames = rows(logs["doubling"], rf"^frame \d+: held_h {NUMBER} held_ab {NUMBER} err {NUMBER}", 3)
+    doubling_gain, doubling_total = line_fit([2 * row[0] / full_scale for row in frames],
+                                             [row[2] / 100 for row in frames])
+
+    kelvin = temp + 273.15
+    comparator_noise = math.sqrt(2 * BOLTZMANN * kelvin * NCMP_FARADS) / (clock / 2) / full_scale
+
+    return {
+        "h_gain":               h_gain,
+        "h_offset_fs":          h_offset,
+        "injection_fs":         injection,
+        "doubling_gain":        doubling_gain,
+        "doubling_offset_fs":   doubling_total - 2 * injection,
+        "subtractor_error":     figure(logs["subtractor"], "fs_error_signed_pct") / 100,
+        "comparator_offset_fs": figure(logs["offset"], "comparator_offset_lsb") * lsb,
+        "noise_h_fs":           figure(logs["noise_h"], "held_noise_lsb") * lsb,
+        "noise_ab_fs":          figure(logs["noise_ab"], "held_noise_lsb") * lsb,
+        "noise_comparator_fs":  comparator_noise,
+    }
+
+
+def print_figures(parameters):
+    lsb = 1.0 / 256
+    print(f"h_gain_pct = {100 * parameters['h_gain']:.5f}")
+    print(f"h_offset_lsb = {parameters['h_offset_fs'] / lsb:.5f}")
+    print(f"injection_lsb = {parameters['injection_fs'] / lsb:.5f}")
+    print(f"doubling_gain_pct = {100 * parameters['doubling_gain']:.5f}")
+    print(f"doubling_offset_lsb = {parameters['doubling_offset_fs'] / lsb:.5f}")
+    print(f"subtractor_error_pct = {100 * parameters['subtractor_error']:.5f}")
+    print(f"comparator_offset_lsb = {parameters['comparator_offset_fs'] / lsb:.5f}")
+    print(f"comparator_offset_magnitude_lsb = {abs(parameters['comparator_offset_fs']) / lsb:.5f}")
+    print("noise figures are estimates: cells from .noise, comparator from kT/C")
+    print(f"noise_h_estimate_lsb = {parameters['noise_h_fs'] / lsb:.5f}")
+    print(f"noise_ab_estimate_lsb = {parameters['noise_ab_fs'] / lsb:.5f}")
+    print(f"noise_comparator_estimate_lsb = {parameters['noise_comparator_fs'] / lsb:.5f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="zebsi model parameters from block bench logs")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--hirange", type=int, choices=(0, 1), required=True)
+    parser.add_argument("--temp", type=float, required=True, help="temperature in C")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("logs", nargs=6, metavar="LOG",
+                        help="memcell, doubling, subtractor, offset, noise of H, noise of A or B")
+    args = parser.parse_args(argv)
+
+    logs = dict(zip(("memcell", "doubling", "subtractor", "offset", "noise_h", "noise_ab"), args.logs))
+    try:
+        parameters = check_parameters(fit(logs, args.hirange, args.temp), where="fitted parameters")
+    except (LogError, ParameterError, ZeroDivisionError) as error:
+        print(f"zebsi_fit: {error}", file=sys.stderr)
+        return 1
+
+    print_figures(parameters)
+    record = {"corner": args.corner, "hirange": args.hirange, "source": "block decks of benches/model.sh"}
+    record.update(parameters)
+    with open(args.out, "w", encoding="utf-8") as handle:
+        json.dump(record, handle, indent=2)
+        handle.write("\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

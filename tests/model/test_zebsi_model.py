@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# test_zebsi_model.py    known codes and error terms of the converter model
+# ------------------------------------------------------------------------------
+import json
+import math
+import os
+import random
+import subprocess
+import sys
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+MODEL = os.path.join(ROOT, "model", "zebsi_model.py")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import zebsi_model  # noqa: E402
+
+LSB = 1.0 / 256
+
+
+def ideal():
+    return zebsi_model.load_parameters(os.path.join(CASES, "ideal.json"))
+
+
+def code(parameters, input_lsb, seed=None):
+    return zebsi_model.Converter(parameters, seed=seed).convert(input_lsb * LSB)
+
+
+def ideal_path(input_lsb):
+    """Residues r0 to r7 and bits, MSB first, of an ideal conversion."""
+    residue = input_lsb * LSB
+    residues, bits = [], []
+    for _ in range(8):
+        residues.append(residue)
+        bit = 1 if 2 * residue - 1 > 0 else 0
+        bits.append(bit)
+        residue = 2 * residue - bit
+    return residues, bits
+
+
+# ==============================================================================
+# Input-referred shifts, first order
+# ==============================================================================
+# An error added to the residue after bit k is divided by 2^(k+1) at the
+# input. H's sample of the input counts in full.
+
+def shift_h_offset(offset_lsb):
+    return offset_lsb * sum(2.0 ** -k for k in range(8))
+
+
+def shift_gain(gain, input_lsb):
+    residues, _ = ideal_path(input_lsb)
+    return 256 * gain * sum(r / 2 ** k for k, r in enumerate(residues))
+
+
+def shift_doubled_offset(offset_lsb):
+    return offset_lsb * sum(2.0 ** -(k + 1) for k in range(8))
+
+
+def shift_subtractor(error, input_lsb):
+    _, bits = ideal_path(input_lsb)
+    return -256 * error * sum(b / 2 ** (k + 1) for k, b in enumerate(bits))
+
+
+# ==============================================================================
+# Known codes
+# ==============================================================================
+
+class KnownCodes(unittest.TestCase):
+    def test_ideal_codes(self):
+        with open(os.path.join(CASES, "known_codes.json"), encoding="utf-8") as handle:
+            cases = json.load(handle)["cases"]
+        parameters = ideal()
+        for input_lsb, expected in cases:
+            with self.subTest(input_lsb=input_lsb):
+                self.assertEqual(code(parameters, input_lsb), expected)
+
+    def test_ideal_linearity(self):
+        inl, dnl = zebsi_model.linearity(zebsi_model.Converter(ideal()), density=16)
+        self.assertLess(inl, 0.07)
+        self.assertLess(dnl, 0.07)
+
+    def test_ideal_sndr_is_quantisation(self):
+        self.assertAlmostEqual(zebsi_model.sndr_db(ideal()), 6.02 * 8 + 1.76, delta=0.5)
+
+
+# ==============================================================================
+# Error terms, both signs
+# ==============================================================================
+# Every size gives a shift of five to six LSB at the input, so a term applied
+# twice or at half its size moves the code by at least two more or fewer.
+
+class ErrorTerms(unittest.TestCase):
+    INPUT = 170.5    # bits 10101010, every residue well inside 0 to FS
+
+    def assert_shift(self, name, value, expected_shift, input_lsb=INPUT):
+        parameters = ideal()
+        parameters[name] = value
+        got = code(parameters, input_lsb)
+        expected = math.floor(input_lsb + expected_shift)
+        self.assertGreaterEqual(abs(expected_shift), 4.5, "the case is too small to catch a factor of 2")
+        self.assertLessEqual(abs(got - expected), 1,
+                             f"{name} = {value}: code {got}, first-order code {expected}")
+        self.assertEqual(got > math.floor(input_lsb), expected_shift > 0, f"{name} = {value} moved the wrong way")
+
+    def test_h_gain(self):
+        for gain in (0.02, -0.02):
+            with self.subTest(gain=gain):
+                self.assert_shift("h_gain", gain, shift_gain(gain, self.INPUT))
+
+    def test_h_offset(self):
+        for offset in (3.0, -3.0):
+            with self.subTest(offset_lsb=offset):
+                self.assert_shift("h_offset_fs", offset * LSB, shift_h_offset(offset))
+
+    def test_injection(self):
+        # A and B each add it, so the doubled residue carries it twice
+        for offset in (3.0, -3.0):
+            with self.subTest(offset_lsb=offset):
+                self.assert_shift("injection_fs", offset * LSB, shift_doubled_offset(2 * offset))
+
+    def test_doubling_gain(self):
+        for gain in (0.02, -0.02):
+            with self.subTest(gain=gain):
+                self.assert_shift("doubling_gain", gain, shift_gain(gain, self.INPUT))
+
+    def test_doubling_offset(self):
+        for offset in (6.0, -6.0):
+            with self.subTest(offset_lsb=offset):
+                self.assert_shift("doubling_offset_fs", offset * LSB, shift_doubled_offset(offset))
+
+    def test_subtractor(self):
+        for error in (0.03, -0.03):
+            with self.subTest(error=error):
+                self.assert_shift("subtractor_error", error, shift_subtractor(error, self.INPUT))
+
+    def test_comparator_offset(self):
+        # An offset of c on ncmp moves the MSB threshold by c/2 at the input;
+        # below it the later bits saturate to the code under the threshold.
+        # 1.5 LSB moves it by 0.75 LSB: 128.5 falls to 127, 129.25 stays. At
+        # twice or half the size one of the two codes changes.
+        cases = [(1.5, 128.5, 127), (1.5, 129.25, 129), (-1.5, 127.5, 128), (-1.5, 126.75, 126)]
+        for offset, input_lsb, expected in cases:
+            with self.subTest(offset_lsb=offset, input_lsb=input_lsb):
+                parameters = ideal()
+                parameters["comparator_offset_fs"] = offset * LSB
+                self.assertEqual(code(parameters, input_lsb), expected)
+
+
+# ==============================================================================
+# Noise
+# ==============================================================================
+
+class Noise(unittest.TestCase):
+    def rms_error(self, name, rms_lsb, count=4000):
+        parameters = ideal()
+        parameters[name] = rms_lsb * LSB
+        converter = zebsi_model.Converter(parameters, seed=7)
+        inputs = random.Random(11)
+        total = 0.0
+        for _ in range(count):
+            value = inputs.uniform(16, 240)
+            total += (converter.convert(value * LSB) + 0.5 - value) ** 2
+        return math.sqrt(total / count)
+
+    def test_h_noise(self):
+        # Variance of H's draws at the input: sum of 4^-k over the 8 samples
+        expected = math.sqrt(sum(4.0 ** -k for k in range(8)) + 1 / 12)
+        self.assertAlmostEqual(self.rms_error("noise_h_fs", 1.0), expected, delta=0.15 * expected)
+
+    def test_ab_noise(self):
+        # Two draws a bit cycle, each divided by 2^(k+1)
+        expected = math.sqrt(2 * sum(4.0 ** -(k + 1) for k in range(8)) + 1 / 12)
+        self.assertAlmostEqual(self.rms_error("noise_ab_fs", 1.0), expected, delta=0.15 * expected)
+
+    def test_comparator_noise(self):
+        # 128.5 LSB puts 1 LSB on ncmp at the MSB decision, so an rms of
+        # 1 LSB there turns it wrong in 15.9% of conversions
+        parameters = ideal()
+        parameters["noise_comparator_fs"] = LSB
+        converter = zebsi_model.Converter(parameters, seed=3)
+        count = 4000
+        wrong = sum(converter.convert(128.5 * LSB) < 128 for _ in range(count))
+        self.assertAlmostEqual(wrong / count, 0.1587, delta=0.03)
+
+    def test_no_seed_no_noise(self):
+        parameters = ideal()
+        parameters["noise_h_fs"] = LSB
+        parameters["noise_ab_fs"] = LSB
+        codes = {code(parameters, 100.5) for _ in range(20)}
+        self.assertEqual(codes, {100})
+
+
+# ==============================================================================
+# Parameter files
+# ==============================================================================
+
+class ParameterFiles(unittest.TestCase):
+    def run_model(self, name):
+        return subprocess.run([sys.executable, MODEL, os.path.join(CASES, name)],
+                              capture_output=True, text=True, timeout=120)
+
+    def assert_refused(self, name, message):
+        result = self.run_model(name)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(message, result.stderr)
+        self.assertNotIn("Traceback", result.stderr)
+        self.assertNotIn("inl_lsb", result.stdout)
+
+    def test_missing_file(self):
+        self.assert_refused("no_such_file.json", "cannot read parameter file")
+
+    def test_missing_parameter(self):
+        self.assert_refused("missing_parameter.json", "missing parameter(s): injection_fs")
+
+    def test_garbled_file(self):
+        self.assert_refused("garbled.json", "is not valid JSON")
+
+    def test_garbled_value(self):
+        self.assert_refused("bad_value.json", "parameter h_gain is not a finite number")
+
+    def test_ideal_file_runs(self):
+        result = self.run_model("ideal.json")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("inl_lsb = 0.0000", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
