@@ -2,21 +2,6 @@
 # ------------------------------------------------------------------------------
 # zebsi_fit.py    model parameters from the block bench logs
 # ------------------------------------------------------------------------------
-"""Writes the model's parameter file from the logs of one corner's block decks.
-
-    memcell     H's held error against its input: h_gain, h_offset_fs.
-                A's held error against H's current: its offset is injection_fs.
-    doubling    A + B against twice H's current: doubling_gain, and
-                doubling_offset_fs once the two injections are taken out.
-    subtractor  fs_error_signed_pct: subtractor_error.
-    offset      comparator_offset_lsb: comparator_offset_fs.
-    noise       held_noise_lsb of H (jlegs 2) and of A or B (jlegs 1).
-
-The comparator's noise is kT/C of ncmp and nref over half a clock, with
-0.29 pF on each (the MIM capacitor that stands in for the cells on nref).
-It is an estimate, like the cells' noise.
-"""
-
 import argparse
 import json
 import math
@@ -74,18 +59,21 @@ def fit(logs, hirange, temp):
     clock = 62.5e-9 if hirange else 250e-9
     lsb = 1.0 / 256
 
-    # memcell: frame k: in I held_h IH held_a IA err_h EH err_a EA
+    # H against its input, A against H's current
     frames = rows(logs["memcell"],
                   rf"^frame \d+: in {NUMBER} held_h {NUMBER} held_a {NUMBER} err_h {NUMBER} err_a {NUMBER}",
                   5)
     h_gain, h_offset = line_fit([row[0] / full_scale for row in frames], [row[3] / 100 for row in frames])
     _, injection = line_fit([row[1] / full_scale for row in frames], [row[4] / 100 for row in frames])
 
-    # doubling: frame k: held_h IH held_ab IAB err E
+    # A + B against twice H's current. The fit's offset holds both
+    # injections, which the model adds on its own, so they are taken out.
     frames = rows(logs["doubling"], rf"^frame \d+: held_h {NUMBER} held_ab {NUMBER} err {NUMBER}", 3)
     doubling_gain, doubling_total = line_fit([2 * row[0] / full_scale for row in frames],
                                              [row[2] / 100 for row in frames])
 
+    # kT/C of ncmp and nref over half a clock, an estimate. Each node is
+    # taken at 0.29 pF, the MIM capacitor that stands in for the cells on nref.
     kelvin = temp + 273.15
     comparator_noise = math.sqrt(2 * BOLTZMANN * kelvin * NCMP_FARADS) / (clock / 2) / full_scale
 
