@@ -6,13 +6,17 @@ import json
 import math
 import os
 import random
+import shutil
 import subprocess
 import sys
+import tempfile
 import unittest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "model")
 MODEL = os.path.join(ROOT, "model", "zebsi_model.py")
+FIT = os.path.join(ROOT, "model", "zebsi_fit.py")
+BLOCK_LOGS = ["memcell", "doubling", "subtractor", "offset", "noise_h", "noise_ab"]
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import zebsi_model  # noqa: E402
@@ -225,6 +229,70 @@ class ParameterFiles(unittest.TestCase):
         result = self.run_model("ideal.json")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("inl_lsb = 0.0000", result.stdout)
+
+
+# ==============================================================================
+# Parameters from block logs
+# ==============================================================================
+# Lines of the block decks' logs from a run of the model bench at tt on the
+# low range, kept in tests/cases/model/blocks_tt_low
+
+class FitFromLogs(unittest.TestCase):
+    def setUp(self):
+        self.work = tempfile.mkdtemp(prefix="zebsi_fit_")
+        self.logs = os.path.join(self.work, "logs")
+        shutil.copytree(os.path.join(CASES, "blocks_tt_low"), self.logs)
+
+    def tearDown(self):
+        shutil.rmtree(self.work)
+
+    def run_fit(self):
+        out = os.path.join(self.work, "parameters.json")
+        command = [sys.executable, FIT, "--corner", "tt", "--hirange", "0", "--temp", "27", "--out", out]
+        command += [os.path.join(self.logs, f"{name}.log") for name in BLOCK_LOGS]
+        return subprocess.run(command, capture_output=True, text=True, timeout=60), out
+
+    def frames(self, name):
+        with open(os.path.join(self.logs, f"{name}.log"), encoding="utf-8") as handle:
+            return [line.split() for line in handle if line.startswith("frame ")]
+
+    def test_fit_reproduces_the_benches(self):
+        result, out = self.run_fit()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("noise_h_estimate_lsb = 0.68798", result.stdout)
+        p = zebsi_model.load_parameters(out)
+        full_scale = 10e-6
+
+        # H's and A + B's modelled error against each frame, within 0.01% FS
+        for words in self.frames("memcell"):
+            current, error = float(words[3]) / full_scale, float(words[9]) / 100
+            self.assertAlmostEqual(current * p["h_gain"] + p["h_offset_fs"], error, delta=1e-4)
+        for words in self.frames("doubling"):
+            residue, error = float(words[3]) / full_scale, float(words[7]) / 100
+            modelled = 2 * residue * p["doubling_gain"] + p["doubling_offset_fs"] + 2 * p["injection_fs"]
+            self.assertAlmostEqual(modelled, error, delta=1e-4)
+
+        self.assertAlmostEqual(p["subtractor_error"], 0.000153, places=9)
+        self.assertAlmostEqual(p["comparator_offset_fs"], -0.0625 * LSB, places=12)
+        self.assertAlmostEqual(p["noise_ab_fs"], 0.302546 * LSB, places=12)
+
+    def test_missing_figure_fails(self):
+        with open(os.path.join(self.logs, "subtractor.log"), "w", encoding="utf-8") as handle:
+            handle.write("fs_error_pct = 0.0153\n")
+        result, out = self.run_fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no fs_error_signed_pct line", result.stderr)
+        self.assertFalse(os.path.exists(out))
+
+    def test_missing_frame_fails(self):
+        path = os.path.join(self.logs, "memcell.log")
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.readlines()
+        with open(path, "w", encoding="utf-8") as handle:
+            handle.writelines(lines[1:])
+        result, _ = self.run_fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("4 frame lines, expected 5", result.stderr)
 
 
 if __name__ == "__main__":
