@@ -86,3 +86,37 @@ The transistor codes come from benches/convert.sp, run by the bench at its
 own corner with inputs=0. With the parameter convert=0 the bench leaves that
 transient out and prints no agreement_lsb, which is how the project row
 model_comparator_offset and its fault stay short.
+
+4. Results
+----------
+
+The figures below are from `signoff sim signoff/zebsi.toml model` at tt on
+both ranges and at ss_cold and ff_hot on the low range, with the core
+extracted and the other blocks schematic. No other corner or range has been
+run. The noise figures are estimates.
+
+==============================  =========  =========  =========  =========
+figure                          tt, low    tt, high   ss_cold,   ff_hot,
+                                                      low        low
+==============================  =========  =========  =========  =========
+h_gain_pct                      -0.026     -0.054     -0.031     -0.025
+h_offset_lsb                    0.024      0.034      0.037      0.012
+injection_lsb                   0.048      0.043      0.048      0.074
+doubling_gain_pct               -0.035     -0.087     -0.040     -0.036
+doubling_offset_lsb             -0.019     0.024      -0.018     -0.034
+subtractor_error_pct            0.015      0.005      -0.061     0.111
+comparator_offset_lsb           -0.0625    -0.0625    -0.0625    -0.0625
+noise_h_estimate_lsb            0.69       0.91       0.69       0.68
+noise_ab_estimate_lsb           0.30       0.38       0.31       0.30
+inl_lsb                         0.08       0.17       0.09       0.08
+dnl_lsb                         0.11       0.30       0.14       0.11
+sndr_db                         40.4       38.3       40.4       40.5
+agreement_lsb                   0          1          0          1
+==============================  =========  =========  =========  =========
+
+Noise sets the SNDR estimate. Without it the model gives 49.9 dB at tt on
+the low range, and H's estimate alone is near three times the 0.25 LSB of a
+transfer that the noise budget assumed. The one-LSB disagreements are the
+first conversion on the high range at tt (2.5 LSB converts to 3) and the
+upper five test inputs at ff_hot, which the transistor circuit converts one
+code low.
