@@ -5,15 +5,19 @@
 `timescale 1ns / 1ps
 
 module zebsi_cosim (
-    input  [1:0]  inputs,
-    output [25:0] outputs
+    input  [3:0]  inputs,
+    output [27:0] outputs
 );
 
-    wire        clk      = inputs[0];
-    wire        decision = inputs[1];
+    wire        clk           = inputs[0];
+    wire        decision      = inputs[1];
+    wire        start         = inputs[2];
+    wire        range_request = inputs[3];
     wire [16:0] controls;
+    wire        hirange;
     wire [7:0]  code;
     wire        valid;
+    wire        busy;
 
     // Power-on reset
     // The initialised count is allowed here only because this wrapper is a
@@ -26,14 +30,18 @@ module zebsi_cosim (
             count <= count + 2'd1;
 
     zebsi_sequencer sequencer (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .decision (decision),
-        .controls (controls),
-        .code     (code),
-        .valid    (valid)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .start         (start),
+        .range_request (range_request),
+        .decision      (decision),
+        .controls      (controls),
+        .hirange       (hirange),
+        .code          (code),
+        .valid         (valid),
+        .busy          (busy)
     );
 
-    assign outputs = {valid, code, controls};
+    assign outputs = {hirange, busy, valid, code, controls};
 
 endmodule

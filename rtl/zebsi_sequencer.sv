@@ -5,10 +5,14 @@
 module zebsi_sequencer (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        start,
+    input  logic        range_request,
     input  logic        decision,
     output logic [16:0] controls,
+    output logic        hirange,
     output logic [7:0]  code,
-    output logic        valid
+    output logic        valid,
+    output logic        busy
 );
 
     // =========================================================================
@@ -43,8 +47,25 @@ module zebsi_sequencer (
     typedef enum logic [1:0] {
         SAMPLE  = 2'd0,
         CONVERT = 2'd1,
-        IDLE    = 2'd2
+        IDLE    = 2'd2,
+        WAIT    = 2'd3
     } phase_t;
+
+    // =========================================================================
+    // Reset synchroniser
+    // =========================================================================
+
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
 
     // =========================================================================
     // Frame position
@@ -55,6 +76,8 @@ module zebsi_sequencer (
     logic [2:0]  bit_count,  bit_count_next;
     logic [7:0]  result;
 
+    // start is sampled only at the edge that ends a frame and while waiting,
+    // so a conversion always runs its whole 80 clocks
     always_comb begin
         phase_next     = phase;
         step_next      = step + 4'd1;
@@ -75,11 +98,19 @@ module zebsi_sequencer (
                         phase_next = IDLE;
                 end
             end
-            default: begin
+            IDLE: begin
                 if (step == 4'd3) begin
-                    phase_next = SAMPLE;
+                    phase_next = WAIT;
                     step_next  = 4'd0;
+                    if (start)
+                        phase_next = SAMPLE;
                 end
+            end
+            default: begin
+                phase_next = WAIT;
+                step_next  = 4'd0;
+                if (start)
+                    phase_next = SAMPLE;
             end
         endcase
     end
@@ -90,9 +121,11 @@ module zebsi_sequencer (
 
     // The edge that opens c7 registers the bit; c8 and c9 steer the subtractor with it
     logic        deciding;
+    logic        frame_open;
     logic [15:0] controls_next;
 
-    assign deciding = (phase_next == CONVERT) && (step_next == 4'd6);
+    assign deciding   = (phase_next == CONVERT) && (step_next == 4'd6);
+    assign frame_open = (phase_next == SAMPLE) && (step_next == 4'd0);
 
     always_comb begin
         controls_next = '0;
@@ -166,10 +199,10 @@ module zebsi_sequencer (
 
     assign controls = {strobe_late && strobe_window, levels};
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            phase         <= IDLE;
-            step          <= 4'd3;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            phase         <= WAIT;
+            step          <= 4'd0;
             bit_count     <= 3'd0;
             result        <= 8'd0;
             levels        <= RESET_CONTROLS;
@@ -177,6 +210,8 @@ module zebsi_sequencer (
             strobe_armed  <= 1'b0;
             code          <= 8'd0;
             valid         <= 1'b0;
+            busy          <= 1'b0;
+            hirange       <= 1'b0;
         end else begin
             phase         <= phase_next;
             step          <= step_next;
@@ -184,13 +219,24 @@ module zebsi_sequencer (
             levels        <= controls_next;
             strobe_window <= (phase_next == CONVERT) && (step_next == 4'd5 || step_next == 4'd6);
             strobe_armed  <= (phase_next == CONVERT) && (step_next == 4'd5);
-            valid         <= (phase_next == IDLE);
+            busy          <= (phase_next != WAIT);
 
             if (deciding)
                 result <= {result[6:0], decision};
 
-            if (phase_next == IDLE && step_next == 4'd0)
-                code <= result;
+            // valid is low for the last bit cycle clock before a new code,
+            // so that every code starts with a rising edge of valid
+            if (phase_next == CONVERT && bit_count_next == 3'd7 && step_next == 4'd8)
+                valid <= 1'b0;
+
+            if (phase_next == IDLE && step_next == 4'd0) begin
+                code  <= result;
+                valid <= 1'b1;
+            end
+
+            // The range moves only between frames, never inside a conversion
+            if (frame_open || phase_next == WAIT)
+                hirange <= range_request;
         end
     end
 
