@@ -21,14 +21,27 @@ zebsi convert: eight conversions through the whole converter
 *   2  mid-scale, 128.5 LSB, once
 *   3  2.5 LSB either side of the thresholds of the first two bits
 *   4  mid-scale after 0.5, 255.5 and -5 LSB
-.param hirange=0
 .param inputs=0
 .param count={inputs == 2 ? 1 : inputs > 2 ? 6 : 8}
-.param tclk={hirange ? 62.5n : 250n}
-.param fs={hirange ? 40u : 10u}
+
+* The sign-off rows name the range hirange; the deck passes it to the
+* sequencer as range_request, which the sequencer puts on the hirange pin.
+.param hirange=0
+.param range_request={hirange}
+.param tclk={range_request ? 62.5n : 250n}
+.param fs={range_request ? 40u : 10u}
 .param lsb={fs/256}
 .param conv={80*tclk}
-.param tstart={2*tclk}
+
+* The operating point is taken on the low range, because the sequencer's
+* outputs are low until its first clock. It leaves reset on the fourth
+* clock edge and raises hirange on the fifth, and the bias lines then
+* recover from the range change with a time constant near 2.6 us (tt). On
+* the high range start waits 160 clocks (10 us), which leaves every bias
+* line within 0.1 mV of its settled level; a frame started with hirange
+* came out 1 LSB high at mid-scale.
+.param settle_clocks={range_request ? 160 : 0}
+.param tstart={(4 + settle_clocks)*tclk}
 .param in0={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 : inputs == 3 ?  61.5 : inputs == 4 ?   0.5 : 128.5}
 .param in1={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 : inputs == 3 ?  66.5 : 128.5}
 .param in2={inputs == 0 ?  73.5 : inputs == 1 ?  127.75 : inputs == 3 ? 125.5 : inputs == 4 ? 255.5 : 128.5}
@@ -48,8 +61,6 @@ zebsi convert: eight conversions through the whole converter
 * ==============================================================================
 vdd    vdd   0     {vdd}
 iref   vdd   iref  10u
-vrng   rsrc  0     {hirange*vdd}
-rrng   rsrc  hirange 50
 
 * ==============================================================================
 * Input
@@ -81,8 +92,11 @@ vamin  isrc  iin   0
 * clock after the strobe and a quarter clock before the sequencer reads
 * it. An event made inside an analog time step, which ngspice may reject
 * and retry from an earlier time, makes the Icarus shim report a time
-* reversal.
+* reversal. start and range_request are file sources too, and change only
+* on falling clock edges.
 aclk   [d_clk] clock_source
+astart [d_start] start_source
+arange [d_range] range_source
 * Analog breakpoints 60 and 40 ps before every clock edge and every capture
 * edge keep the last time step into an edge short, so that ngspice rarely
 * rejects a step after the sequencer has seen the edge. A repeated PWL puts
@@ -93,34 +107,38 @@ rbpd   bpn   0     1k
 acap   [d_cap] capture_source
 aadc   [bit] [d_bitraw] adc_edge
 abit   d_bitraw d_cap NULL NULL d_bit NULL bit_capture
-adut   [d_bit d_clk]
-+      [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
+adut   [d_range d_start d_bit d_clk]
++      [d_hirange d_busy d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +       d_strobe d_rst d_s_d d_s_c d_s_h d_b_d d_b_c d_b_h d_a_d d_a_c d_a_h
 +       d_h_d d_gb d_ga d_gh d_in_d d_in_h] zebsi_sequencer
-adac   [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
+adac   [d_hirange d_busy d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +       d_strobe d_rst d_s_d d_s_c d_s_h d_b_d d_b_c d_b_h d_a_d d_a_c d_a_h
 +       d_h_d d_gb d_ga d_gh d_in_d d_in_h]
-+      [valid code7 code6 code5 code4 code3 code2 code1 code0
++      [l_hirange busy valid code7 code6 code5 code4 code3 code2 code1 code0
 +       l_strobe l_rst l_s_d l_s_c l_s_h l_b_d l_b_c l_b_h l_a_d l_a_c l_a_h
 +       l_h_d l_gb l_ga l_gh l_in_d l_in_h] dac_edge
 .model zebsi_sequencer d_cosim(delay=100p simulation="ivlng" sim_args=["$ROOT/build/rtl/zebsi_cosim.vvp"])
 .model adc_edge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model clock_source d_source(input_file="zebsi_clock.txt")
 .model capture_source d_source(input_file="zebsi_capture.txt")
+.model start_source d_source(input_file="zebsi_start.txt")
+.model range_source d_source(input_file="zebsi_range.txt")
 .model bit_capture d_dff(clk_delay=100p rise_delay=1p fall_delay=1p ic=0)
 .model dac_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 
 * ==============================================================================
 * Converter
 * ==============================================================================
+* The range pin keeps the 50 ohm of the bench source it replaced
+rrng   l_hirange hirange 50
 xdut   iin iref hirange l_in_h l_in_d l_h_d l_a_h l_a_c l_a_d l_b_h l_b_c l_b_d
 +      l_s_h l_s_c l_s_d l_gh l_ga l_gb l_rst l_strobe bit bitb vdd 0 zebsi_analog
 * Comparator output load: the bridge input and about 20 fF of wire
 xcbit  bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.save i(vdd) v(xdut.dump) v(xdut.vpark) v(iin)
-.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count} set={inputs}
+.save i(vdd) v(xdut.dump) v(xdut.vpark) v(iin) v(hirange) v(busy)
+.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count} set={inputs} range={range_request} settle={settle_clocks}
 .csparam in0={in0} in1={in1} in2={in2} in3={in3} in4={in4} in5={in5} in6={in6} in7={in7}
 
 .control
@@ -147,6 +165,19 @@ while k < edges
     echo "$&tc 1s" >> zebsi_capture.txt
   end
   let k = k + 1
+end
+
+* start rises half a clock before the edge that opens the first frame and
+* stays high, so the frames run back to back
+let tup = tstart - tclk / 2
+echo "* start, written by convert.sp" > zebsi_start.txt
+echo "0 0s" >> zebsi_start.txt
+echo "$&tup 1s" >> zebsi_start.txt
+echo "* range request, written by convert.sp" > zebsi_range.txt
+if range gt 0.5
+  echo "0 1s" >> zebsi_range.txt
+else
+  echo "0 0s" >> zebsi_range.txt
 end
 
 * The step argument and the largest step are a fiftieth of a clock, so the

@@ -21,7 +21,7 @@ for supply in 1.62 1.98; do
         echo ".include \"$root/circuits/zebsi_analog.spice\""
         sed -e '1d' -e '/^\.include \.\.\/circuits\//d' -e '/^\.end$/d' \
             -e 's|\$ROOT/build/rtl/zebsi_cosim.vvp|./cosim.vvp|' "$root/benches/convert.sp"
-        echo ".param vdd=$supply inputs=2 hirange=${SIGNOFF_HIRANGE:?}"
+        echo ".param vdd=$supply inputs=2 range_request=${SIGNOFF_HIRANGE:?}"
         # ngspice can lose a redefined parameter that is the last on its card
         echo ".param supply_spare0=0 supply_spare1=0 supply_spare2=0"
         echo ".end"
