@@ -4,9 +4,9 @@
 
 CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
-BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
+BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling model
 
-.PHONY: all convert test test-model ci signoff layout layout-png extract flow input-return crossings skew dummy noise ncmp-margin $(BENCHES)
+.PHONY: all convert test test-model ci signoff layout layout-png extract flow plots input-return crossings skew dummy noise ncmp-margin $(BENCHES)
 
 all: rtl layout extract
 
@@ -49,6 +49,20 @@ layout-png: build/layout/zebsi_core.gds
 # Stock OpenROAD flow on sky130hd in build/flow, slack at slow and fast corners
 flow:
 	flow/run_flow.sh
+
+# ==============================================================================
+# Datasheet curves
+# ==============================================================================
+# From the run folders of the last `make signoff`, drawn
+# with matplotlib from a virtual environment under build/
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/zebsi/spec doc
 
 # ==============================================================================
 # Tests and sign-off
