@@ -21,7 +21,8 @@ transistor circuit through ngspice's d_cosim.
 ```
 
 The circuits are in `circuits/`, one hand-written subcircuit a file, the
-sequencer in `rtl/`, the ngspice testbenches in `benches/`, the layout script
+sequencer in `rtl/` with its OpenROAD flow settings in `flow/`, the ngspice
+testbenches in `benches/`, the converter model in `model/`, the layout script
 of the core (H, A and B with their switches) in `layout/`, and the sign-off
 configurations in `signoff/`. The datasheet is `doc/datasheet.rst`, the design
 review table `doc/design_review.rst`, and each design failure met so far has a
@@ -53,10 +54,15 @@ installed), these two commands do all the set-up they need:
 | command | what it does |
 |---|---|
 | `make convert` | builds the sequencer, the core layout and its extracted netlist, and converts through the whole transistor circuit at the typical corner, on both ranges, the eight test inputs and the project's code rows (major transitions, decision margins, repeatability), printing each code (`code0`, ...) against ideal (`ideal0`, ...) |
-| `make test` | builds the sequencer, the core layout and its extracted netlist, and runs the tests: the sequencer's self-checking Icarus testbench with its reset test, the d_cosim smoke deck, and the tolerance case |
+| `make test` | builds the sequencer, the core layout and its extracted netlist, and runs the tests: the sequencer's self-checking Icarus testbench with its reset test, the d_cosim smoke deck, the tolerance case and the converter model's unit tests |
 
-`make BENCH` runs one bench at the typical corner (`CORNER=ss_cold` or
-`ff_hot` for another), and `make signoff` runs both sign-off configurations.
+`make convert` also runs the start-up set (a 10 us supply ramp with the
+clock running) and the range-change set. `make BENCH` runs one bench at the
+typical corner (`CORNER=ss_cold` or `ff_hot` for another), `make model` among
+them, `make flow` runs the stock OpenROAD flow on the sequencer, `make
+signoff` runs both sign-off configurations, and `make plots` draws the
+datasheet's curves from the run folders of the last `make signoff`
+(matplotlib, installed by pip into a virtual environment under `build/`).
 `make layout` writes `build/layout/zebsi_core.gds` and `make layout-png` draws
 `doc/zebsi_core_layout.png` from it. Runs kept outside CI are `make
 input-return` (the input source returned to ground and to the input node's
