@@ -4,143 +4,523 @@ zebsi datasheet
 1. Description
 --------------
 
-zebsi is an 8-bit current-input cyclic (algorithmic) converter on SKY130 for
-the thermal and leakage monitors of a processor's power manager. It converts a
-unipolar input current of 0 to 10 uA at 50 kS/s (low range) or 0 to 40 uA at
-200 kS/s (high range), selected by the hirange pin, from 1.62 to 1.98 V and
--40 to 125 C. There is no trim.
+zebsi is an 8-bit current-input cyclic (algorithmic) analog-to-digital
+converter on SKY130 for the thermal and leakage monitors of a processor's
+power manager. It converts a unipolar input current with no trim, from
+1.62 to 1.98 V and -40 to 125 C. The hirange pin selects one of the two
+ranges below.
 
-Each bit cycle doubles the residue by sampling it twice, into the memory cells
-A and B, and summing their outputs, so the gain of two does not depend on
-device ratios. The loop hold cell H then takes the doubled residue less full
-scale when the bit is one. All three are cascoded second-generation memory
-cells with a PMOS memory device, a complementary gate switch and a dummy on
-each switch device.
+==================  ============  ============
+quantity            low range     high range
+==================  ============  ============
+hirange             0             1
+full scale (FS)     10 uA         40 uA
+LSB                 39.06 nA      156.25 nA
+sample rate         50 kS/s       200 kS/s
+clock               4 MHz         16 MHz
+conversion          20 us         5 us
+==================  ============  ============
 
-2. Pins
--------
+Each bit cycle doubles the residue by sampling it twice, into the memory
+cells A and B, and summing their outputs, so the gain of two does not depend
+on device matching. The loop hold cell H then samples the doubled residue,
+less full scale when the bit is one. All three are cascoded
+second-generation current memory cells with a PMOS memory device, a
+complementary gate switch and a dummy on each switch device. A SystemVerilog
+sequencer sets every switch through the drivers of the analog top, and the
+benches run it inside the ngspice transient through d_cosim.
 
-The analog top (circuits/zebsi_analog.spice) has the pins below. The
-sequencer (rtl/zebsi_sequencer.sv) drives the seventeen l_* controls.
+2. Pins and digital interface
+-----------------------------
 
-=============  =========  ====================================================
-pin            direction  function
-=============  =========  ====================================================
-iin            in         input current, flowing into the pin
-iref           in         10 uA reference, flowing into the pin
-hirange        in         range: 0 for 10 uA full scale, 1 for 40 uA
-l_in_h, l_in_d in         input to H's node or to the dump node
-l_gh l_ga l_gb in         gate switches of H, A and B
-l_h_d          in         H's node parked on the dump node
-l_a_h l_a_c    in         A to H's node, to the comparator node, to the dump
-l_a_d
-l_b_h l_b_c    in         B to H's node, to the comparator node, to the dump
-l_b_d
-l_s_h l_s_c    in         subtractor to H's node, to the comparator node, to
-l_s_d                     the dump
-l_rst          in         comparator node and reference held at the dump level
-l_strobe       in         comparator latch evaluates
-bit, bitb      out        decision, valid by the end of the strobe clock
-vdd, vss       supply     1.62 to 1.98 V
-=============  =========  ====================================================
+The analog top (circuits/zebsi_analog.spice) has the pins below. The control
+inputs take full-swing logic levels, and each is high to close its switch or
+to assert its phase.
 
-The sequencer has the ports below.
+==============  =========  ==================================================
+pin             direction  function
+==============  =========  ==================================================
+iin             in         input current, 0 to FS, flowing into the pin
+iref            in         10 uA reference, flowing into the pin
+hirange         in         range select, 1 for the high range
+l_in_h          in         input to H's node nh
+l_in_d          in         input to the dump node
+l_h_d           in         nh parked on the dump node
+l_a_h           in         A to nh
+l_a_c           in         A to the comparator node ncmp
+l_a_d           in         A to the dump node
+l_b_h           in         B to nh
+l_b_c           in         B to ncmp
+l_b_d           in         B to the dump node
+l_s_h           in         subtractor to nh
+l_s_c           in         subtractor to ncmp
+l_s_d           in         subtractor to the dump node
+l_gh            in         gate switch of H closed, H samples
+l_ga            in         gate switch of A closed, A samples
+l_gb            in         gate switch of B closed, B samples
+l_rst           in         ncmp and its reference node held at the dump node
+l_strobe        in         comparator latch evaluates
+bit             out        decision, 1 when A + B exceed the subtractor current
+bitb            out        complement of bit
+vdd             supply     1.62 to 1.98 V
+vss             supply     ground
+==============  =========  ==================================================
 
-=============  =========  ====================================================
-port           direction  function
-=============  =========  ====================================================
-clk            in         80 times the sample rate (4 MHz or 16 MHz)
-rst_n          in         asynchronous reset, active low
-decision       in         the comparator's bit
-controls[16:0] out        switch controls, one register each
-code[7:0]      out        result, held from the idle clocks of its conversion
-valid          out        high in the four idle clocks
-=============  =========  ====================================================
+The sequencer (rtl/zebsi_sequencer.sv) has the ports below.
+
+==============  =========  ==================================================
+port            direction  function
+==============  =========  ==================================================
+clk             in         conversion clock, 80 clocks a conversion
+rst_n           in         reset, active low, asserted asynchronously and
+                           released through a two-flop synchroniser
+start           in         starts a conversion, and runs conversions back to
+                           back while held high
+range_request   in         range wanted, 1 for the high range
+decision        in         the comparator's bit
+controls[16:0]  out        switch levels to the analog top, one register each
+hirange         out        range applied to the analog top
+code[7:0]       out        result of the last conversion
+valid           out        code holds a finished conversion
+busy            out        a conversion frame is running
+==============  =========  ==================================================
+
+The control bits drive the analog top's pins as listed below.
+
+=====  ==========  =====  ==========  =====  ==========
+bit    pin         bit    pin         bit    pin
+=====  ==========  =====  ==========  =====  ==========
+0      l_in_h      6      l_a_h       12     l_s_h
+1      l_in_d      7      l_a_c       13     l_s_c
+2      l_gh        8      l_a_d       14     l_s_d
+3      l_ga        9      l_b_h       15     l_rst
+4      l_gb        10     l_b_c       16     l_strobe
+5      l_h_d       11     l_b_d
+=====  ==========  =====  ==========  =====  ==========
+
+The sequencer's timing is given below in cycles of clk. Frame clocks are
+numbered 0 to 79 from the rising edge that opens a conversion.
+
+==============  =============================================================
+signal          timing
+==============  =============================================================
+rst_n           Outputs take their reset values as soon as rst_n falls:
+                code 0, valid, busy and hirange low, A and B parked on the
+                dump node with their gate switches closed, and the other
+                controls at their idle levels. start is first sampled at
+                the third rising edge after rst_n rises.
+start           Sampled at every rising edge while the sequencer waits and
+                at the edge that ends frame clock 79. A high sample opens
+                frame clock 0 at that edge. start at any other edge is
+                ignored, so a conversion always runs all 80 clocks.
+busy            Rises at the edge that opens clock 0 and falls at the edge
+                that ends clock 79, unless start is high at that edge.
+decision        Registered at the edge that opens clock 7 of each bit cycle.
+code            Changes only at the edge that opens clock 76, and holds
+                until the next code.
+valid           Low from reset until the first code. Falls at the edge that
+                opens clock 75 and rises with the new code at clock 76.
+hirange         Takes range_request at the edge that opens clock 0 and at
+                every edge while the sequencer waits. It never changes
+                inside a frame.
+controls[15:0]  Change just after the rising edge.
+controls[16]    The strobe, high from the falling edge in bit cycle clock 6
+                to the falling edge in clock 7.
+==============  =============================================================
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd (make
+flow) with a 62.5 ns clock and a 5% derate. The figures below are from a
+signoff sim run of the sequencer_flow bench, not yet part of a whole CI run.
+The flow reported no routing or antenna violation.
+
+================  ====================  ====================
+figure            slow, ss_100C_1v60    fast, ff_n40C_1v95
+================  ====================  ====================
+worst slack       0.595 ns              0.218 ns
+worst path        reset removal, hold   hold
+setup slack       17.0 ns               18.1 ns
+================  ====================  ====================
 
 3. Operation
 ------------
 
-A conversion takes 80 clocks: four to sample the input into H, eight bit
-cycles of nine clocks, and four idle clocks in which the code is presented.
-In a bit cycle A samples H (clock 1), B samples H (clock 3), A, B and the
-subtractor join the comparator node under reset (clock 5), the node integrates
-2r - FS for a clock (clock 6), the latch decides (clock 7), and H samples
-2r less FS when the bit is one (clock 8). Every steering move is
-make-before-break, and a gate switch opens a clock before any steering change
-on its node. A and B close their gate switches only in their own sampling
-clock and while the sequencer is in reset, so a cell parked on the dump node
-is a held source there.
+3.1 Conversion
+~~~~~~~~~~~~~~
+
+A conversion takes one frame of 80 clocks. In frame clocks 0 to 3 the input
+is steered onto nh, and H samples it with its gate switch closed in clocks 0
+to 2 and holds from clock 3. Eight bit cycles of nine clocks follow, most
+significant bit first, and the code is presented in clocks 76 to 79. Bit
+cycle k (0 to 7) takes frame clocks 4 + 9k to 12 + 9k, and the input is
+steered to the dump node through all of them. The clocks of a bit cycle are
+listed below with the controls that are high in each, besides in_d. The
+table names each control by its pin without the ``l_`` prefix.
+
+=====  ===========================  =========================================
+clock  controls high                action
+=====  ===========================  =========================================
+1      ga, a_h, b_d, s_d, rst       A samples H's current on nh, B parked
+2      a_h, b_d, s_d, rst           A's gate switch opens and A holds
+3      gb, b_h, a_d, s_d, rst       B samples H's current on nh, A parked
+4      b_h, a_d, s_d, rst           B's gate switch opens and B holds
+5      h_d, a_c, b_c, s_c, rst      A, B and the subtractor join ncmp under
+                                    reset, nh parked
+6      h_d, a_c, b_c, s_c           reset released at the rising edge, ncmp
+                                    integrates 2r - FS, strobe at the
+                                    falling edge
+7      h_d, a_c, b_c, s_c, rst      bit registered at the rising edge, ncmp
+                                    reset again
+8      gh, a_h, b_h, s_h or s_d,    H samples 2r, less FS through s_h when
+       rst                          the bit is one
+9      a_h, b_h, s_h or s_d, rst    H's gate switch opens and H holds the
+                                    new residue
+=====  ===========================  =========================================
+
+The drivers make every steering move make-before-break, since a steering
+switch turns on at once and off about 3 ns later. A gate switch opens a
+clock before any steering change on its node. A and B close their gate
+switches only in their sampling clock and in reset, so a cell parked on the
+dump node holds its current as a source and does not pull the dump node
+toward its sampling voltage.
 
 The comparator node ncmp carries only the outputs of A, B and the subtractor
-and the comparator's own small parts, about 0.2 pF. It and a matched
+and the comparator's small parts, about 0.2 pF. It and a matched
 reference node are held at the dump node through a weak reset and released
-together at the rising edge of clock 6, so the residue current integrates for
-half a clock before the latch is strobed on the falling edge. A clamp made
-sharp by gain holds ncmp inside the saturation window of the stacks on it.
-The dump node and ncmp sit at vpark, the middle of that window, which a
-replica of the switches and stacks sets at 0.49 V (ss_cold), 0.63 V (tt) and
-0.79 V (ff_hot).
+together at the rising edge of clock 6, so the residue current integrates
+for half a clock before the NMOS-input latch is strobed. A clamp made sharp
+by gain holds ncmp inside the saturation window of the stacks on it. The
+dump node and ncmp sit at vpark, the middle of that window, which a replica
+of the switches and stacks sets at 0.49 V (ss_cold), 0.63 V (tt) and 0.79 V
+(ff_hot).
+
+An input outside 0 to FS converts to code 0 or 255. Note that after an
+input of -5 LSB the next mid-scale input converted one code above the other
+mid-scale codes at tt, which the convert_repeat row (spread at most 1 LSB)
+allows.
+
+3.2 Start and continuous conversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+start is sampled at every rising edge while the sequencer waits and at the
+edge that ends a frame. One high sample runs one conversion, and start held
+high runs conversions back to back at the full sample rate. valid falls one
+clock before each new code and rises with it, so every code begins with a
+rising edge of valid. The code then holds until clock 76 of the next
+conversion.
+
+3.3 Range change
+~~~~~~~~~~~~~~~~
+
+range_request is copied to hirange at the edge that opens a frame and at
+every edge while the sequencer waits, so a range change never lands inside
+a conversion. The clock must follow the range (4 MHz on the low range,
+16 MHz on the high range) from the frame that takes the new range. The change
+switches the high-range legs of the cells, the subtractor and the dump
+holder in or out, and the bias lines then need microseconds to settle
+(section 8). To
+change range, hold start low, set range_request, wait at least 10 us and then
+raise start. With start held high the new range takes effect at the next
+frame, and the first conversion after it is not settled.
+
+3.4 Power-up
+~~~~~~~~~~~~
+
+There is no self-biased block. Every bias is a mirror of iref, and the bias
+lines carry filters with time constants of microseconds. In reset the
+sequencer closes the gate switches of A and B, so the cells leave reset at a
+defined gate voltage. In the start-up case at tt the conversions opened
+during the supply ramp were wrong, and on the high range so was the first
+one opened after it (section 8).
 
 4. Blocks
 ---------
 
-The blocks, one subcircuit a file, are listed below with their supply current
-where it was measured.
+The blocks are hand-written SPICE, one subcircuit a file in circuits/, and
+the sequencer is in rtl/.
 
-==================  ========================================================
+==================  ==========================================================
 block               function
-==================  ========================================================
+==================  ==========================================================
 zebsi_memcell       cascoded memory cell in four unit legs, J of 1 or 2 FS
-zebsi_core          H, A and B with their steering switches
-zebsi_subtractor    steered cascoded mirror of iref, one or four legs
-zebsi_comparator    reset to dump, clamp, AC-coupled preamplifier, latch
+zebsi_core          H, A and B with their steering switches, the drawn block
+zebsi_subtractor    steered cascoded NMOS mirror of iref, one or four legs
+zebsi_comparator    reset to the dump node, clamp, AC-coupled preamplifier,
+                    NMOS-input latch with full-swing outputs
 zebsi_bias          bias lines, vmid and vpark from the 10 uA reference
 zebsi_dump          shunt regulator holding the dump node at vpark
-zebsi_drivers       make-before-break steering drivers, switch phases
+zebsi_drivers       make-before-break steering drivers and switch phases
 zebsi_analog        the analog top
-==================  ========================================================
+zebsi_sequencer     conversion sequencer
+==================  ==========================================================
 
-5. Results
+The range pin scales each current path once. Every device that carries
+signal or J is split into unit legs, and hirange switches in one or four of
+them. Unused legs are turned off at their cascode gate, so the hold
+capacitance and the bias voltages are the same on both ranges. The currents
+set by the range are listed below.
+
+==================  ============  ============
+current             low range     high range
+==================  ============  ============
+J of H              20 uA         80 uA
+J of A, J of B      10 uA         40 uA
+subtractor          10 uA         40 uA
+==================  ============  ============
+
+5. Electrical characteristics
+-----------------------------
+
+The table gives the minimum, typical and maximum of each figure over the
+three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
+125 C), with tt as typical. Transistor figures are from the whole .ci/run of
+commit 6dbdef5, and those of the core bench from its run of
+signoff/zebsi_core.toml. Figures whose source is model are from the signoff
+sim runs of the model bench reported in the converter model's results
+(doc/model.rst, section 4). Extracted means that H, A and B with their
+switches are the drawn core as extracted in that bench, with the other
+blocks schematic, and schematic means that the bench holds no core. The
+doubling, comparator and subtractor figures are the worst of 10 mismatch
+samples at each corner, and a row marked both gives the worse of the two
+ranges. Blank cells are corners for which the record of the run holds no
+figure.
+
+============================================  =====  ======  ======  ======  =========  ==========
+figure (unit)                                 range  min     typ     max     source     bench
+============================================  =====  ======  ======  ======  =========  ==========
+code error, eight test inputs (LSB)           low    0       0       1       extracted  convert
+code error, eight test inputs (LSB)           high   1       1       1       extracted  convert
+code error at the major transitions (LSB)     low            1               extracted  convert
+code error at the major transitions (LSB)     high           1               extracted  convert
+code error 2.5 LSB from a threshold (LSB)     low            0               extracted  convert
+code error 2.5 LSB from a threshold (LSB)     high           0               extracted  convert
+mid-scale spread after other inputs (LSB)     low            1               extracted  convert
+mid-scale spread after other inputs (LSB)     high           1               extracted  convert
+mid-scale shift, 1.62 to 1.98 V (LSB)         low    0       0       1       extracted  supply
+mid-scale shift, 1.62 to 1.98 V (LSB)         high   0       1       1       extracted  supply
+supply power while converting (mW)            high           0.840           extracted  convert
+dump node against vpark, converting (mV)      low            18.6            extracted  convert
+dump node against vpark, converting (mV)      high           22.3            extracted  convert
+held-current error, memcell bench (% FS)      low    0.032   0.032   0.045   extracted  memcell
+held-current error, memcell bench (% FS)      high   0.080   0.139   0.139   extracted  memcell
+held-current error, core bench (% FS)         low    0.033   0.033   0.040   extracted  core
+held-current error, core bench (% FS)         high   0.067   0.119   0.128   extracted  core
+settling, one clock against eight (% FS)      high   0.0016  0.0016  0.0030  extracted  settling
+sampling loop phase margin (degrees)          low    >=88.0                  extracted  memloop
+sampling loop phase margin (degrees)          high   63.2    63.2            extracted  memloop
+doubled residue against twice H (% FS)        low    0.067   0.084   0.097   extracted  doubling
+doubled residue against twice H (% FS)        high   0.136   0.194   0.194   extracted  doubling
+wrong decisions at 0.5 LSB (count)            both   0       0       0       extracted  comparator
+decision time from reset release (ns)         low    129.4   129.4   130.1   extracted  comparator
+decision time from reset release (ns)         high   35.4    35.5    36.6    extracted  comparator
+dump node under -FS to 2 FS steps (mV)        both                   34.3    schematic  dump
+gate switch overdrive (mV)                    both   293.4   293.4   488.7   schematic  headroom
+J and subtractor against range table (%)      both   0.005   0.005   0.72    schematic  currents
+subtractor output against iref (% FS)         low            0.79            schematic  subtractor
+subtractor output against iref (% FS)         high           0.55            schematic  subtractor
+INL (LSB)                                     low    0.08    0.08    0.09    model      model
+INL (LSB)                                     high           0.17            model      model
+DNL (LSB)                                     low    0.11    0.11    0.14    model      model
+DNL (LSB)                                     high           0.30            model      model
+SNDR, noise estimate (dB)                     low    40.4    40.4    40.5    model      model
+SNDR, noise estimate (dB)                     high           38.3            model      model
+model against transistor codes (LSB)          low    0       0       1       model      model
+model against transistor codes (LSB)          high           1               model      model
+============================================  =====  ======  ======  ======  =========  ==========
+
+The eight test inputs are (k + 0.5) LSB for k = 2, 37, 73, 109, 146, 182,
+218 and 253, and the ideal code is k. The rows at the major transitions,
+2.5 LSB either side of the thresholds of the first two bits and the
+mid-scale spread after 0.5, 255.5 and -5 LSB run at tt only. The code error
+against input from the transistors at the three corners on both ranges is
+plotted in doc/plot_code_error.png, and the comparator's decision time of
+every mismatch sample at the three corners in doc/plot_decision_time.png.
+Both are drawn by doc/plot_datasheet.py from a sign-off run.
+
+.. figure:: plot_code_error.png
+
+   Code error against input, transistors, three corners, both ranges.
+
+.. figure:: plot_decision_time.png
+
+   Comparator decision time from reset release, mismatch samples at the
+   three corners.
+
+6. Input node voltage
+---------------------
+
+While H samples, the input node sits at the memory device's gate voltage,
+which moves with the corner. A source resistance R returned to V_return
+therefore takes (V_node - V_return) / R from the input. The table gives the
+node voltage and the code error that this computes to for 10 Mohm, in LSB of
+each range, once for a source returned to ground and once for one returned
+to 0.76 V. That is the node's tt voltage on both ranges within 10 mV and
+the return of the convert bench's 20 Mohm source. A positive error is
+current taken from the input, so the code reads low. The errors are
+computed from the node voltage and were not simulated. The node voltages
+come from the records named in the last column: the failure note on the
+input source return (doc/failures/input-source-return.rst), make
+input-return with the first comparator, and design review case R18, which
+does not name its run. Blank rows are in none of these records.
+
+=======  =====  =========  ===============  ===============  ===================
+corner   range  node (mV)  to ground (LSB)  to 0.76 V (LSB)  record
+=======  =====  =========  ===============  ===============  ===================
+tt       low    752        1.93             -0.02            input-return note
+tt       high   762        0.49             0.00             input-return note
+ss_cold  low
+ss_cold  high   453        0.29             -0.20            design review R18
+ff_hot   low    1107       2.83             0.89             make input-return
+ff_hot   high
+=======  =====  =========  ===============  ===============  ===================
+
+With the convert bench's 20 Mohm on the low range, make input-return with
+the first comparator gave a worst code error of 1 LSB at tt and 2 LSB at
+ff_hot with the source returned to ground, and 0 and 1 LSB with it returned
+to 0.76 V.
+
+7. Power
+--------
+
+Supply power is vdd times the mean supply current from the second to the
+last of the convert bench's eight conversions. It includes the 10 uA
+reference, which the bench draws from vdd. The table is from the convert
+bench of the whole .ci/run of commit 6dbdef5, extracted core. The record of
+that run holds the high range at tt only, where the specification sets its
+limit of 1.0 mW.
+
+=======  ==========  ==========  ==========
+range    tt          ss_cold     ff_hot
+=======  ==========  ==========  ==========
+low
+high     0.840 mW
+=======  ==========  ==========  ==========
+
+8. Wake-up and range-change latency
+-----------------------------------
+
+The start-up case ramps vdd from 0 to 1.8 V in 10 us with the clock running,
+start held high and an input of 146.5 LSB (ideal code 146). Wake-up is the
+time from the start of the ramp to the end of the first conversion within
+the 2 LSB of the convert rows. The table is from signoff sim of the convert
+bench at tt with inputs=5, not yet part of a whole CI run.
+
+=====  ==============  ==========================  ===========  ========
+range  codes in ramp   codes after the ramp        conversions  wake-up
+=====  ==============  ==========================  ===========  ========
+low    107             146 (opened at 21 us)       1            41 us
+high   0, 2            139 (opened at 10.25 us),   2            20.25 us
+                       145, 146, 146
+=====  ==============  ==========================  ===========  ========
+
+The conversions column counts those opened after the ramp, up to and
+including the first good one. Wake-up at ss_cold and ff_hot is not measured
+yet.
+
+On a range change the digital latency is at most one clock while the
+sequencer waits, because hirange takes range_request at the next rising
+edge. While a frame runs, hirange changes at the edge that opens the next
+frame, up to 80 clocks later. The analog latency is set by the bias lines, which recover
+from the switched legs through the bias generator's filters with a time
+constant near 2.6 us. In a convert run at tt with the range raised to high
+and start held off for 480 clocks, every bias line was within 0.1 mV of its
+settled level 10 us (160 high-range clocks) after hirange rose. A mid-scale
+input (128.5 LSB) then converted to 128 after waits of 64, 160 and 480
+clocks and to 129 with no wait (doc/failures/range-change-bias-settling.rst).
+The number of conversions to the first correct code after a range change is
+not measured yet in either direction, and the change from the high to the
+low range has not been run.
+
+9. Linearity and noise
+----------------------
+
+Linearity comes from the converter model (doc/model.rst), which converts
+through the same steps as the transistor circuit with each error term taken
+from block benches run at the same corner. INL and DNL are the largest
+magnitudes over codes 1 to 254 against the endpoint line, from a noiseless
+ramp of 64 inputs per LSB. SNDR is taken from a sine of 4096 samples and 127
+cycles through the model with its noise terms, against a three-parameter
+sine fit. ngspice has no periodic noise analysis, so the noise that a cell
+holds is an estimate from .noise, and every noise and SNDR figure below is
+an estimate. The table is from signoff sim of the model
+bench at tt on both ranges and at ss_cold and ff_hot on the low range, core
+extracted and the other blocks schematic. No other corner or range has been
+run.
+
+==========================================  ========  ========  ============  ===========
+figure                                      tt, low   tt, high  ss_cold, low  ff_hot, low
+==========================================  ========  ========  ============  ===========
+INL (LSB)                                   0.08      0.17      0.09          0.08
+DNL (LSB)                                   0.11      0.30      0.14          0.11
+SNDR, noise estimate (dB)                   40.4      38.3      40.4          40.5
+noise held by H, estimate (LSB rms)         0.69      0.91      0.69          0.68
+noise held by A or B, estimate (LSB rms)    0.30      0.38      0.31          0.30
+==========================================  ========  ========  ============  ===========
+
+Noise sets the SNDR estimate. Without the noise terms the model gives
+49.9 dB at tt on the low range. The estimate of the noise held by H is near
+three times the 0.25 LSB rms a transfer that the design's noise budget
+assumed. INL and DNL from the model on each range at the worst corner are
+plotted in doc/plot_linearity.png.
+
+.. figure:: plot_linearity.png
+
+   INL and DNL from the model, each range at its worst corner.
+
+10. Layout
 ----------
 
-The figures are those of the whole sign-off run of commit 6dbdef5 named in
-the README, with the project's tolerances. H, A and B with their switches
-are the drawn core as extracted; the other blocks are simulated from their
-schematics. The row of the core's own bench is marked. Rows not yet met are
-listed in signoff/pending.
+The core holds H, A and B with their memory, cascode and J legs, gate
+switches, dummies, hold capacitors and steering switches. It is drawn by
+layout/zebsi_core.py and measures 97.8 x 83.8 um, 8194 um2. In the whole
+.ci/run of commit 6dbdef5, signoff/zebsi_core.toml found no DRC error in
+KLayout or Magic and a netgen LVS match. The sequencer routed by the stock
+flow takes a die of 6483 um2 with 2344 um2 of cells (the sequencer_flow run
+of section 2).
 
-=========================================  =================  =================
-figure (typical corner, 1.8 V, 27 C)       low range          high range
-=========================================  =================  =================
-full scale                                 10 uA              40 uA
-sample rate                                50 kS/s            200 kS/s
-worst code error, eight test inputs        0 LSB              1 LSB
-supply power while converting              0.50 mW            0.84 mW
-held-current error of a cell transfer      0.032% FS          0.139% FS
-same, core's own bench                     0.033% FS          0.119% FS
-doubled residue against twice the input    0.084% FS          0.194% FS
-comparator time from reset release         129.4 ns           35.5 ns
-dump node against vpark while converting   18.6 mV            22.3 mV
-input node while H samples                 752 mV             762 mV
-=========================================  =================  =================
+The plot shows the three cells side by side in the same orientation, H on
+the left. In each cell the MIM hold capacitor, drawn as a red outline with
+its plates hidden, lies over the PMOS memory legs at the top. The PMOS
+cascode row, the band of gate switches and dummies and the NMOS J rows follow
+below it, and the J rows of H hold twice the legs of A and B. The steering
+switches lie along the bottom edge. The plot is drawn by make layout-png.
 
-The doubled residue and the comparator time are the worst of 10 mismatch
-samples. Over the three corners the worst code error of the eight test
-inputs is 1 LSB on either range, supply power while converting is 0.43 to
-0.57 mW on the low range and 0.74 to 0.95 mW on the high range, and the
-worst comparator time is 130.1 ns (low range) and 36.6 ns (high range),
-both at ss_cold. The input node sits at 447 to 453 mV at ss_cold and 1108
-to 1119 mV at ff_hot. The bench returns the source's 20 Mohm to 0.76 V. The
-curves of the datasheet are not drawn yet (pending datasheet_plots); the
-layout plot is doc/zebsi_core_layout.png (make layout-png). The core is
-97.8 x 83.8 um, 8194 um2.
+.. figure:: zebsi_core_layout.png
 
-6. Limits of this design
-------------------------
+   Layout of zebsi_core.
 
-Not met yet, each with its reason in signoff/pending: the subtractor's
-mismatch (up to 0.79% FS at tt against 0.3%), the saturation margin of the
-stacks on ncmp after a full-scale step at ff_hot, the memory cell at ff,
-125 C and 1.62 V on the high range (0.228% FS), and the run budget of the
-sign-off. Power-up takes as long as the bias filter of zebsi_bias,
-microseconds; the benches start from the operating point.
+11. Limits of this design
+-------------------------
+
+The items below are listed as not met in signoff/pending, each with its
+reason there.
+
+- The subtractor's output against iref is up to 0.85% FS (ss_cold), 0.79%
+  (tt) and 0.76% (ff_hot) with 10 mismatch samples, against 0.3% in the
+  subtractor_fs row. It sets the converter's untrimmed gain, and 0.85% of FS
+  is about 2 LSB at the top of the range. Three attempts are recorded and
+  none is adopted.
+- At ff, 125 C and 1.62 V on the high range the memory cell's held-current
+  error is 0.229% FS against 0.15% (corner crossings, schematic core). It
+  is not yet mended or kept as a row.
+- The stacks on ncmp leave saturation after a full-scale step at ff_hot,
+  with a least Vds - Vdsat of -229 to -276 mV, and on the high range at
+  ss_cold (-35 and -155 mV), while ncmp moves from 0.02 to 1.49 V (make
+  ncmp-margin, schematic core). The decisions stay right and the convert
+  rows are met.
+- ncmp reads 0.35 to 0.62 pF from a known charge at ss_cold on the high
+  range, 8 of 10 samples above the design's 0.5 pF, on the extracted core.
+  The decisions and decision times are met.
+- Start-up after a supply ramp has been run at tt only, and the first
+  correct conversion after a range change has not been measured.
+- The curves of sections 5 and 9 are listed as not drawn yet. The layout plot
+  is drawn.
+- The whole .ci/run of commit 6dbdef5 took 45.3 minutes and 314.2
+  CPU-minutes on 8 cores, against the 30 minutes and 150 CPU-minutes aimed
+  at.
+- One planted fault, the PMOS half of the gate switch on the wrong phase, is
+  a listed miss, because the patched schematic no longer matches the
+  extracted core.
+
+The SNDR estimate of 38.3 to 40.5 dB (section 9) is below the 46 dB of the
+specification's stretch row, which gates nothing. The model has not been run
+on the high range at ss_cold or ff_hot, so its INL there is not known.
