@@ -278,11 +278,11 @@ signoff/zebsi_core.toml. Figures whose source is model are from the signoff
 sim runs of the model bench reported in the converter model's results
 (doc/model.rst, section 4). Extracted means that H, A and B with their
 switches are the drawn core as extracted in that bench, with the other
-blocks schematic, and schematic means that the bench holds no core. The
-doubling, comparator and subtractor figures are the worst of 10 mismatch
-samples at each corner, and a row marked both gives the worse of the two
-ranges. Blank cells are corners for which the record of the run holds no
-figure.
+blocks schematic, and schematic means that every block of the bench is
+simulated from its schematic. The doubling, comparator and subtractor
+figures are the worst of 10 mismatch samples at each corner, and a row
+marked both gives the worse of the two ranges. Blank cells are corners for
+which the record of the run holds no figure.
 
 ============================================  =====  ======  ======  ======  =========  ==========
 figure (unit)                                 range  min     typ     max     source     bench
