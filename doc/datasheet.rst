@@ -184,12 +184,14 @@ dump node holds its current as a source and does not pull the dump node
 toward its sampling voltage.
 
 The comparator node ncmp carries only the outputs of A, B and the subtractor
-and the comparator's small parts, about 0.2 pF. It and a matched
+and the comparator's small parts, about 0.2 pF in an AC estimate of the
+schematic at tt (section 11 gives the drawn core's figure). It and a matched
 reference node are held at the dump node through a weak reset and released
 together at the rising edge of clock 6, so the residue current integrates
 for half a clock before the NMOS-input latch is strobed. A clamp made sharp
-by gain holds ncmp inside the saturation window of the stacks on it. The
-dump node and ncmp sit at vpark, the middle of that window, which a replica
+by gain holds ncmp inside the saturation window of the stacks on it, except
+after a full-scale step at ff_hot and on the high range at ss_cold (section
+11). The dump node and ncmp sit at vpark, the middle of that window, which a replica
 of the switches and stacks sets at 0.49 V (ss_cold), 0.63 V (tt) and 0.79 V
 (ff_hot).
 
@@ -481,8 +483,10 @@ The plot shows the three cells side by side in the same orientation, H on
 the left. In each cell the MIM hold capacitor, drawn as a red outline with
 its plates hidden, lies over the PMOS memory legs at the top. The PMOS
 cascode row, the band of gate switches and dummies and the NMOS J rows follow
-below it, and the J rows of H hold twice the legs of A and B. The steering
-switches lie along the bottom edge. The plot is drawn by make layout-png.
+below it. H's J rows, at twice the current of those of A and B, are filled
+more densely. The steering switches lie along the bottom edge, the NMOS
+halves under H and the PMOS halves in their own well under A. The plot is
+drawn by make layout-png.
 
 .. figure:: zebsi_core_layout.png
 
@@ -507,9 +511,10 @@ reason there.
   ss_cold (-35 and -155 mV), while ncmp moves from 0.02 to 1.49 V (make
   ncmp-margin, schematic core). The decisions stay right and the convert
   rows are met.
-- ncmp reads 0.35 to 0.62 pF from a known charge at ss_cold on the high
-  range, 8 of 10 samples above the design's 0.5 pF, on the extracted core.
-  The decisions and decision times are met.
+- On the extracted core ncmp reads 0.25 to 0.38 pF from a known charge at
+  tt and ff_hot, and 0.35 to 0.62 pF at ss_cold on the high range, where 8
+  of 10 samples lie above the design's 0.5 pF. The decisions and decision
+  times are met.
 - Start-up after a supply ramp has been run at tt only, and the first
   correct conversion after a range change has not been measured.
 - The curves of sections 5 and 9 are listed as not drawn yet. The layout plot
