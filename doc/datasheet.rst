@@ -27,7 +27,7 @@ on device matching. The loop hold cell H then samples the doubled residue,
 less full scale when the bit is one. All three are cascoded
 second-generation current memory cells with a PMOS memory device, a
 complementary gate switch and a dummy on each switch device. A SystemVerilog
-sequencer sets every switch through the drivers of the analog top, and the
+sequencer sets the switches through the drivers of the analog top, and the
 benches run it inside the ngspice transient through d_cosim.
 
 2. Pins and digital interface
@@ -176,7 +176,7 @@ clock  controls high                action
                                     new residue
 =====  ===========================  =========================================
 
-The drivers make every steering move make-before-break, since a steering
+The drivers make each steering move make-before-break, since a steering
 switch turns on at once and off about 3 ns later. A gate switch opens a
 clock before any steering change on its node. A and B close their gate
 switches only in their sampling clock and in reset, so a cell parked on the
@@ -203,25 +203,22 @@ allows.
 3.2 Start and continuous conversion
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-start is sampled at every rising edge while the sequencer waits and at the
-edge that ends a frame. One high sample runs one conversion, and start held
-high runs conversions back to back at the full sample rate. valid falls one
-clock before each new code and rises with it, so every code begins with a
-rising edge of valid. The code then holds until clock 76 of the next
+One high sample of start (section 2) runs one conversion, and start held
+high runs conversions back to back at the full sample rate. Because valid
+falls one clock before each new code and rises with it, each code begins
+with a rising edge of valid. The code then holds until clock 76 of the next
 conversion.
 
 3.3 Range change
 ~~~~~~~~~~~~~~~~
 
-range_request is copied to hirange at the edge that opens a frame and at
-every edge while the sequencer waits, so a range change never lands inside
-a conversion. The clock must follow the range (4 MHz on the low range,
-16 MHz on the high range) from the frame that takes the new range. The change
-switches the high-range legs of the cells, the subtractor and the dump
-holder in or out, and the bias lines then need microseconds to settle
-(section 8). To
-change range, hold start low, set range_request, wait at least 10 us and then
-raise start. With start held high the new range takes effect at the next
+hirange moves only between frames (section 2), so a range change cannot
+land inside a conversion. The clock must follow the range (4 MHz on the low
+range, 16 MHz on the high range) from the frame that takes the new range.
+The change switches the high-range legs of the cells, the subtractor and the
+dump holder in or out, and the bias lines then need microseconds to settle
+(section 8). To change range, hold start low, set range_request, wait at
+least 10 us and then raise start. With start held high the new range takes effect at the next
 frame, and the first conversion after it is not settled.
 
 3.4 Power-up
@@ -280,8 +277,8 @@ signoff/zebsi_core.toml. Figures whose source is model are from the signoff
 sim runs of the model bench reported in the converter model's results
 (doc/model.rst, section 4). Extracted means that H, A and B with their
 switches are the drawn core as extracted in that bench, with the other
-blocks schematic, and schematic means that every block of the bench is
-simulated from its schematic. The doubling, comparator and subtractor
+blocks schematic, and schematic means that all blocks of the bench are
+simulated from their schematics. The doubling, comparator and subtractor
 figures are the worst of 10 mismatch samples at each corner, and a row
 marked both gives the worse of the two ranges. Blank cells are corners for
 which the record of the run holds no figure.
@@ -335,7 +332,7 @@ The eight test inputs are (k + 0.5) LSB for k = 2, 37, 73, 109, 146, 182,
 mid-scale spread after 0.5, 255.5 and -5 LSB run at tt only. The code error
 against input from the transistors at the three corners on both ranges is
 plotted in doc/plot_code_error.png, and the comparator's decision time of
-every mismatch sample at the three corners in doc/plot_decision_time.png.
+each mismatch sample at the three corners in doc/plot_decision_time.png.
 Both are drawn by doc/plot_datasheet.py from a sign-off run.
 
 .. figure:: plot_code_error.png
@@ -424,7 +421,7 @@ edge. While a frame runs, hirange changes at the edge that opens the next
 frame, up to 80 clocks later. The analog latency is set by the bias lines, which recover
 from the switched legs through the bias generator's filters with a time
 constant near 2.6 us. In a convert run at tt with the range raised to high
-and start held off for 480 clocks, every bias line was within 0.1 mV of its
+and start held off for 480 clocks, each bias line was within 0.1 mV of its
 settled level 10 us (160 high-range clocks) after hirange rose. A mid-scale
 input (128.5 LSB) then converted to 128 after waits of 64, 160 and 480
 clocks and to 129 with no wait (doc/failures/range-change-bias-settling.rst).
@@ -442,8 +439,8 @@ magnitudes over codes 1 to 254 against the endpoint line, from a noiseless
 ramp of 64 inputs per LSB. SNDR is taken from a sine of 4096 samples and 127
 cycles through the model with its noise terms, against a three-parameter
 sine fit. ngspice has no periodic noise analysis, so the noise that a cell
-holds is an estimate from .noise, and every noise and SNDR figure below is
-an estimate. The table is from signoff sim of the model
+holds is an estimate from .noise, and the noise and SNDR figures below are
+estimates. The table is from signoff sim of the model
 bench at tt on both ranges and at ss_cold and ff_hot on the low range, core
 extracted and the other blocks schematic. No other corner or range has been
 run.
@@ -485,7 +482,7 @@ its plates hidden, lies over the PMOS memory legs at the top. The PMOS
 cascode row, the band of gate switches and dummies and the NMOS J rows follow
 below it. H's J rows, at twice the current of those of A and B, are filled
 more densely. The steering switches lie along the bottom edge, the NMOS
-halves under H and the PMOS halves in their own well under A. The plot is
+halves under H and the PMOS halves in a separate well under A. The plot is
 drawn by make layout-png.
 
 .. figure:: zebsi_core_layout.png
