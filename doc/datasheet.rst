@@ -191,9 +191,9 @@ together at the rising edge of clock 6, so the residue current integrates
 for half a clock before the NMOS-input latch is strobed. A clamp made sharp
 by gain holds ncmp inside the saturation window of the stacks on it, except
 after a full-scale step at ff_hot and on the high range at ss_cold (section
-11). The dump node and ncmp sit at vpark, the middle of that window, which a replica
-of the switches and stacks sets at 0.49 V (ss_cold), 0.63 V (tt) and 0.79 V
-(ff_hot).
+11). The dump node and ncmp sit at vpark, the middle of that window, which a
+replica of the switches and stacks sets at 0.49 V (ss_cold), 0.63 V (tt) and
+0.79 V (ff_hot).
 
 An input outside 0 to FS converts to code 0 or 255. Note that after an
 input of -5 LSB the next mid-scale input converted one code above the other
@@ -212,14 +212,14 @@ conversion.
 3.3 Range change
 ~~~~~~~~~~~~~~~~
 
-hirange moves only between frames (section 2), so a range change cannot
-land inside a conversion. The clock must follow the range (4 MHz on the low
+hirange moves only between frames (section 2), so a range change cannot land
+inside a conversion. The clock must follow the range (4 MHz on the low
 range, 16 MHz on the high range) from the frame that takes the new range.
 The change switches the high-range legs of the cells, the subtractor and the
 dump holder in or out, and the bias lines then need microseconds to settle
 (section 8). To change range, hold start low, set range_request, wait at
-least 10 us and then raise start. With start held high the new range takes effect at the next
-frame, and the first conversion after it is not settled.
+least 10 us and then raise start. With start held high the new range takes
+effect at the next frame, and the first conversion after it is not settled.
 
 3.4 Power-up
 ~~~~~~~~~~~~
@@ -418,16 +418,16 @@ yet.
 On a range change the digital latency is at most one clock while the
 sequencer waits, because hirange takes range_request at the next rising
 edge. While a frame runs, hirange changes at the edge that opens the next
-frame, up to 80 clocks later. The analog latency is set by the bias lines, which recover
-from the switched legs through the bias generator's filters with a time
-constant near 2.6 us. In a convert run at tt with the range raised to high
-and start held off for 480 clocks, each bias line was within 0.1 mV of its
-settled level 10 us (160 high-range clocks) after hirange rose. A mid-scale
-input (128.5 LSB) then converted to 128 after waits of 64, 160 and 480
-clocks and to 129 with no wait (doc/failures/range-change-bias-settling.rst).
-The number of conversions to the first correct code after a range change is
-not measured yet in either direction, and the change from the high to the
-low range has not been run.
+frame, up to 80 clocks later. The analog latency is set by the bias lines,
+which recover from the switched legs through the bias generator's filters
+with a time constant near 2.6 us. In a convert run at tt with the range
+raised to high and start held off for 480 clocks, each bias line was within
+0.1 mV of its settled level 10 us (160 high-range clocks) after hirange
+rose. A mid-scale input (128.5 LSB) then converted to 128 after waits of 64,
+160 and 480 clocks and to 129 with no wait
+(doc/failures/range-change-bias-settling.rst). The number of conversions to
+the first correct code after a range change is not measured yet in either
+direction, and the change from the high to the low range has not been run.
 
 9. Linearity and noise
 ----------------------
@@ -440,10 +440,9 @@ ramp of 64 inputs per LSB. SNDR is taken from a sine of 4096 samples and 127
 cycles through the model with its noise terms, against a three-parameter
 sine fit. ngspice has no periodic noise analysis, so the noise that a cell
 holds is an estimate from .noise, and the noise and SNDR figures below are
-estimates. The table is from signoff sim of the model
-bench at tt on both ranges and at ss_cold and ff_hot on the low range, core
-extracted and the other blocks schematic. No other corner or range has been
-run.
+estimates. The table is from signoff sim of the model bench at tt on both
+ranges and at ss_cold and ff_hot on the low range, core extracted and the
+other blocks schematic. No other corner or range has been run.
 
 ==========================================  ========  ========  ============  ===========
 figure                                      tt, low   tt, high  ss_cold, low  ff_hot, low
