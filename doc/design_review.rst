@@ -34,7 +34,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - range legs of equal current density, about 2 pF held, cascoded cells
      - memcell at ff_hot and ss_cold on both ranges with and without dummies; .noise of the cell
-     - worst held-current error without the dummies 0.45% FS against 0.078% with them at ss_cold, and 0.093% against 0.127% at ff_hot, high range, schematic (make dummy); .noise of the cell while it samples half of FS (make noise, schematic, bias generator included): H holds 0.63 LSB rms of noise above 1 MHz on the low range and 0.91 LSB on the high range at tt (0.62 and 0.84 at ss_cold, 0.64 and 0.92 at ff_hot), A and B 0.25 and 0.38 LSB, an estimate from .noise that the converter model has not used yet
+     - worst held-current error without the dummies 0.45% FS against 0.078% with them at ss_cold, and 0.093% against 0.127% at ff_hot, high range, schematic (make dummy); .noise of the cell while it samples half of FS (make noise, schematic, bias generator included): H holds 0.63 LSB rms of noise above 1 MHz on the low range and 0.91 LSB on the high range at tt (0.62 and 0.84 at ss_cold, 0.64 and 0.92 at ff_hot), A and B 0.25 and 0.38 LSB; the converter model takes these estimates from .noise of the cell at its own corner and gives an SNDR estimate of 38.3 to 40.5 dB against the stretch row's 46 dB (signoff sim of the model bench, doc/model.rst; pending model_sndr)
    * - R4
      - A's open output dumps 20 to 50 fC on ncmp at reset release
      - high
@@ -46,7 +46,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - nine-clock bit cycle, B leaves H's node in clock 5
      - sequencer testbench checks that nh and ncmp are never joined; convert at k = 146 and 253
-     - sequencer bench met; convert_typical and convert_corners run both inputs
+     - sequencer bench met, with the start, range_request, busy and held-code ports in its reference model; convert_typical and convert_corners run both inputs
    * - R6
      - H's gate opened as A and B left, in one clock
      - medium
@@ -153,8 +153,8 @@ the test or run that covers it. The state is that of the current sources.
      - A and B start from an off state after power-up or a negative input
      - medium
      - gate switches of A and B closed in reset, so the cells leave it at a defined gate; while parked on the dump node they hold, as sources
-     - mid-scale after -5 LSB in row convert_repeat; power-up case
-     - -5 LSB before mid-scale in convert_repeat; A and B now keep their gates open while parked (closed only in their own sampling clock and in reset), and closing them in the first idle clock was tried and not adopted (doc/failures/dump-charge-sharing.rst); power-up case not run (pending case3_off_state)
+     - mid-scale after -5 LSB in row convert_repeat; power-up case (row startup, a 10 us supply ramp from 0 V with the clock running)
+     - -5 LSB before mid-scale in convert_repeat; A and B now keep their gates open while parked (closed only in their own sampling clock and in reset), and closing them in the first idle clock was tried and not adopted (doc/failures/dump-charge-sharing.rst); power-up: the first conversion that opens after the ramp is right on the low range (146 for 146.5 LSB) and the second on the high range (139, then 145 and 146), row startup met at tt (signoff sim of the convert bench, inputs 5)
    * - C4
      - clock 5 puts up to FS into vcm
      - high
