@@ -93,7 +93,7 @@ emeas2 mc2   0     vmid 0 1
 .csparam tclk={tclk} frame={frame} fs={fs}
 .tran {tclk/50} {5*frame} 0 {tclk/50}
 
-.save vamin#branch vamh#branch vamc#branch
+.save vamin#branch vamh#branch vamc#branch v(nin)
 
 .control
 set num_threads=1
@@ -112,11 +112,12 @@ foreach k 0 1 2 3 4
   let a3 = t0 + 8.5*tclk
   let b3 = t0 + 9*tclk - 2e-9
   meas tran iinx avg i(vamin) from=$&a1 to=$&b1
+  meas tran vnx  avg v(nin)    from=$&a1 to=$&b1
   meas tran ihx  avg i(vamh)  from=$&a2 to=$&b2
   meas tran iax  avg i(vamc)  from=$&a3 to=$&b3
   let eh = 100 * (ihx - iinx) / fs
   let ea = 100 * (-iax - ihx) / fs
-  echo "frame $k: in $&iinx held_h $&ihx held_a $&iax err_h $&eh err_a $&ea"
+  echo "frame $k: in $&iinx held_h $&ihx held_a $&iax err_h $&eh err_a $&ea node_v $&vnx"
   let worst = max(worst, max(abs(eh), abs(ea)))
 end
 echo "transmission_error_pct = $&worst"

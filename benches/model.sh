@@ -44,6 +44,18 @@ run_deck() {
 }
 
 # ==============================================================================
+# Input source
+# ==============================================================================
+# The model's input term uses the convert deck's own source resistance and
+# return voltage, so that both sides see the same source
+convert_deck="$root/benches/convert.sp"
+source_ohms=$(sed -n 's/^rin[[:space:]]\+isrc[[:space:]]\+ret[[:space:]]\+\([^[:space:]]\+\).*/\1/p' "$convert_deck")
+vreturn=$(sed -n 's/^\.param[[:space:]]\+vreturn[[:space:]]*=[[:space:]]*\([^[:space:]]\+\).*/\1/p' "$convert_deck")
+vreturn=${SIGNOFF_VRETURN:-$vreturn}
+[ -n "$source_ohms" ] || { echo "no source resistance rin in $convert_deck" >&2; exit 1; }
+[ -n "$vreturn" ] || { echo "no vreturn in $convert_deck" >&2; exit 1; }
+
+# ==============================================================================
 # Block parameters
 # ==============================================================================
 make_deck memcell.sp memcell.sp
@@ -57,7 +69,8 @@ for deck in memcell.sp doubling.sp subtractor.sp offset.sp noise_h.sp noise_ab.s
 done
 
 "$python" "$root/model/zebsi_fit.py" --corner "${SIGNOFF_CORNER:?}" --hirange "$hirange" \
-    --temp "${SIGNOFF_TEMP:?}" --out parameters.json \
+    --temp "${SIGNOFF_TEMP:?}" --source-ohms "$source_ohms" --source-return-v "$vreturn" \
+    --out parameters.json \
     memcell.log doubling.log subtractor.log offset.log noise_h.log noise_ab.log
 
 # ==============================================================================
@@ -65,7 +78,7 @@ done
 # ==============================================================================
 codes=""
 if [ "$convert" != 0 ]; then
-    make_deck convert.sp convert.sp inputs=0
+    make_deck convert.sp convert.sp inputs=0 vreturn="$vreturn"
     run_deck convert.sp
     for k in 0 1 2 3 4 5 6 7; do
         code=$(sed -n "s/^code$k = \([0-9][0-9]*\)\$/\1/p" convert.log)

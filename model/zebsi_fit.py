@@ -13,6 +13,8 @@ from zebsi_model import ParameterError, check_parameters
 BOLTZMANN = 1.380649e-23
 NCMP_FARADS = 0.29e-12
 NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+                "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class LogError(Exception):
@@ -41,6 +43,13 @@ def rows(path, pattern, count):
     return [[float(value) for value in row] for row in found]
 
 
+def spice_number(text, what):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise LogError(f"{what} is not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
 def line_fit(xs, ys):
     n = len(xs)
     mean_x = sum(xs) / n
@@ -54,17 +63,19 @@ def line_fit(xs, ys):
 # Fits
 # ==============================================================================
 
-def fit(logs, hirange, temp):
+def fit(logs, hirange, temp, source_ohms, source_return_v):
     full_scale = 40e-6 if hirange else 10e-6
     clock = 62.5e-9 if hirange else 250e-9
     lsb = 1.0 / 256
 
-    # H against its input, A against H's current
+    # H against its input, A against H's current, H's node against its input
     frames = rows(logs["memcell"],
-                  rf"^frame \d+: in {NUMBER} held_h {NUMBER} held_a {NUMBER} err_h {NUMBER} err_a {NUMBER}",
+                  rf"^frame \d+: in {NUMBER} held_h {NUMBER} held_a {NUMBER} err_h {NUMBER} err_a {NUMBER}"
+                  rf" node_v {NUMBER}",
                   5)
     h_gain, h_offset = line_fit([row[0] / full_scale for row in frames], [row[3] / 100 for row in frames])
     _, injection = line_fit([row[1] / full_scale for row in frames], [row[4] / 100 for row in frames])
+    node_slope, node = line_fit([row[0] / full_scale for row in frames], [row[5] for row in frames])
 
     # A + B against twice H's current. The fit's offset holds both
     # injections, which the model adds on its own, so they are taken out.
@@ -78,6 +89,11 @@ def fit(logs, hirange, temp):
     comparator_noise = math.sqrt(2 * BOLTZMANN * kelvin * NCMP_FARADS) / (clock / 2) / full_scale
 
     return {
+        "full_scale_a":         full_scale,
+        "source_ohms":          source_ohms,
+        "source_return_v":      source_return_v,
+        "node_v":               node,
+        "node_v_per_fs":        node_slope,
         "h_gain":               h_gain,
         "h_offset_fs":          h_offset,
         "injection_fs":         injection,
@@ -93,6 +109,10 @@ def fit(logs, hirange, temp):
 
 def print_figures(parameters):
     lsb = 1.0 / 256
+    lost = (parameters["node_v"] - parameters["source_return_v"]) / parameters["source_ohms"]
+    print(f"node_mv = {1000 * parameters['node_v']:.3f}")
+    print(f"node_mv_per_fs = {1000 * parameters['node_v_per_fs']:.3f}")
+    print(f"source_loss_lsb = {lost / parameters['full_scale_a'] / lsb:.5f}")
     print(f"h_gain_pct = {100 * parameters['h_gain']:.5f}")
     print(f"h_offset_lsb = {parameters['h_offset_fs'] / lsb:.5f}")
     print(f"injection_lsb = {parameters['injection_fs'] / lsb:.5f}")
@@ -112,6 +132,8 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--hirange", type=int, choices=(0, 1), required=True)
     parser.add_argument("--temp", type=float, required=True, help="temperature in C")
+    parser.add_argument("--source-ohms", required=True, help="input source resistance, SPICE number")
+    parser.add_argument("--source-return-v", required=True, help="voltage the source resistance returns to")
     parser.add_argument("--out", required=True, help="parameter file to write")
     parser.add_argument("logs", nargs=6, metavar="LOG",
                         help="memcell, doubling, subtractor, offset, noise of H, noise of A or B")
@@ -119,7 +141,10 @@ def main(argv=None):
 
     logs = dict(zip(("memcell", "doubling", "subtractor", "offset", "noise_h", "noise_ab"), args.logs))
     try:
-        parameters = check_parameters(fit(logs, args.hirange, args.temp), where="fitted parameters")
+        source_ohms = spice_number(args.source_ohms, "--source-ohms")
+        source_return_v = spice_number(args.source_return_v, "--source-return-v")
+        parameters = check_parameters(fit(logs, args.hirange, args.temp, source_ohms, source_return_v),
+                                      where="fitted parameters")
     except (LogError, ParameterError, ZeroDivisionError) as error:
         print(f"zebsi_fit: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,7 @@ samples the doubled residue less FS when the bit is one.
 
 The error terms, with the block bench that estimates each one:
 
+    input node        i    = i_in - (v_node(i) - v_return) / (R FS)    memcell, H's node
     H holds           r_h  = i (1 + h_gain) + h_offset             memcell, H
     A and B double    r_ab = 2 r (1 + doubling_gain)
                              + doubling_offset + 2 injection       doubling, memcell A
@@ -18,6 +19,9 @@ The error terms, with the block bench that estimates each one:
     comparator        bit  = r_ab - S > comparator_offset          own offset deck
 
 i is the current that a cell takes into its node while it samples. The
+source resistance R returns to the bench voltage v_return, and takes the
+difference from the input while H holds the node at v_node(i), a line in
+the current carried. The
 injection offset is the offset of one doubling cell's held current, which
 its gate switch's charge sets. The doubling bench measures A + B with both
 injections in, so doubling_offset is what is left of its fit without them.
@@ -39,6 +43,11 @@ LSB = 1.0 / CODES
 
 # Parameters and their meaning, all in FS or as a fraction
 PARAMETERS = {
+    "full_scale_a":         "full scale of the range, in A",
+    "source_ohms":          "input source resistance",
+    "source_return_v":      "voltage that the source resistance returns to",
+    "node_v":               "input node voltage while H samples no current",
+    "node_v_per_fs":        "change of that voltage with the current carried",
     "h_gain":               "gain error of H's held current",
     "h_offset_fs":          "offset of H's held current",
     "injection_fs":         "offset of one doubling cell's held current",
@@ -52,6 +61,7 @@ PARAMETERS = {
 }
 # Keys that describe the set and are not used by the equations
 DESCRIPTIVE = {"corner", "hirange", "source", "notes"}
+POSITIVE = {"full_scale_a", "source_ohms"}
 
 # Test inputs of each range, in LSB
 TEST_INPUTS = [k + 0.5 for k in (2, 37, 73, 109, 146, 182, 218, 253)]
@@ -66,7 +76,9 @@ class ParameterError(Exception):
 # ==============================================================================
 
 def ideal_parameters():
-    return {name: 0.0 for name in PARAMETERS}
+    values = {name: 0.0 for name in PARAMETERS}
+    values.update(full_scale_a=10e-6, source_ohms=20e6, source_return_v=0.76, node_v=0.76)
+    return values
 
 
 def check_parameters(values, where="parameters"):
@@ -85,6 +97,8 @@ def check_parameters(values, where="parameters"):
             raise ParameterError(f"{where}: parameter {name} is not a finite number: {value!r}")
         if name.startswith("noise") and value < 0:
             raise ParameterError(f"{where}: parameter {name} is negative: {value!r}")
+        if name in POSITIVE and value <= 0:
+            raise ParameterError(f"{where}: parameter {name} is not positive: {value!r}")
         checked[name] = float(value)
     return checked
 
@@ -119,6 +133,14 @@ class Converter:
 
     # Steps of one conversion
 
+    def input_node(self, current):
+        # The node voltage depends on the current that reaches it, so the
+        # line is solved for that current
+        p = self.p
+        conductance = 1.0 / (p["source_ohms"] * p["full_scale_a"])
+        lost = conductance * (p["node_v"] - p["source_return_v"])
+        return (current - lost) / (1.0 + conductance * p["node_v_per_fs"])
+
     def hold_h(self, current):
         p = self.p
         return current * (1.0 + p["h_gain"]) + p["h_offset_fs"] + self.noise(p["noise_h_fs"])
@@ -139,7 +161,7 @@ class Converter:
     # Whole conversion
 
     def convert(self, current):
-        residue = self.hold_h(current)
+        residue = self.hold_h(self.input_node(current))
         code = 0
         for _ in range(BITS):
             doubled = self.double(residue)
