@@ -154,6 +154,61 @@ class ErrorTerms(unittest.TestCase):
 
 
 # ==============================================================================
+# Input node
+# ==============================================================================
+# A 1 Mohm source on 10 uA takes 25.6 LSB a volt, so 0.2 V across it moves
+# the code by 5.1 LSB. The node's slope is checked at 170.5 LSB, where
+# 0.3 V per FS leaves 0.2 V across the source.
+
+class InputNode(unittest.TestCase):
+    INPUT = 170.5
+
+    def parameters(self, node_v, node_v_per_fs=0.0):
+        parameters = ideal()
+        parameters.update(source_ohms=1e6, full_scale_a=10e-6, source_return_v=0.76,
+                          node_v=node_v, node_v_per_fs=node_v_per_fs)
+        return parameters
+
+    def lost_lsb(self, parameters, input_lsb):
+        # The node's current i solves i = i_in - (v(i) - v_return) / (R FS)
+        conductance = 1 / (parameters["source_ohms"] * parameters["full_scale_a"])
+        current = (input_lsb * LSB - conductance * (parameters["node_v"] - parameters["source_return_v"])) \
+            / (1 + conductance * parameters["node_v_per_fs"])
+        return input_lsb - current / LSB
+
+    def assert_moved(self, parameters, expected_lost):
+        self.assertAlmostEqual(self.lost_lsb(parameters, self.INPUT), expected_lost, delta=0.3)
+        self.assertGreaterEqual(abs(expected_lost), 4.5, "the case is too small to catch a factor of 2")
+        got = code(parameters, self.INPUT)
+        self.assertLessEqual(abs(got - math.floor(self.INPUT - expected_lost)), 1,
+                             f"code {got} against {self.INPUT} - {expected_lost} LSB")
+
+    def test_node_above_return(self):
+        # Current leaves the input, so the code falls
+        self.assert_moved(self.parameters(0.96), 5.12)
+
+    def test_node_below_return(self):
+        self.assert_moved(self.parameters(0.56), -5.12)
+
+    def test_node_slope(self):
+        for slope, lost in ((0.3, 4.97), (-0.3, -5.27)):
+            with self.subTest(node_v_per_fs=slope):
+                self.assert_moved(self.parameters(0.76, slope), lost)
+
+    def test_node_at_return_takes_nothing(self):
+        parameters = self.parameters(0.76)
+        for input_lsb in (2.5, 128.5, 253.5):
+            self.assertEqual(code(parameters, input_lsb), math.floor(input_lsb))
+
+    def test_range_sets_the_size(self):
+        # Four times the full scale takes a quarter of the LSB
+        parameters = self.parameters(0.96)
+        parameters["full_scale_a"] = 40e-6
+        self.assertAlmostEqual(self.lost_lsb(parameters, self.INPUT), 1.28, places=6)
+        self.assertEqual(code(parameters, self.INPUT), 169)
+
+
+# ==============================================================================
 # Noise
 # ==============================================================================
 
@@ -219,6 +274,12 @@ class ParameterFiles(unittest.TestCase):
     def test_missing_parameter(self):
         self.assert_refused("missing_parameter.json", "missing parameter(s): injection_fs")
 
+    def test_missing_source_return(self):
+        self.assert_refused("missing_source_return.json", "missing parameter(s): source_return_v")
+
+    def test_zero_source_resistance(self):
+        self.assert_refused("zero_source_ohms.json", "parameter source_ohms is not positive")
+
     def test_garbled_file(self):
         self.assert_refused("garbled.json", "is not valid JSON")
 
@@ -246,9 +307,10 @@ class FitFromLogs(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.work)
 
-    def run_fit(self):
+    def run_fit(self, source=("--source-ohms", "20meg", "--source-return-v", "0.76")):
         out = os.path.join(self.work, "parameters.json")
         command = [sys.executable, FIT, "--corner", "tt", "--hirange", "0", "--temp", "27", "--out", out]
+        command += list(source)
         command += [os.path.join(self.logs, f"{name}.log") for name in BLOCK_LOGS]
         return subprocess.run(command, capture_output=True, text=True, timeout=60), out
 
@@ -272,6 +334,15 @@ class FitFromLogs(unittest.TestCase):
             modelled = 2 * residue * p["doubling_gain"] + p["doubling_offset_fs"] + 2 * p["injection_fs"]
             self.assertAlmostEqual(modelled, error, delta=1e-4)
 
+        # H's node within 10 mV of its line (0.5 nA through 20 Mohm), and the
+        # source as given
+        for words in self.frames("memcell"):
+            current, node = float(words[3]) / full_scale, float(words[13])
+            self.assertAlmostEqual(p["node_v"] + current * p["node_v_per_fs"], node, delta=10e-3)
+        self.assertEqual(p["source_ohms"], 20e6)
+        self.assertEqual(p["source_return_v"], 0.76)
+        self.assertEqual(p["full_scale_a"], 10e-6)
+
         self.assertAlmostEqual(p["subtractor_error"], 0.000153, places=9)
         self.assertAlmostEqual(p["comparator_offset_fs"], -0.0625 * LSB, places=12)
         self.assertAlmostEqual(p["noise_ab_fs"], 0.302546 * LSB, places=12)
@@ -282,6 +353,29 @@ class FitFromLogs(unittest.TestCase):
         result, out = self.run_fit()
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no fs_error_signed_pct line", result.stderr)
+        self.assertFalse(os.path.exists(out))
+
+    def test_missing_source_fails(self):
+        result, out = self.run_fit(source=("--source-ohms", "20meg"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("--source-return-v", result.stderr)
+        self.assertFalse(os.path.exists(out))
+
+    def test_garbled_source_fails(self):
+        result, out = self.run_fit(source=("--source-ohms", "twenty", "--source-return-v", "0.76"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("--source-ohms is not a SPICE number", result.stderr)
+        self.assertFalse(os.path.exists(out))
+
+    def test_missing_node_voltage_fails(self):
+        path = os.path.join(self.logs, "memcell.log")
+        with open(path, encoding="utf-8") as handle:
+            lines = [line.split(" node_v ")[0] + "\n" if line.startswith("frame ") else line for line in handle]
+        with open(path, "w", encoding="utf-8") as handle:
+            handle.writelines(lines)
+        result, out = self.run_fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("0 frame lines, expected 5", result.stderr)
         self.assertFalse(os.path.exists(out))
 
     def test_missing_frame_fails(self):
