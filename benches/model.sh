@@ -62,16 +62,17 @@ make_deck memcell.sp memcell.sp
 make_deck doubling.sp doubling.sp
 make_deck subtractor.sp subtractor.sp
 make_deck offset.sp model_offset.sp
+make_deck first.sp model_first.sp
 make_deck noise_h.sp noise.sp jlegs=2 carried=0.5
 make_deck noise_ab.sp noise.sp jlegs=1 carried=0.5
-for deck in memcell.sp doubling.sp subtractor.sp offset.sp noise_h.sp noise_ab.sp; do
+for deck in memcell.sp doubling.sp subtractor.sp offset.sp first.sp noise_h.sp noise_ab.sp; do
     run_deck "$deck"
 done
 
 "$python" "$root/model/zebsi_fit.py" --corner "${SIGNOFF_CORNER:?}" --hirange "$hirange" \
     --temp "${SIGNOFF_TEMP:?}" --source-ohms "$source_ohms" --source-return-v "$vreturn" \
     --out parameters.json \
-    memcell.log doubling.log subtractor.log offset.log noise_h.log noise_ab.log
+    memcell.log doubling.log subtractor.log offset.log first.log noise_h.log noise_ab.log
 
 # ==============================================================================
 # Transistor conversions of the test inputs

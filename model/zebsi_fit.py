@@ -101,6 +101,8 @@ def fit(logs, hirange, temp, source_ohms, source_return_v):
         "doubling_offset_fs":   doubling_total - 2 * injection,
         "subtractor_error":     figure(logs["subtractor"], "fs_error_signed_pct") / 100,
         "comparator_offset_fs": figure(logs["offset"], "comparator_offset_lsb") * lsb,
+        "first_h_fs":           figure(logs["first"], "first_frame_h_lsb") * lsb,
+        "first_a_fs":           figure(logs["first"], "first_frame_a_lsb") * lsb,
         "noise_h_fs":           figure(logs["noise_h"], "held_noise_lsb") * lsb,
         "noise_ab_fs":          figure(logs["noise_ab"], "held_noise_lsb") * lsb,
         "noise_comparator_fs":  comparator_noise,
@@ -121,6 +123,8 @@ def print_figures(parameters):
     print(f"subtractor_error_pct = {100 * parameters['subtractor_error']:.5f}")
     print(f"comparator_offset_lsb = {parameters['comparator_offset_fs'] / lsb:.5f}")
     print(f"comparator_offset_magnitude_lsb = {abs(parameters['comparator_offset_fs']) / lsb:.5f}")
+    print(f"first_h_lsb = {parameters['first_h_fs'] / lsb:.5f}")
+    print(f"first_a_lsb = {parameters['first_a_fs'] / lsb:.5f}")
     print("noise figures are estimates: cells from .noise, comparator from kT/C")
     print(f"noise_h_estimate_lsb = {parameters['noise_h_fs'] / lsb:.5f}")
     print(f"noise_ab_estimate_lsb = {parameters['noise_ab_fs'] / lsb:.5f}")
@@ -135,11 +139,11 @@ def main(argv=None):
     parser.add_argument("--source-ohms", required=True, help="input source resistance, SPICE number")
     parser.add_argument("--source-return-v", required=True, help="voltage the source resistance returns to")
     parser.add_argument("--out", required=True, help="parameter file to write")
-    parser.add_argument("logs", nargs=6, metavar="LOG",
-                        help="memcell, doubling, subtractor, offset, noise of H, noise of A or B")
+    parser.add_argument("logs", nargs=7, metavar="LOG",
+                        help="memcell, doubling, subtractor, offset, first frame, noise of H, noise of A or B")
     args = parser.parse_args(argv)
 
-    logs = dict(zip(("memcell", "doubling", "subtractor", "offset", "noise_h", "noise_ab"), args.logs))
+    logs = dict(zip(("memcell", "doubling", "subtractor", "offset", "first", "noise_h", "noise_ab"), args.logs))
     try:
         source_ohms = spice_number(args.source_ohms, "--source-ohms")
         source_return_v = spice_number(args.source_return_v, "--source-return-v")

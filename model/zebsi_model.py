@@ -17,6 +17,7 @@ The error terms, with the block bench that estimates each one:
                              + doubling_offset + 2 injection       doubling, memcell A
     subtractor        S    = 1 + subtractor_error                  subtractor
     comparator        bit  = r_ab - S > comparator_offset          own offset deck
+    first conversion  r_h += first_h, A += first_a                 own first-frame deck
 
 i is the current that a cell takes into its node while it samples. The
 source resistance R returns to the bench voltage v_return, and takes the
@@ -25,6 +26,10 @@ the current carried. The
 injection offset is the offset of one doubling cell's held current, which
 its gate switch's charge sets. The doubling bench measures A + B with both
 injections in, so doubling_offset is what is left of its fit without them.
+
+The first conversion after reset adds first_h to H's first sample and
+first_a to A's first sample, because the cells start from the operating
+point with their gates open and the bias lines have not settled.
 
 Noise is an estimate: each held current gets a Gaussian draw of the rms
 that .noise gives for that cell, and each decision one of the comparator's
@@ -55,6 +60,8 @@ PARAMETERS = {
     "doubling_offset_fs":   "offset of A + B without the two injections",
     "subtractor_error":     "subtractor current against FS, less one",
     "comparator_offset_fs": "decision threshold on ncmp",
+    "first_h_fs":           "extra error of H's first sample after reset",
+    "first_a_fs":           "extra error of A's first sample after reset",
     "noise_h_fs":           "rms noise held by H, estimate from .noise",
     "noise_ab_fs":          "rms noise held by A or B, estimate from .noise",
     "noise_comparator_fs":  "rms noise of a decision, estimate",
@@ -145,9 +152,11 @@ class Converter:
         p = self.p
         return current * (1.0 + p["h_gain"]) + p["h_offset_fs"] + self.noise(p["noise_h_fs"])
 
-    def double(self, residue):
+    def double(self, residue, first=False):
         p = self.p
         held_a = residue + p["injection_fs"] + self.noise(p["noise_ab_fs"])
+        if first:
+            held_a += p["first_a_fs"]
         held_b = residue + p["injection_fs"] + self.noise(p["noise_ab_fs"])
         return (held_a + held_b) + 2.0 * residue * p["doubling_gain"] + p["doubling_offset_fs"]
 
@@ -160,11 +169,13 @@ class Converter:
 
     # Whole conversion
 
-    def convert(self, current):
+    def convert(self, current, first=False):
         residue = self.hold_h(self.input_node(current))
+        if first:
+            residue += self.p["first_h_fs"]
         code = 0
-        for _ in range(BITS):
-            doubled = self.double(residue)
+        for step in range(BITS):
+            doubled = self.double(residue, first and step == 0)
             full_scale = self.subtractor()
             bit = self.decide(doubled - full_scale)
             residue = self.hold_h(doubled - full_scale * bit)
@@ -172,7 +183,9 @@ class Converter:
         return code
 
     def convert_lsb(self, inputs):
-        return [self.convert(value * LSB) for value in inputs]
+        # The first input is the first conversion after reset, as in the
+        # convert deck
+        return [self.convert(value * LSB, first=(index == 0)) for index, value in enumerate(inputs)]
 
 
 # ==============================================================================
