@@ -16,7 +16,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "model")
 MODEL = os.path.join(ROOT, "model", "zebsi_model.py")
 FIT = os.path.join(ROOT, "model", "zebsi_fit.py")
-BLOCK_LOGS = ["memcell", "doubling", "subtractor", "offset", "noise_h", "noise_ab"]
+BLOCK_LOGS = ["memcell", "doubling", "subtractor", "offset", "first", "noise_h", "noise_ab"]
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import zebsi_model  # noqa: E402
@@ -209,6 +209,43 @@ class InputNode(unittest.TestCase):
 
 
 # ==============================================================================
+# First conversion
+# ==============================================================================
+# Only the first of the test inputs carries the first-frame errors. H's
+# counts in full and A's at half, like an offset of the first doubling.
+
+class FirstConversion(unittest.TestCase):
+    def assert_first_moved(self, name, value_lsb, expected_shift):
+        parameters = ideal()
+        parameters[name] = value_lsb * LSB
+        codes = zebsi_model.Converter(parameters).convert_lsb(zebsi_model.TEST_INPUTS)
+        plain = zebsi_model.Converter(ideal()).convert_lsb(zebsi_model.TEST_INPUTS)
+        self.assertEqual(codes[1:], plain[1:], f"{name} moved a later conversion")
+        first = 146.5
+        got = zebsi_model.Converter(parameters).convert(first * LSB, first=True)
+        self.assertGreaterEqual(abs(expected_shift), 4.5, "the case is too small to catch a factor of 2")
+        self.assertLessEqual(abs(got - math.floor(first + expected_shift)), 1,
+                             f"{name} = {value_lsb} LSB: code {got}")
+        self.assertEqual(zebsi_model.Converter(parameters).convert(first * LSB), 146)
+
+    def test_first_h(self):
+        for value in (6.0, -6.0):
+            with self.subTest(first_h_lsb=value):
+                self.assert_first_moved("first_h_fs", value, value)
+
+    def test_first_a(self):
+        for value in (12.0, -12.0):
+            with self.subTest(first_a_lsb=value):
+                self.assert_first_moved("first_a_fs", value, value / 2)
+
+    def test_first_input_carries_it(self):
+        parameters = ideal()
+        parameters["first_h_fs"] = -1.0 * LSB
+        codes = zebsi_model.Converter(parameters).convert_lsb(zebsi_model.TEST_INPUTS)
+        self.assertEqual(codes[0], 1)
+
+
+# ==============================================================================
 # Noise
 # ==============================================================================
 
@@ -277,6 +314,9 @@ class ParameterFiles(unittest.TestCase):
     def test_missing_source_return(self):
         self.assert_refused("missing_source_return.json", "missing parameter(s): source_return_v")
 
+    def test_missing_first_frame(self):
+        self.assert_refused("missing_first_frame.json", "missing parameter(s): first_a_fs")
+
     def test_zero_source_resistance(self):
         self.assert_refused("zero_source_ohms.json", "parameter source_ohms is not positive")
 
@@ -344,6 +384,8 @@ class FitFromLogs(unittest.TestCase):
         self.assertEqual(p["full_scale_a"], 10e-6)
 
         self.assertAlmostEqual(p["subtractor_error"], 0.000153, places=9)
+        self.assertAlmostEqual(p["first_h_fs"], -0.208939 * LSB, places=12)
+        self.assertAlmostEqual(p["first_a_fs"], -0.0444186 * LSB, places=12)
         self.assertAlmostEqual(p["comparator_offset_fs"], -0.0625 * LSB, places=12)
         self.assertAlmostEqual(p["noise_ab_fs"], 0.302546 * LSB, places=12)
 
@@ -353,6 +395,14 @@ class FitFromLogs(unittest.TestCase):
         result, out = self.run_fit()
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no fs_error_signed_pct line", result.stderr)
+        self.assertFalse(os.path.exists(out))
+
+    def test_missing_first_frame_fails(self):
+        with open(os.path.join(self.logs, "first.log"), "w", encoding="utf-8") as handle:
+            handle.write("first_frame_h_lsb = -0.2\n")
+        result, out = self.run_fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no first_frame_a_lsb line", result.stderr)
         self.assertFalse(os.path.exists(out))
 
     def test_missing_source_fails(self):
