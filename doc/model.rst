@@ -12,18 +12,34 @@ H then samples the doubled residue, less the subtractor current when the bit
 is one. Every step adds its own error term, and each held current and
 decision can carry a Gaussian noise draw.
 
-The terms are listed below with the equation of each step. i is the current
-that a cell takes into its node while it samples and r the residue.
+The terms are listed below with the equation of each step. i_in is the
+source current, i the current that a cell takes into its node while it
+samples and r the residue. The input source's resistance R returns to a
+fixed voltage v_return, while H holds the input node at a voltage that
+follows the current it carries, so part of the source current is lost in R
+(or added, where the node sits below v_return). The input equation is
+solved for i because the node voltage depends on it.
 
 ==========================  ===================================================
 step                        equation
 ==========================  ===================================================
+input node                  i = i_in - (v_node - v_return) / (R FS),
+                            v_node = node_v + node_v_per_fs i
 H holds                     i (1 + h_gain) + h_offset_fs
 A and B double              2 r (1 + doubling_gain) + doubling_offset_fs
                             + 2 injection_fs
 subtractor                  S = 1 + subtractor_error
 comparator                  bit = (A + B - S > comparator_offset_fs)
+first conversion            H's first sample + first_h_fs, A's first sample
+                            + first_a_fs
 ==========================  ===================================================
+
+The first-conversion terms apply to the first of the eight test inputs
+only, which benches/convert.sp converts first after reset. Its operating
+point is taken with every switch open, so H and A start from a gate voltage
+that no sample has set, and on the low range the first frame opens on the
+clock that ends reset. B's first sample is not measured and carries no such
+term.
 
 Noise is drawn only when a seed is given. The INL, DNL and agreement figures
 are noiseless, and the SNDR figure uses the noise estimate.
@@ -32,13 +48,20 @@ are noiseless, and the SNDR figure uses the noise estimate.
 -------------
 
 The model reads one JSON file holding every parameter below. A missing file,
-a file that is not JSON, a missing or unknown parameter or a value that is
-not a finite number stops it with a message and exit code 2. The keys
+a file that is not JSON, a missing or unknown parameter, a value that is
+not a finite number or a full scale or source resistance that is not
+positive stops it with a message and exit code 2. The keys
 corner, hirange, source and notes may be present and are not used.
 
 =========================  ==================================================
 parameter                  source in benches/model.sh
 =========================  ==================================================
+full_scale_a               10 uA on the low range, 40 uA on the high range
+source_ohms,               rin and vreturn of benches/convert.sp, or the
+source_return_v            bench parameter vreturn where it is given
+node_v, node_v_per_fs      line fit of memcell.sp's node_v (the input node
+                           while H samples, clocks 2 to 3) over its five
+                           inputs
 h_gain, h_offset_fs        line fit of memcell.sp's error of H over its five
                            inputs
 injection_fs               offset of the line fit of memcell.sp's error of A
@@ -46,6 +69,8 @@ injection_fs               offset of the line fit of memcell.sp's error of A
 doubling_gain,             line fit of doubling.sp's error against twice H's
 doubling_offset_fs         current, less the two injections
 subtractor_error           fs_error_signed_pct of subtractor.sp
+first_h_fs, first_a_fs     first_frame_h_lsb and first_frame_a_lsb of
+                           benches/model_first.sp
 comparator_offset_fs       benches/model_offset.sp
 noise_h_fs, noise_ab_fs    held_noise_lsb of noise.sp with jlegs 2 and 1,
                            half of FS carried, an estimate
@@ -59,13 +84,27 @@ the threshold halfway between the highest current decided as zero and the
 lowest decided as one. Its resolution is 0.0625 LSB near zero. Decisions
 that do not change exactly once within 1 LSB fail the deck.
 
+The first-frame deck starts the bias generator, the core and the
+subtractor as the convert deck does. The operating point is taken on the low
+range with every switch open, the reset controls (input, H, A and B on the
+dump, the gates of A and B closed) hold for three clocks, and the idle
+controls follow, with hirange raised on the fifth clock edge. After the
+convert deck's wait (160 clocks on the high range, none on the low range)
+three frames of memcell.sp follow at 2.5 LSB, the first test input. The
+first-frame figures are the held-current errors of H and A in the first
+frame less those in the third. On the low range H's error has not settled
+in the third frame either (it moved by 0.06 LSB at tt from the second), so
+the figure is a lower bound of the start-up error.
+
 3. Figures
 ----------
 
 The model bench prints the figures below in addition to the block
-parameters (h_gain_pct, h_offset_lsb, injection_lsb, doubling_gain_pct,
-doubling_offset_lsb, subtractor_error_pct, comparator_offset_lsb and the
-noise estimates).
+parameters (node_mv, node_mv_per_fs, h_gain_pct, h_offset_lsb,
+injection_lsb, doubling_gain_pct, doubling_offset_lsb, subtractor_error_pct,
+comparator_offset_lsb, first_h_lsb, first_a_lsb and the noise estimates). source_loss_lsb is the
+current that the source resistance takes from the input at zero current
+carried, (node_v - source_return_v) / source_ohms, in LSB.
 
 ===============  ==============================================================
 figure           definition
@@ -90,33 +129,67 @@ model_comparator_offset and its fault stay short.
 4. Results
 ----------
 
-The figures below are from `signoff sim signoff/zebsi.toml model` at tt on
-both ranges and at ss_cold and ff_hot on the low range, with the core
-extracted and the other blocks schematic. No other corner or range has been
-run. The noise figures are estimates.
+The block parameters and model figures below are from one run of the model
+bench at every corner on both ranges without the transistor conversions
+(`signoff sim signoff/zebsi.toml model --corner tt,ss_cold,ff_hot --at
+hirange=0,1 --at convert=0 -j 2`, run model2-blocks2). The core is
+extracted and the other blocks are schematic. The noise figures are
+estimates.
 
-==============================  =========  =========  =========  =========
-figure                          tt, low    tt, high   ss_cold,   ff_hot,
-                                                      low        low
-==============================  =========  =========  =========  =========
-h_gain_pct                      -0.026     -0.054     -0.031     -0.025
-h_offset_lsb                    0.024      0.034      0.037      0.012
-injection_lsb                   0.048      0.043      0.048      0.074
-doubling_gain_pct               -0.035     -0.087     -0.040     -0.036
-doubling_offset_lsb             -0.019     0.024      -0.018     -0.034
-subtractor_error_pct            0.015      0.005      -0.061     0.111
-comparator_offset_lsb           -0.0625    -0.0625    -0.0625    -0.0625
-noise_h_estimate_lsb            0.69       0.91       0.69       0.68
-noise_ab_estimate_lsb           0.30       0.38       0.31       0.30
-inl_lsb                         0.08       0.17       0.09       0.08
-dnl_lsb                         0.11       0.30       0.14       0.11
-sndr_db                         40.4       38.3       40.4       40.5
-agreement_lsb                   0          1          0          1
-==============================  =========  =========  =========  =========
+==========================  ========  ========  ========  ========  ========  ========
+figure                      tt,       tt,       ss_cold,  ss_cold,  ff_hot,   ff_hot,
+                            low       high      low       high      low       high
+==========================  ========  ========  ========  ========  ========  ========
+node_mv                     745.3     747.3     441.9     442.3     1099.6    1101.3
+node_mv_per_fs              74.0      228.9     51.4      109.3     81.8      170.3
+source_loss_lsb             -0.019    -0.004    -0.407    -0.102    0.435     0.109
+h_gain_pct                  -0.026    -0.054    -0.031    -0.065    -0.025    -0.061
+h_offset_lsb                0.024     0.034     0.037     0.046     0.012     0.029
+injection_lsb               0.048     0.043     0.048     0.038     0.074     0.034
+doubling_gain_pct           -0.035    -0.087    -0.040    -0.068    -0.036    -0.098
+doubling_offset_lsb         -0.019    0.024     -0.018    0.020     -0.034    0.111
+subtractor_error_pct        0.015     0.005     -0.061    -0.071    0.111     0.091
+comparator_offset_lsb       -0.0625   -0.0625   -0.0625   -0.0625   -0.0625   -0.0625
+first_h_lsb                 -0.209    -0.004    -0.269    -0.003    -0.116    -0.003
+first_a_lsb                 -0.044    -0.001    -0.058    0.003     -0.024    0.001
+noise_h_estimate_lsb        0.69      0.91      0.69      0.87      0.68      0.90
+noise_ab_estimate_lsb       0.30      0.38      0.31      0.38      0.30      0.39
+inl_lsb                     0.08      0.17      0.09      0.16      0.08      0.20
+dnl_lsb                     0.11      0.30      0.14      0.27      0.11      0.30
+sndr_db                     40.4      38.3      40.4      38.7      40.6      38.3
+==========================  ========  ========  ========  ========  ========  ========
 
-Noise sets the SNDR estimate. Without it the model gives 49.9 dB at tt on
-the low range, and H's estimate alone is near three times the 0.25 LSB of a
-transfer that the noise budget assumed. The one-LSB disagreements are the
-first conversion on the high range at tt (2.5 LSB converts to 3) and the
-upper five test inputs at ff_hot, which the transistor circuit converts one
-code low.
+The model's codes of the eight test inputs and the transistor codes are
+compared in the table below. The transistor codes at ss_cold and ff_hot on
+the high range are from run model2-high (`--corner ss_cold,ff_hot --at
+hirange=1`) and at ff_hot on the low range from run model2-fflow (`--corner
+ff_hot --at hirange=0`), both made before the first-conversion term was
+added. Their bench figures are agreement_lsb 1, 1 and 0, and the model with
+the term gives the same agreement against those codes. The transistor
+conversions at tt and at ss_cold on the low range were not run with this
+model, and their codes are those of the earlier model runs.
+
+=====================  ================================  ================================  =========
+corner, range          model codes                       transistor codes                  agreement
+=====================  ================================  ================================  =========
+tt, low                2 37 73 109 146 182 218 253       2 37 73 109 146 182 218 253       0
+tt, high               2 37 73 109 146 182 218 252       3 37 73 109 146 182 218 252       1
+ss_cold, low           2 37 73 109 146 182 218 253       2 37 73 109 146 182 218 253       0
+ss_cold, high          2 37 73 109 146 182 218 253       2 37 73 109 146 182 218 252       1
+ff_hot, low            2 37 72 108 145 181 217 252       2 37 72 108 145 181 217 252       0
+ff_hot, high           2 37 73 109 146 181 217 252       3 37 73 109 146 181 217 252       1
+=====================  ================================  ================================  =========
+
+The source term moves the low-range codes by 0.4 LSB at ss_cold and
+ff_hot, and with it the five upper ff_hot codes agree. On the low range the
+first conversion starts 0.12 to 0.27 LSB low in H. On the high range the
+first frame after the range wait is within 0.01 LSB of the third at every
+corner, so the wait does not explain the 2.5 LSB input that converts to 3
+at tt and ff_hot. That case stays a 1 LSB disagreement with no model term
+found for it. At ss_cold on the high range the transistor circuit converts
+253.5 LSB one code lower than the model. At ff_hot on the low range 73.5
+LSB converted to 72 in run model2-fflow and to 73 in the earlier model run
+from the same deck text. The difference has not been looked into.
+
+Noise sets the SNDR estimate. H's estimate alone is near three times the
+0.25 LSB of a transfer that the noise budget assumed.
