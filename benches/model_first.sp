@@ -5,7 +5,9 @@ zebsi model first: held-current error of the first frames after reset and the ra
 * The cells and the bias generator start as in the convert deck: operating
 * point on the low range with every switch open, reset for three clocks,
 * then idle with hirange raised on the fifth clock edge and the same wait
-* before the first frame. Three frames of memcell.sp follow at one input.
+* before the first frame. Three frames of memcell.sp follow at one input,
+* except that the gates of A and B stay open on the dump and A's gate closes
+* only in the clock in which it samples H, as in the converter.
 
 .include ../circuits/zebsi_bias.spice
 .include ../circuits/zebsi_dump.spice
@@ -46,15 +48,15 @@ vamin  isrc  nin   0
 * Phases
 * ==============================================================================
 * Every switch open up to the first clock, reset controls to the fourth
-* (in_d, h_d, a_d and the closed gates of A and B), idle controls to ts.
+* (in_d, h_d, a_d, b_d and the closed gates of A and B), idle controls to ts.
 * From ts the frame of memcell.sp repeats. A PWL segment repeats from r to
 * its last point, so each frame ends on the level that it starts from.
 vin_h  p1 0 pwl(0 0 {ts} 0 {ts+edge} {on} {ts+4*tclk} {on} {ts+4*tclk+edge} 0 {ts+frame} 0) r={ts}
 vin_d  p2 0 pwl(0 0 {tclk} 0 {tclk+edge} {on} {ts} {on} {ts+edge} 0 {ts+4*tclk} 0 {ts+4*tclk+edge} {on}
 +               {ts+frame} {on}) r={ts}
 vgh    p3 0 pwl(0 0 {ts} 0 {ts+edge} {on} {ts+3*tclk} {on} {ts+3*tclk+edge} 0 {ts+frame} 0) r={ts}
-vga    p4 0 pwl(0 0 {tclk} 0 {tclk+edge} {on} {treset} {on} {treset+edge} 0 {ts} 0 {ts+edge} {on}
-+               {ts+7*tclk} {on} {ts+7*tclk+edge} 0 {ts+frame} 0) r={ts}
+vga    p4 0 pwl(0 0 {tclk} 0 {tclk+edge} {on} {treset} {on} {treset+edge} 0 {ts} 0 {ts+6*tclk} 0
++               {ts+6*tclk+edge} {on} {ts+7*tclk} {on} {ts+7*tclk+edge} 0 {ts+frame} 0) r={ts}
 va_h   p5 0 pwl(0 0 {ts} 0 {ts+6*tclk} 0 {ts+6*tclk+edge} {on} {ts+8*tclk} {on} {ts+8*tclk+edge} 0
 +               {ts+frame} 0) r={ts}
 va_c   p6 0 pwl(0 0 {ts} 0 {ts+8*tclk} 0 {ts+8*tclk+edge} {on} {ts+frame-edge} {on} {ts+frame} 0) r={ts}
@@ -64,8 +66,7 @@ vmh    p8 0 pwl(0 0 {ts} 0 {ts+4*tclk} 0 {ts+4*tclk+edge} {on} {ts+6*tclk+3n} {o
 +               {ts+frame} 0) r={ts}
 vh_d   p9 0 pwl(0 0 {tclk} 0 {tclk+edge} {on} {ts} {on} {ts+edge} 0 {ts+8*tclk} 0 {ts+8*tclk+edge} {on}
 +               {ts+frame} {on}) r={ts}
-vgb    p10 0 pwl(0 0 {tclk} 0 {tclk+edge} {on} {treset} {on} {treset+edge} 0 {ts-edge} 0 {ts} {on}
-+               {ts+frame} {on}) r={ts}
+vgb    p10 0 pwl(0 0 {tclk} 0 {tclk+edge} {on} {treset} {on} {treset+edge} 0 {ts} 0 {ts+frame} 0) r={ts}
 vb_d   p11 0 pwl(0 0 {tclk} 0 {tclk+edge} {on} {ts} {on} {ts+frame} {on}) r={ts}
 vs_d   p12 0 pwl(0 0 {tclk} 0 {tclk+edge} {on} {ts} {on} {ts+frame} {on}) r={ts}
 r1  p1  l_in_h 50

@@ -36,9 +36,10 @@ first conversion            H's first sample + first_h_fs, A's first sample
 
 The first-conversion terms apply to the first of the eight test inputs
 only, which benches/convert.sp converts first after reset. Its operating
-point is taken with every switch open, so H and A start from a gate voltage
-that no sample has set, and on the low range the first frame opens on the
-clock that ends reset. B's first sample is not measured and carries no such
+point is taken with every switch open, so H starts from a gate voltage that
+no sample has set and A from the one that reset left on the dump. On the
+low range the first frame opens on the clock that ends reset, and H's
+error settles over the first few frames. B's first sample is not measured and carries no such
 term.
 
 Noise is drawn only when a seed is given. The INL, DNL and agreement figures
@@ -91,6 +92,8 @@ dump, the gates of A and B closed) hold for three clocks, and the idle
 controls follow, with hirange raised on the fifth clock edge. After the
 convert deck's wait (160 clocks on the high range, none on the low range)
 three frames of memcell.sp follow at 2.5 LSB, the first test input. The
+gates of A and B stay open on the dump, and A's gate closes only in the
+clock in which it samples H, as in the converter. The
 first-frame figures are the held-current errors of H and A in the first
 frame less those in the third. On the low range H's error has not settled
 in the third frame either (it moved by 0.06 LSB at tt from the second), so
@@ -132,7 +135,7 @@ model_comparator_offset and its fault stay short.
 The block parameters and model figures below are from one run of the model
 bench at every corner on both ranges without the transistor conversions
 (`signoff sim signoff/zebsi.toml model --corner tt,ss_cold,ff_hot --at
-hirange=0,1 --at convert=0 -j 2`, run model2-blocks2). The core is
+hirange=0,1 --at convert=0 -j 2`, run model2-blocks3). The core is
 extracted and the other blocks are schematic. The noise figures are
 estimates.
 
@@ -150,8 +153,8 @@ doubling_gain_pct           -0.035    -0.087    -0.040    -0.068    -0.036    -0
 doubling_offset_lsb         -0.019    0.024     -0.018    0.020     -0.034    0.111
 subtractor_error_pct        0.015     0.005     -0.061    -0.071    0.111     0.091
 comparator_offset_lsb       -0.0625   -0.0625   -0.0625   -0.0625   -0.0625   -0.0625
-first_h_lsb                 -0.209    -0.004    -0.269    -0.003    -0.116    -0.003
-first_a_lsb                 -0.044    -0.001    -0.058    0.003     -0.024    0.001
+first_h_lsb                 -0.210    -0.006    -0.269    -0.007    -0.117    -0.006
+first_a_lsb                 -0.043    -0.024    -0.058    0.033     -0.024    -0.054
 noise_h_estimate_lsb        0.69      0.91      0.69      0.87      0.68      0.90
 noise_ab_estimate_lsb       0.30      0.38      0.31      0.38      0.30      0.39
 inl_lsb                     0.08      0.17      0.09      0.16      0.08      0.20
@@ -184,7 +187,8 @@ The source term moves the low-range codes by 0.4 LSB at ss_cold and
 ff_hot, and with it the five upper ff_hot codes agree. On the low range the
 first conversion starts 0.12 to 0.27 LSB low in H. On the high range the
 first frame after the range wait is within 0.01 LSB of the third at every
-corner, so the wait does not explain the 2.5 LSB input that converts to 3
+corner for H, and A's first sample is 0.02 to 0.05 LSB low at tt and
+ff_hot, so the wait does not explain the 2.5 LSB input that converts to 3
 at tt and ff_hot. That case stays a 1 LSB disagreement with no model term
 found for it. At ss_cold on the high range the transistor circuit converts
 253.5 LSB one code lower than the model. At ff_hot on the low range 73.5

@@ -28,8 +28,8 @@ its gate switch's charge sets. The doubling bench measures A + B with both
 injections in, so doubling_offset is what is left of its fit without them.
 
 The first conversion after reset adds first_h to H's first sample and
-first_a to A's first sample, because the cells start from the operating
-point with their gates open and the bias lines have not settled.
+first_a to A's first sample, because the operating point leaves H's gate
+at a level that no sample has set and A's at the one that reset left.
 
 Noise is an estimate: each held current gets a Gaussian draw of the rms
 that .noise gives for that cell, and each decision one of the comparator's

@@ -384,8 +384,8 @@ class FitFromLogs(unittest.TestCase):
         self.assertEqual(p["full_scale_a"], 10e-6)
 
         self.assertAlmostEqual(p["subtractor_error"], 0.000153, places=9)
-        self.assertAlmostEqual(p["first_h_fs"], -0.208939 * LSB, places=12)
-        self.assertAlmostEqual(p["first_a_fs"], -0.0444186 * LSB, places=12)
+        self.assertAlmostEqual(p["first_h_fs"], -0.210219 * LSB, places=12)
+        self.assertAlmostEqual(p["first_a_fs"], -0.0434056 * LSB, places=12)
         self.assertAlmostEqual(p["comparator_offset_fs"], -0.0625 * LSB, places=12)
         self.assertAlmostEqual(p["noise_ab_fs"], 0.302546 * LSB, places=12)
 
