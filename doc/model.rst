@@ -189,8 +189,34 @@ first conversion starts 0.12 to 0.27 LSB low in H. On the high range the
 first frame after the range wait is within 0.01 LSB of the third at every
 corner for H, and A's first sample is 0.02 to 0.05 LSB low at tt and
 ff_hot, so the wait does not explain the 2.5 LSB input that converts to 3
-at tt and ff_hot. That case stays a 1 LSB disagreement with no model term
-found for it. At ss_cold on the high range the transistor circuit converts
+at tt and ff_hot. A test copy of the convert deck that converted 146.5 LSB
+and then 2.5 LSB at tt on the high range gave 146 and 3, so the case is not
+tied to the first conversion either.
+
+The cause is the excursion of ncmp, which benches/model_excursion.sp
+measures. A + B are fed back to H as in the converter, and the doubled
+residue is read once with ncmp's reset held and once released. At 2.5 LSB
+every early cycle puts nearly -FS on ncmp. The table below gives the
+released reading less the held one in each cycle, the part of it added in
+that cycle (the difference less twice the previous one), and the sum of
+those parts referred to the input. The runs were made on the block decks'
+corner headers of run model2-blocks3, outside the model bench.
+
+==================  =====================================  ===========  ========
+corner, range       difference, cycles 1 to 5 (LSB)        ncmp lowest  at input
+==================  =====================================  ===========  ========
+tt, high            0.57  1.93  4.84  10.57  21.38         0.11 V       +0.33
+ff_hot, high        1.29  4.35  10.22  21.49  44.10        0.08 V       +0.69
+ss_cold, high       -0.07  -0.17  -0.35  -0.46  -1.51      0.18 V       -0.02
+tt, low             -0.01  -0.03  -0.07  -0.15  -0.31      0.20 V       -0.01
+==================  =====================================  ===========  ========
+
+The model puts the 3 transition 0.35 LSB above 2.5 LSB at tt and 0.41 LSB
+above at ff_hot on the high range, so the excursion accounts for the code 3
+at ff_hot and nearly all of it at tt, and for the code 2 at ss_cold. The
+model has no term for it yet. Such a term needs the returned residue's
+error against the excursion in both signs, and model.sh does not run the
+deck. At ss_cold on the high range the transistor circuit converts
 253.5 LSB one code lower than the model. At ff_hot on the low range 73.5
 LSB converted to 72 in run model2-fflow and to 73 in the earlier model run
 from the same deck text. The difference has not been looked into.
