@@ -44,28 +44,42 @@ run_deck() {
 }
 
 # ==============================================================================
+# Input source
+# ==============================================================================
+# The model's input term uses the convert deck's own source resistance and
+# return voltage, so that both sides see the same source
+convert_deck="$root/benches/convert.sp"
+source_ohms=$(sed -n 's/^rin[[:space:]]\+isrc[[:space:]]\+ret[[:space:]]\+\([^[:space:]]\+\).*/\1/p' "$convert_deck")
+vreturn=$(sed -n 's/^\.param[[:space:]]\+vreturn[[:space:]]*=[[:space:]]*\([^[:space:]]\+\).*/\1/p' "$convert_deck")
+vreturn=${SIGNOFF_VRETURN:-$vreturn}
+[ -n "$source_ohms" ] || { echo "no source resistance rin in $convert_deck" >&2; exit 1; }
+[ -n "$vreturn" ] || { echo "no vreturn in $convert_deck" >&2; exit 1; }
+
+# ==============================================================================
 # Block parameters
 # ==============================================================================
 make_deck memcell.sp memcell.sp
 make_deck doubling.sp doubling.sp
 make_deck subtractor.sp subtractor.sp
 make_deck offset.sp model_offset.sp
+make_deck first.sp model_first.sp
 make_deck noise_h.sp noise.sp jlegs=2 carried=0.5
 make_deck noise_ab.sp noise.sp jlegs=1 carried=0.5
-for deck in memcell.sp doubling.sp subtractor.sp offset.sp noise_h.sp noise_ab.sp; do
+for deck in memcell.sp doubling.sp subtractor.sp offset.sp first.sp noise_h.sp noise_ab.sp; do
     run_deck "$deck"
 done
 
 "$python" "$root/model/zebsi_fit.py" --corner "${SIGNOFF_CORNER:?}" --hirange "$hirange" \
-    --temp "${SIGNOFF_TEMP:?}" --out parameters.json \
-    memcell.log doubling.log subtractor.log offset.log noise_h.log noise_ab.log
+    --temp "${SIGNOFF_TEMP:?}" --source-ohms "$source_ohms" --source-return-v "$vreturn" \
+    --out parameters.json \
+    memcell.log doubling.log subtractor.log offset.log first.log noise_h.log noise_ab.log
 
 # ==============================================================================
 # Transistor conversions of the test inputs
 # ==============================================================================
 codes=""
 if [ "$convert" != 0 ]; then
-    make_deck convert.sp convert.sp inputs=0
+    make_deck convert.sp convert.sp inputs=0 vreturn="$vreturn"
     run_deck convert.sp
     for k in 0 1 2 3 4 5 6 7; do
         code=$(sed -n "s/^code$k = \([0-9][0-9]*\)\$/\1/p" convert.log)
