@@ -209,13 +209,18 @@ def transitions(converter, density=64):
     return levels
 
 
-def linearity(converter, density=64):
+def linearity_curves(converter, density=64):
     levels = transitions(converter, density)
     if None in levels[1:]:
         raise ValueError("the ramp does not reach every code")
     step = (levels[CODES - 1] - levels[1]) / (CODES - 2)
     inl = [(levels[code] - levels[1]) / step - (code - 1) for code in range(1, CODES)]
     dnl = [(levels[code + 1] - levels[code]) / step - 1.0 for code in range(1, CODES - 1)]
+    return inl, dnl
+
+
+def linearity(converter, density=64):
+    inl, dnl = linearity_curves(converter, density)
     return max(abs(value) for value in inl), max(abs(value) for value in dnl)
 
 

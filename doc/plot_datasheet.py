@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plot_datasheet.py    datasheet curves from a sign-off run
+# ------------------------------------------------------------------------------
+"""Draws the datasheet's curves from the run folders of `signoff run`.
+
+usage: plot_datasheet.py RUNS OUTDIR
+
+RUNS is the spec folder of a sign-off run of signoff/zebsi.toml (for example
+build/signoff/zebsi/spec). The PNG files written to OUTDIR are generated
+files; this script is their generator.
+"""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import zebsi_model  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+RANGES  = {0: "low range, 10 uA", 1: "high range, 40 uA"}
+LIMITS  = {"convert": 2.0, "resolve": {0: 150.0, 1: 40.0}}
+FIGURE  = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+class RunError(Exception):
+    pass
+
+
+# ==============================================================================
+# Run folders
+# ==============================================================================
+
+def describe(folder):
+    """Corner, hirange, inputs set and sample of a run folder's name."""
+    name = folder.name
+    corner = next((c for c in CORNERS if name == c or name.startswith(c + "_")), None)
+    if corner is None:
+        raise RunError(f"{folder}: no corner in the folder name")
+    hirange = re.search(r"hirange_(\d)", name)
+    if hirange is None:
+        raise RunError(f"{folder}: no hirange in the folder name")
+    inputs = re.search(r"inputs_(\d)", name)
+    sample = re.search(r"sample_(\d+)", name)
+    return {
+        "corner":  corner,
+        "hirange": int(hirange.group(1)),
+        "inputs":  int(inputs.group(1)) if inputs else 0,
+        "sample":  int(sample.group(1)) if sample else 0,
+    }
+
+
+def runs(spec, bench):
+    folder = spec / bench
+    if not folder.is_dir():
+        raise RunError(f"{folder}: no runs of the {bench} bench")
+    found = []
+    for run in sorted(folder.iterdir()):
+        log = run / "run.log"
+        if not log.is_file():
+            raise RunError(f"{run}: no run.log")
+        entry = describe(run)
+        entry["folder"] = run
+        entry["log"] = log.read_text(errors="replace").splitlines()
+        found.append(entry)
+    if not found:
+        raise RunError(f"{folder}: empty")
+    return found
+
+
+def figure(entry, name):
+    for line in entry["log"]:
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) == name:
+            return float(match.group(2))
+    raise RunError(f"{entry['folder']}: no figure {name}")
+
+
+# ==============================================================================
+# Code error against input, transistors
+# ==============================================================================
+
+CONVERSION = re.compile(r"conversion (\d+): input (\S+) LSB code (\d+) ideal (\d+)")
+
+
+def plot_code_error(spec, out):
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for hirange, axis in zip((0, 1), axes):
+        for corner in CORNERS:
+            chosen = [r for r in runs(spec, "convert")
+                      if r["corner"] == corner and r["hirange"] == hirange
+                      and r["inputs"] == 0 and r["sample"] == 0]
+            if len(chosen) != 1:
+                raise RunError(f"convert: {len(chosen)} runs at {corner} hirange={hirange}")
+            points = [CONVERSION.search(line) for line in chosen[0]["log"]]
+            points = [p for p in points if p]
+            if len(points) != 8:
+                raise RunError(f"{chosen[0]['folder']}: {len(points)} conversions, not 8")
+            inputs = [float(p.group(2)) for p in points]
+            errors = [int(p.group(3)) - int(p.group(4)) for p in points]
+            axis.plot(inputs, errors, "o-", color=COLOURS[corner], label=corner)
+        for bound in (-LIMITS["convert"], LIMITS["convert"]):
+            axis.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_title(RANGES[hirange], fontsize=9)
+        axis.set_xlabel("input (LSB)")
+        axis.set_xlim(0, 256)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("code - ideal (LSB)")
+    axes[0].set_ylim(-2.5, 2.5)
+    axes[1].legend(fontsize=8)
+    fig.suptitle("Code error of the eight test inputs (extracted core, other blocks schematic)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "plot_code_error.png", dpi=90)
+    plt.close(fig)
+
+
+# ==============================================================================
+# Comparator decision time, transistors with mismatch
+# ==============================================================================
+
+def plot_decision_time(spec, out):
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    entries = runs(spec, "comparator")
+    for hirange, axis in zip((0, 1), axes):
+        for position, corner in enumerate(CORNERS):
+            chosen = [r for r in entries if r["corner"] == corner and r["hirange"] == hirange]
+            if not chosen:
+                raise RunError(f"comparator: no runs at {corner} hirange={hirange}")
+            times = [figure(r, "resolve_ns") for r in chosen]
+            axis.plot([position] * len(times), times, "o", color=COLOURS[corner],
+                      alpha=0.7, label=f"{corner} ({len(times)} samples)")
+        axis.axhline(LIMITS["resolve"][hirange], color="grey", linestyle="--", linewidth=0.8)
+        axis.set_xticks(range(len(CORNERS)), CORNERS)
+        axis.set_xlim(-0.5, len(CORNERS) - 0.5)
+        axis.set_ylim(0, 1.15 * LIMITS["resolve"][hirange])
+        axis.set_title(RANGES[hirange], fontsize=9)
+        axis.set_ylabel("reset release to full-swing bit (ns)")
+        axis.grid(alpha=0.3)
+    fig.suptitle("Comparator decision time at plus and minus 0.5 LSB (schematic, extracted core)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "plot_decision_time.png", dpi=90)
+    plt.close(fig)
+
+
+# ==============================================================================
+# INL and DNL, model
+# ==============================================================================
+
+def plot_linearity(spec, out):
+    entries = runs(spec, "model")
+    fig, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True)
+    for column, hirange in enumerate((0, 1)):
+        chosen = [r for r in entries if r["hirange"] == hirange]
+        if len(chosen) != len(CORNERS):
+            raise RunError(f"model: {len(chosen)} runs at hirange={hirange}")
+        worst = max(chosen, key=lambda r: figure(r, "inl_lsb"))
+        parameters = zebsi_model.load_parameters(worst["folder"] / "parameters.json")
+        inl, dnl = zebsi_model.linearity_curves(zebsi_model.Converter(parameters))
+        axes[0][column].plot(range(1, 1 + len(inl)), inl, color=COLOURS[worst["corner"]], linewidth=0.8)
+        axes[1][column].plot(range(1, 1 + len(dnl)), dnl, color=COLOURS[worst["corner"]], linewidth=0.8)
+        axes[0][column].set_title(f"{RANGES[hirange]}, {worst['corner']} (worst INL)", fontsize=9)
+        for row in (0, 1):
+            axes[row][column].grid(alpha=0.3)
+        axes[1][column].set_xlabel("code")
+    axes[0][0].set_ylabel("INL (LSB)")
+    axes[1][0].set_ylabel("DNL (LSB)")
+    fig.suptitle("INL and DNL from the model fed by that corner's block simulations", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "plot_linearity.png", dpi=90)
+    plt.close(fig)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    spec = pathlib.Path(arguments[0])
+    out = pathlib.Path(arguments[1])
+    try:
+        plot_code_error(spec, out)
+        plot_decision_time(spec, out)
+        plot_linearity(spec, out)
+    except RunError as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
