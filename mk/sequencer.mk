@@ -13,7 +13,7 @@ build/rtl/zebsi_cosim.vvp: $(SEQUENCER_SOURCES)
 	iverilog -g2012 -o build/rtl/zebsi_cosim.vvp $(SEQUENCER_SOURCES)
 
 test-sequencer:
-	tests/sequencer/run.sh
+	tests/sequencer/run.sh --require-pass
 
 test-cosim-smoke:
 	tests/cases/run_cosim_smoke.sh

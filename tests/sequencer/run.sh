@@ -9,6 +9,13 @@ cd "$root"
 
 sources=(tests/sequencer/zebsi_sequencer_tb.sv rtl/zebsi_sequencer.sv)
 
+require_pass=0
+case "${1:-}" in
+    --require-pass) require_pass=1 ;;
+    "") ;;
+    *) echo "run.sh: unknown option $1" >&2; exit 2 ;;
+esac
+
 # Tools and sources
 for tool in iverilog vvp; do
     if ! command -v "$tool" > /dev/null; then
@@ -46,6 +53,13 @@ fi
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
 
-if (( status != 0 || failures != 0 || unknown != 0 )); then
+# The testbench stops with $fatal once it has printed a count of failures,
+# which signoff then judges, so only a non-zero exit with nothing counted is
+# an error of the run. --require-pass fails on any failure (make test).
+if (( status != 0 && failures == 0 && unknown == 0 )); then
+    echo "run.sh: testbench exited with status $status" >&2
+    exit 1
+fi
+if [[ "$require_pass" == 1 ]] && (( failures != 0 || unknown != 0 )); then
     exit 1
 fi
