@@ -25,6 +25,7 @@ import zebsi_model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+MARKERS = {"tt": ("o", 9), "ss_cold": ("s", 6), "ff_hot": ("^", 5)}
 RANGES  = {0: "low range, 10 uA", 1: "high range, 40 uA"}
 LIMITS  = {"convert": 2.0, "resolve": {0: 150.0, 1: 40.0}}
 FIGURE  = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -49,11 +50,13 @@ def describe(folder):
         raise RunError(f"{folder}: no hirange in the folder name")
     inputs = re.search(r"inputs_(\d)", name)
     sample = re.search(r"sample_(\d+)", name)
+    convert = re.search(r"convert_(\d)", name)
     return {
         "corner":  corner,
         "hirange": int(hirange.group(1)),
         "inputs":  int(inputs.group(1)) if inputs else 0,
         "sample":  int(sample.group(1)) if sample else 0,
+        "convert": int(convert.group(1)) if convert else 1,
     }
 
 
@@ -63,9 +66,10 @@ def runs(spec, bench):
         raise RunError(f"{folder}: no runs of the {bench} bench")
     found = []
     for run in sorted(folder.iterdir()):
-        log = run / "run.log"
-        if not log.is_file():
-            raise RunError(f"{run}: no run.log")
+        # A deck writes run.log, a command bench command.log
+        log = next((run / name for name in ("run.log", "command.log") if (run / name).is_file()), None)
+        if log is None:
+            raise RunError(f"{run}: no run.log or command.log")
         entry = describe(run)
         entry["folder"] = run
         entry["log"] = log.read_text(errors="replace").splitlines()
@@ -105,7 +109,9 @@ def plot_code_error(spec, out):
                 raise RunError(f"{chosen[0]['folder']}: {len(points)} conversions, not 8")
             inputs = [float(p.group(2)) for p in points]
             errors = [int(p.group(3)) - int(p.group(4)) for p in points]
-            axis.plot(inputs, errors, "o-", color=COLOURS[corner], label=corner)
+            marker, size = MARKERS[corner]
+            axis.plot(inputs, errors, marker=marker, markersize=size, linestyle="-",
+                      color=COLOURS[corner], label=corner)
         for bound in (-LIMITS["convert"], LIMITS["convert"]):
             axis.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
         axis.set_title(RANGES[hirange], fontsize=9)
@@ -144,7 +150,7 @@ def plot_decision_time(spec, out):
         axis.set_title(RANGES[hirange], fontsize=9)
         axis.set_ylabel("reset release to full-swing bit (ns)")
         axis.grid(alpha=0.3)
-    fig.suptitle("Comparator decision time at plus and minus 0.5 LSB (schematic, extracted core)",
+    fig.suptitle("Comparator decision time at plus and minus 0.5 LSB (extracted core, other blocks schematic)",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "plot_decision_time.png", dpi=90)
@@ -159,7 +165,8 @@ def plot_linearity(spec, out):
     entries = runs(spec, "model")
     fig, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True)
     for column, hirange in enumerate((0, 1)):
-        chosen = [r for r in entries if r["hirange"] == hirange]
+        # The short runs without the transistor conversions are left out
+        chosen = [r for r in entries if r["hirange"] == hirange and r["convert"] == 1]
         if len(chosen) != len(CORNERS):
             raise RunError(f"model: {len(chosen)} runs at hirange={hirange}")
         worst = max(chosen, key=lambda r: figure(r, "inl_lsb"))
