@@ -129,15 +129,15 @@ controls[16]    The strobe, high from the falling edge in bit cycle clock 6
 ==============  =============================================================
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd (make
-flow) with a 62.5 ns clock and a 5% derate. The figures below are from a
-signoff sim run of the sequencer_flow bench, not yet part of a whole CI run.
-The flow reported no routing or antenna violation.
+flow) with a 62.5 ns clock and a 5% derate, and each corner is timed
+alone on the routed design. The figures below are from the sequencer_flow
+bench of the whole .ci/run of commit 6a598f3. The flow reported no routing
+or antenna violation.
 
 ================  ====================  ====================
 figure            slow, ss_100C_1v60    fast, ff_n40C_1v95
 ================  ====================  ====================
-worst slack       0.595 ns              0.218 ns
-worst path        reset removal, hold   hold
+worst hold slack  0.408 ns              0.186 ns
 setup slack       17.0 ns               18.1 ns
 ================  ====================  ====================
 
@@ -219,7 +219,8 @@ The change switches the high-range legs of the cells, the subtractor and the
 dump holder in or out, and the bias lines then need microseconds to settle
 (section 8). To change range, hold start low, set range_request, wait at
 least 10 us and then raise start. With start held high the new range takes
-effect at the next frame, and the first conversion after it is not settled.
+effect at the next frame, and the first conversion after it runs on
+settling bias lines (1 LSB high at tt in section 8).
 
 3.4 Power-up
 ~~~~~~~~~~~~
@@ -271,17 +272,16 @@ subtractor          10 uA         40 uA
 
 The table gives the minimum, typical and maximum of each figure over the
 three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
-125 C), with tt as typical. Transistor figures are from the whole .ci/run of
-commit 6dbdef5, and those of the core bench from its run of
-signoff/zebsi_core.toml. Figures whose source is model are from the signoff
-sim runs of the model bench reported in the converter model's results
-(doc/model.rst, section 4). Extracted means that H, A and B with their
-switches are the drawn core as extracted in that bench, with the other
-blocks schematic, and schematic means that all blocks of the bench are
-simulated from their schematics. The doubling, comparator and subtractor
-figures are the worst of 10 mismatch samples at each corner, and a row
-marked both gives the worse of the two ranges. Blank cells are corners for
-which the record of the run holds no figure.
+125 C), with tt as typical. Every figure is from the whole .ci/run of commit
+6a598f3, the core bench's from its run of signoff/zebsi_core.toml in the
+same .ci/run. Extracted means that H, A and B with their switches are the
+drawn core as extracted in that bench, with the other blocks schematic, and
+schematic means that all blocks of the bench are simulated from their
+schematics. Figures whose source is model come from the converter model fed
+by the block benches at the same corner (section 9). The doubling,
+comparator and subtractor figures are the worst of 10 mismatch samples at
+each corner, and a row marked both gives the worse of the two ranges. A
+figure in the typ column alone was taken at tt only.
 
 ============================================  =====  ======  ======  ======  =========  ==========
 figure (unit)                                 range  min     typ     max     source     bench
@@ -295,35 +295,41 @@ code error 2.5 LSB from a threshold (LSB)     high           0               ext
 mid-scale spread after other inputs (LSB)     low            1               extracted  convert
 mid-scale spread after other inputs (LSB)     high           1               extracted  convert
 mid-scale shift, 1.62 to 1.98 V (LSB)         low    0       0       1       extracted  supply
-mid-scale shift, 1.62 to 1.98 V (LSB)         high   0       1       1       extracted  supply
-supply power while converting (mW)            high           0.840           extracted  convert
-dump node against vpark, converting (mV)      low            18.6            extracted  convert
-dump node against vpark, converting (mV)      high           22.3            extracted  convert
+mid-scale shift, 1.62 to 1.98 V (LSB)         high   0       0       0       extracted  supply
+supply power while converting (mW)            low    0.434   0.498   0.566   extracted  convert
+supply power while converting (mW)            high   0.740   0.840   0.946   extracted  convert
+dump node against vpark, converting (mV)      low    18.6    18.6    74.9    extracted  convert
+dump node against vpark, converting (mV)      high   22.3    22.3    43.9    extracted  convert
+input node while H samples (mV)               low    447     752     1108    extracted  convert
+input node while H samples (mV)               high   453     762     1119    extracted  convert
 held-current error, memcell bench (% FS)      low    0.032   0.032   0.045   extracted  memcell
 held-current error, memcell bench (% FS)      high   0.080   0.139   0.139   extracted  memcell
 held-current error, core bench (% FS)         low    0.033   0.033   0.040   extracted  core
 held-current error, core bench (% FS)         high   0.067   0.119   0.128   extracted  core
 settling, one clock against eight (% FS)      high   0.0016  0.0016  0.0030  extracted  settling
-sampling loop phase margin (degrees)          low    >=88.0                  extracted  memloop
-sampling loop phase margin (degrees)          high   63.2    63.2            extracted  memloop
+sampling loop phase margin (degrees)          low    88.0    88.0    88.3    extracted  memloop
+sampling loop phase margin (degrees)          high   63.2    63.2    64.7    extracted  memloop
 doubled residue against twice H (% FS)        low    0.067   0.084   0.097   extracted  doubling
-doubled residue against twice H (% FS)        high   0.136   0.194   0.194   extracted  doubling
+doubled residue against twice H (% FS)        high   0.136   0.193   0.193   extracted  doubling
 wrong decisions at 0.5 LSB (count)            both   0       0       0       extracted  comparator
 decision time from reset release (ns)         low    129.4   129.4   130.1   extracted  comparator
 decision time from reset release (ns)         high   35.4    35.5    36.6    extracted  comparator
-dump node under -FS to 2 FS steps (mV)        both                   34.3    schematic  dump
+conversions to a good code after start-up     low            1               extracted  convert
+conversions to a good code after start-up     high           2               extracted  convert
+conversions to a good code, range change      both           1               extracted  convert
+dump node under -FS to 2 FS steps (mV)        both   19.2    19.2    34.3    schematic  dump
 gate switch overdrive (mV)                    both   293.4   293.4   488.7   schematic  headroom
 J and subtractor against range table (%)      both   0.005   0.005   0.72    schematic  currents
 subtractor output against iref (% FS)         low            0.79            schematic  subtractor
 subtractor output against iref (% FS)         high           0.55            schematic  subtractor
 INL (LSB)                                     low    0.08    0.08    0.09    model      model
-INL (LSB)                                     high           0.17            model      model
+INL (LSB)                                     high   0.16    0.17    0.20    model      model
 DNL (LSB)                                     low    0.11    0.11    0.14    model      model
-DNL (LSB)                                     high           0.30            model      model
-SNDR, noise estimate (dB)                     low    40.4    40.4    40.5    model      model
-SNDR, noise estimate (dB)                     high           38.3            model      model
-model against transistor codes (LSB)          low    0       0       1       model      model
-model against transistor codes (LSB)          high           1               model      model
+DNL (LSB)                                     high   0.27    0.30    0.30    model      model
+SNDR, noise estimate (dB)                     low    40.4    40.4    40.6    model      model
+SNDR, noise estimate (dB)                     high   38.3    38.3    38.7    model      model
+model against transistor codes (LSB)          low    0       0       0       model      model
+model against transistor codes (LSB)          high   1       1       1       model      model
 ============================================  =====  ======  ======  ======  =========  ==========
 
 The eight test inputs are (k + 0.5) LSB for k = 2, 37, 73, 109, 146, 182,
@@ -352,30 +358,27 @@ which moves with the corner. A source resistance R returned to V_return
 therefore takes (V_node - V_return) / R from the input. The table gives the
 node voltage and the code error that this computes to for 10 Mohm, in LSB of
 each range, once for a source returned to ground and once for one returned
-to 0.76 V. That is the node's tt voltage on both ranges within 10 mV and
-the return of the convert bench's 20 Mohm source. A positive error is
-current taken from the input, so the code reads low. The errors are
-computed from the node voltage and were not simulated. The node voltages
-come from the records named in the last column: the failure note on the
-input source return (doc/failures/input-source-return.rst), make
-input-return with the first comparator, and design review case R18, which
-does not name its run. Blank rows are in none of these records.
+to 0.76 V, the node's tt voltage and the return of the convert bench's
+20 Mohm source. A positive error is current taken from the input, so the
+code reads low. The node voltages are the input_node_mv figures of the
+convert bench in the whole .ci/run of commit 6a598f3 (extracted core). The
+errors are computed from them and were not simulated.
 
-=======  =====  =========  ===============  ===============  ===================
-corner   range  node (mV)  to ground (LSB)  to 0.76 V (LSB)  record
-=======  =====  =========  ===============  ===============  ===================
-tt       low    752        1.93             -0.02            input-return note
-tt       high   762        0.49             0.00             input-return note
-ss_cold  low
-ss_cold  high   453        0.29             -0.20            design review R18
-ff_hot   low    1107       2.83             0.89             make input-return
-ff_hot   high
-=======  =====  =========  ===============  ===============  ===================
+=======  =====  =========  ===============  ===============
+corner   range  node (mV)  to ground (LSB)  to 0.76 V (LSB)
+=======  =====  =========  ===============  ===============
+tt       low    752        1.93             -0.02
+tt       high   762        0.49             0.00
+ss_cold  low    447        1.15             -0.80
+ss_cold  high   453        0.29             -0.20
+ff_hot   low    1108       2.84             0.89
+ff_hot   high   1119       0.72             0.23
+=======  =====  =========  ===============  ===============
 
 With the convert bench's 20 Mohm on the low range, make input-return with
 the first comparator gave a worst code error of 1 LSB at tt and 2 LSB at
 ff_hot with the source returned to ground, and 0 and 1 LSB with it returned
-to 0.76 V.
+to 0.76 V. The converter model carries the same term (doc/model.rst).
 
 7. Power
 --------
@@ -383,25 +386,27 @@ to 0.76 V.
 Supply power is vdd times the mean supply current from the second to the
 last of the convert bench's eight conversions. It includes the 10 uA
 reference, which the bench draws from vdd. The table is from the convert
-bench of the whole .ci/run of commit 6dbdef5, extracted core. The record of
-that run holds the high range at tt only, where the specification sets its
-limit of 1.0 mW.
+bench of the whole .ci/run of commit 6a598f3, extracted core. The
+specification's limit is 1.0 mW on the high range at tt.
 
 =======  ==========  ==========  ==========
 range    tt          ss_cold     ff_hot
 =======  ==========  ==========  ==========
-low
-high     0.840 mW
+low      0.498 mW    0.434 mW    0.566 mW
+high     0.840 mW    0.740 mW    0.946 mW
 =======  ==========  ==========  ==========
 
 8. Wake-up and range-change latency
 -----------------------------------
 
 The start-up case ramps vdd from 0 to 1.8 V in 10 us with the clock running,
-start held high and an input of 146.5 LSB (ideal code 146). Wake-up is the
-time from the start of the ramp to the end of the first conversion within
-the 2 LSB of the convert rows. The table is from signoff sim of the convert
-bench at tt with inputs=5, not yet part of a whole CI run.
+start held high and an input of 146.5 LSB (ideal code 146). The bench's
+reference source has about 0.1 V of compliance, so it carries no current
+until the supply rises above the reference node. Wake-up is the time from
+the start of the ramp to the end of the first conversion within the 2 LSB of
+the convert rows after which every conversion stays so. The table is from
+the convert bench with inputs=5 at tt in the whole .ci/run of commit
+f240b9a, extracted core.
 
 =====  ==============  ==========================  ===========  ========
 range  codes in ramp   codes after the ramp        conversions  wake-up
@@ -411,23 +416,37 @@ high   0, 2            139 (opened at 10.25 us),   2            20.25 us
                        145, 146, 146
 =====  ==============  ==========================  ===========  ========
 
-The conversions column counts those opened after the ramp, up to and
-including the first good one. Wake-up at ss_cold and ff_hot is not measured
-yet.
+The conversions column counts the frames opened after the ramp, up to and
+including the first good one. The row startup allows 2. Wake-up at ss_cold
+and ff_hot has not been run.
 
-On a range change the digital latency is at most one clock while the
-sequencer waits, because hirange takes range_request at the next rising
-edge. While a frame runs, hirange changes at the edge that opens the next
-frame, up to 80 clocks later. The analog latency is set by the bias lines,
-which recover from the switched legs through the bias generator's filters
-with a time constant near 2.6 us. In a convert run at tt with the range
-raised to high and start held off for 480 clocks, each bias line was within
-0.1 mV of its settled level 10 us (160 high-range clocks) after hirange
-rose. A mid-scale input (128.5 LSB) then converted to 128 after waits of 64,
-160 and 480 clocks and to 129 with no wait
-(doc/failures/range-change-bias-settling.rst). The number of conversions to
-the first correct code after a range change is not measured yet in either
-direction, and the change from the high to the low range has not been run.
+The range-change case converts 146.5 LSB of the range in use with start
+held high: one low-range frame, three high-range frames and two low-range
+frames. The bench asks for the new range half way through the frame before
+the change, and changes its clock (4 MHz or 16 MHz) at the frame that takes
+it. The table is from the convert bench with inputs=6 at tt in the same
+run.
+
+=================  ====================  ===========
+change             codes after it        conversions
+=================  ====================  ===========
+low to high        147, 146, 146         1
+high to low        146, 146              1
+=================  ====================  ===========
+
+The rows range_change_up and range_change_down allow 2 conversions. While
+the sequencer waits, hirange takes range_request at the next rising edge.
+While a frame runs, hirange changes at the edge that opens the next frame,
+up to 80 clocks later, so the first conversion on the new range runs on
+bias lines that are still settling. They recover from the switched legs
+through the bias generator's filters with a time constant near 2.6 us. In
+a convert run at tt with the range raised to high and start held off for
+480 clocks, each bias line was within 0.1 mV of its settled level 10 us
+(160 high-range clocks) after hirange rose, and a mid-scale input (128.5
+LSB) converted to 128 after waits of 64, 160 and 480 clocks and to 129 with
+no wait (doc/failures/range-change-bias-settling.rst). A user who sets the
+range while the sequencer waits and starts 10 us later gets a settled
+first conversion. The convert benches start that way on the high range.
 
 9. Linearity and noise
 ----------------------
@@ -440,22 +459,24 @@ ramp of 64 inputs per LSB. SNDR is taken from a sine of 4096 samples and 127
 cycles through the model with its noise terms, against a three-parameter
 sine fit. ngspice has no periodic noise analysis, so the noise that a cell
 holds is an estimate from .noise, and the noise and SNDR figures below are
-estimates. The table is from signoff sim of the model bench at tt on both
-ranges and at ss_cold and ff_hot on the low range, core extracted and the
-other blocks schematic. No other corner or range has been run.
+estimates. The table is from the model bench of the whole .ci/run of commit
+6a598f3, core extracted and the other blocks schematic.
 
-==========================================  ========  ========  ============  ===========
-figure                                      tt, low   tt, high  ss_cold, low  ff_hot, low
-==========================================  ========  ========  ============  ===========
-INL (LSB)                                   0.08      0.17      0.09          0.08
-DNL (LSB)                                   0.11      0.30      0.14          0.11
-SNDR, noise estimate (dB)                   40.4      38.3      40.4          40.5
-noise held by H, estimate (LSB rms)         0.69      0.91      0.69          0.68
-noise held by A or B, estimate (LSB rms)    0.30      0.38      0.31          0.30
-==========================================  ========  ========  ============  ===========
+==========================================  =======  =======  =======  =======  =======  =======
+figure                                      tt       tt       ss_cold  ss_cold  ff_hot   ff_hot
+                                            low      high     low      high     low      high
+==========================================  =======  =======  =======  =======  =======  =======
+INL (LSB)                                   0.08     0.17     0.09     0.16     0.08     0.20
+DNL (LSB)                                   0.11     0.30     0.14     0.27     0.11     0.30
+SNDR, noise estimate (dB)                   40.4     38.3     40.4     38.7     40.6     38.3
+model against transistor codes (LSB)        0        1        0        1        0        1
+noise held by H, estimate (LSB rms)         0.69     0.91     0.69     0.87     0.68     0.90
+noise held by A or B, estimate (LSB rms)    0.30     0.38     0.31     0.38     0.30     0.39
+==========================================  =======  =======  =======  =======  =======  =======
 
-Noise sets the SNDR estimate. Without the noise terms the model gives
-49.9 dB at tt on the low range. The estimate of the noise held by H is near
+Noise sets the SNDR estimate. With its noise terms set to zero, the model
+on the tt parameters of the same run gives 49.8 dB on the low range and
+49.7 dB on the high range. The estimate of the noise held by H is near
 three times the 0.25 LSB rms a transfer that the design's noise budget
 assumed. INL and DNL from the model on each range at the worst corner are
 plotted in doc/plot_linearity.png.
@@ -470,10 +491,9 @@ plotted in doc/plot_linearity.png.
 The core holds H, A and B with their memory, cascode and J legs, gate
 switches, dummies, hold capacitors and steering switches. It is drawn by
 layout/zebsi_core.py and measures 97.8 x 83.8 um, 8194 um2. In the whole
-.ci/run of commit 6dbdef5, signoff/zebsi_core.toml found no DRC error in
+.ci/run of commit 6a598f3, signoff/zebsi_core.toml found no DRC error in
 KLayout or Magic and a netgen LVS match. The sequencer routed by the stock
-flow takes a die of 6483 um2 with 2344 um2 of cells (the sequencer_flow run
-of section 2).
+flow in the same run takes a die of 7160 um2 with 2664 um2 of cells.
 
 The plot shows the three cells side by side in the same orientation, H on
 the left. In each cell the MIM hold capacitor, drawn as a red outline with
@@ -511,17 +531,17 @@ reason there.
   tt and ff_hot, and 0.35 to 0.62 pF at ss_cold on the high range, where 8
   of 10 samples lie above the design's 0.5 pF. The decisions and decision
   times are met.
-- Start-up after a supply ramp has been run at tt only, and the first
-  correct conversion after a range change has not been measured.
-- The curves of sections 5 and 9 are listed as not drawn yet. The layout plot
-  is drawn.
-- The whole .ci/run of commit 6dbdef5 took 45.3 minutes and 314.2
+- Start-up after a supply ramp and the range change have been run at tt
+  only.
+- While converting, the dump node moves up to 74.9 mV from vpark at ff_hot
+  on the low range and 43.9 mV on the high range. The dump_hold row (50 mV)
+  is held at tt, where it reads 18.6 and 22.3 mV.
+- The SNDR estimate of 38.3 to 40.6 dB (section 9) is below the 46 dB of
+  the specification's stretch row, which gates nothing.
+- The whole .ci/run of commit 6a598f3 took RUNWALL minutes and RUNCPU
   CPU-minutes on 8 cores, against the 30 minutes and 150 CPU-minutes aimed
   at.
 - One planted fault, the PMOS half of the gate switch on the wrong phase, is
   a listed miss, because the patched schematic no longer matches the
   extracted core.
 
-The SNDR estimate of 38.3 to 40.5 dB (section 9) is below the 46 dB of the
-specification's stretch row, which gates nothing. The model has not been run
-on the high range at ss_cold or ff_hot, so its INL there is not known.

@@ -80,37 +80,58 @@ configuration in `signoff/`.
 ## Results
 
 Figures with the project's tolerances, from the whole `.ci/run` of commit
-6dbdef5 on a clean clone with an empty HOME (both sign-off configurations),
-unless the row names another run. H, A and B with their switches are the
+6a598f3 on a clean clone with an empty HOME (both sign-off configurations).
+The rows follow the electrical characteristics of the datasheet
+(doc/datasheet.rst, section 5). H, A and B with their switches are the
 drawn core as extracted (Magic's capacitance extraction, finger stacks
 merged, every capacitor kept) in every bench that holds the core: convert,
-supply, memcell, doubling, comparator, memloop and settling. The other
-blocks (bias generator, dump holder, drivers, subtractor, comparator) are
-simulated from their schematics, which is why signoff labels each figure
-"schematic" in its values table. Rows marked schematic below have no core
-in their bench. A row not met is in `signoff/pending` with its reason.
+supply, memcell, doubling, comparator, memloop, settling and model. The
+other blocks (bias generator, dump holder, drivers, subtractor, comparator)
+are simulated from their schematics, which is why signoff labels each
+figure "schematic" in its values table. Rows marked schematic below have no
+core in their bench, and rows marked model are figures of the converter
+model fed by that corner's block simulations. A row not met is in
+`signoff/pending` with its reason. The run ended in SIGNOFF OPEN for
+signoff/zebsi.toml (only subtractor_fs and the listed fault
+gate_switch_phase failed, both pending) and SIGNOFF PASS for
+signoff/zebsi_core.toml.
 
-| row | limit | figure (low / high range) | run |
-|---|---|---|---|
-| convert_typical, worst code error of the eight test inputs, extracted core | 2 LSB | 0 / 1 LSB (tt) | whole run |
-| convert_corners, extracted core | 2 LSB | 0 / 1 LSB (tt), 0 / 1 (ss_cold), 1 / 1 (ff_hot) | whole run |
-| power_high, extracted core | 1.0 mW | 0.840 mW (tt) | whole run |
-| supply_midscale, mid-scale code between 1.62 and 1.98 V, extracted core | 1 LSB | 0 / 1 LSB (tt), 0 / 0 (ss_cold), 1 / 1 (ff_hot) | whole run |
-| memcell_transmission, extracted core | 0.15% FS | 0.032 / 0.139% (tt), 0.033 / 0.080% (ss_cold), 0.045 / 0.135% (ff_hot) | whole run |
-| core_transmission, extracted core driven by bench phases (own row) | 0.15% FS | 0.033 / 0.119% (tt), 0.040 / 0.067% (ss_cold), 0.036 / 0.128% (ff_hot) | whole run of signoff/zebsi_core.toml |
-| doubling_error, 10 mismatch samples, extracted core | 0.25% FS | 0.084 / 0.194% (tt), 0.097 / 0.136% (ss_cold), 0.067 / 0.154% (ff_hot) | whole run |
-| comparator_decision, 10 mismatch samples, extracted core | 0 | 0 in every sample at every corner on both ranges | whole run |
-| comparator_time_high, from reset release, extracted core | 40 ns | 35.5 (tt), 36.6 (ss_cold), 35.4 ns (ff_hot), worst of 10 samples | whole run |
-| comparator_time_low, from reset release, extracted core | 150 ns | 129.4 (tt), 130.1 (ss_cold), 129.5 ns (ff_hot), worst of 10 samples | whole run |
-| memcell_loop_stability, extracted core | 45 degrees | 63.2 degrees worst (tt, high range); 88.0 or more on the low range | whole run |
-| convert_thresholds, convert_decision_margin, convert_repeat (own rows), extracted core | 1, 2, 1 LSB | thresholds 1 / 1 LSB, decision margin 0 / 0 LSB, repeat spread 1 / 1 LSB (tt) | whole run |
-| dump_hold (own row), extracted core | 50 mV | 18.6 / 22.3 mV (tt) | whole run |
-| dump_step (own row), schematic | 50 mV | 34.3 mV worst (ss_cold, low range) | whole run |
-| memcell_switch_overdrive (own row), memory cell schematic | 150 mV | 293.4 mV (tt), 324.6 mV (ss_cold), 488.7 mV (ff_hot) | whole run |
-| bias_currents (own row), schematic | 1% | 0.005% (tt), 0.37% (ss_cold), 0.72% (ff_hot) | whole run |
-| subtractor_fs, 10 mismatch samples (own row), schematic | 0.3% FS | 0.79 / 0.55% (tt, the one corner the run took for this row); missed | whole run |
-| memcell_settling, one sampling clock against eight (own row), extracted core | 0.01% FS | 0.0016% (tt), 0.0030% (ss_cold), 0.0024% (ff_hot), high range | whole run |
-| drawn core: DRC (KLayout, Magic), LVS (netgen) | clean, match | 0 errors, match; 97.8 x 83.8 um, 8194 um2 | whole run of signoff/zebsi_core.toml |
+| row | limit | figure (low / high range) |
+|---|---|---|
+| convert_typical, worst code error of the eight test inputs, extracted core | 2 LSB | 0 / 1 LSB (tt) |
+| convert_corners, extracted core | 2 LSB | 0 / 1 LSB (tt), 0 / 1 (ss_cold), 1 / 1 (ff_hot) |
+| convert_thresholds, convert_decision_margin, convert_repeat (own rows, tt), extracted core | 1, 2, 1 LSB | thresholds 1 / 1 LSB, decision margin 0 / 0 LSB, repeat spread 1 / 1 LSB |
+| supply_midscale, mid-scale code between 1.62 and 1.98 V, extracted core | 1 LSB | 0 / 0 LSB (tt), 0 / 0 (ss_cold), 1 / 0 (ff_hot) |
+| power_high, extracted core | 1.0 mW | 0.840 mW (tt); the low range draws 0.498 mW at tt |
+| dump_hold (own row, tt), extracted core | 50 mV | 18.6 / 22.3 mV |
+| startup (own row, tt), conversions after a 10 us supply ramp, extracted core | 2 | 1 / 2 |
+| range_change_up, range_change_down (own rows, tt), extracted core | 2, 2 | 1 and 1 conversion |
+| memcell_transmission, extracted core | 0.15% FS | 0.032 / 0.139% (tt), 0.033 / 0.080% (ss_cold), 0.045 / 0.135% (ff_hot) |
+| core_transmission, extracted core driven by bench phases (own row, signoff/zebsi_core.toml) | 0.15% FS | 0.033 / 0.119% (tt), 0.040 / 0.067% (ss_cold), 0.036 / 0.128% (ff_hot) |
+| memcell_settling, one sampling clock against eight (own row), extracted core | 0.01% FS | 0.0016% (tt), 0.0030% (ss_cold), 0.0024% (ff_hot), high range |
+| memcell_loop_stability, extracted core | 45 degrees | 63.2 degrees worst (tt, high range); 88.0 or more on the low range |
+| doubling_error, 10 mismatch samples, extracted core | 0.25% FS | 0.084 / 0.193% (tt), 0.097 / 0.136% (ss_cold), 0.067 / 0.154% (ff_hot) |
+| comparator_decision, 10 mismatch samples, extracted core | 0 | 0 in every sample at every corner on both ranges |
+| comparator_time_high, from reset release, extracted core | 40 ns | 35.5 (tt), 36.6 (ss_cold), 35.4 ns (ff_hot), worst of 10 samples |
+| comparator_time_low, from reset release, extracted core | 150 ns | 129.4 (tt), 130.1 (ss_cold), 129.5 ns (ff_hot), worst of 10 samples |
+| dump_step (own row), schematic | 50 mV | 34.3 mV worst (ss_cold, low range) |
+| memcell_switch_overdrive (own row), memory cell schematic | 150 mV | 293.4 mV (tt), 324.6 mV (ss_cold), 488.7 mV (ff_hot) |
+| bias_currents (own row), schematic | 1% | 0.005% (tt), 0.37% (ss_cold), 0.72% (ff_hot) |
+| subtractor_fs, 10 mismatch samples (own row, tt), schematic | 0.3% FS | 0.79 / 0.55%; missed |
+| model_inl, model | 1 LSB | 0.08 / 0.17 LSB (tt), 0.09 / 0.16 (ss_cold), 0.08 / 0.20 (ff_hot) |
+| model_agreement, model against the transistor codes of the test inputs | 1 LSB | 0 / 1 LSB at each corner |
+| model_dnl (stretch), model | 0.5 LSB | 0.11 / 0.30 LSB (tt), 0.14 / 0.27 (ss_cold), 0.11 / 0.30 (ff_hot) |
+| model_sndr (stretch), model with noise estimated from .noise | 46 dB | 40.4 / 38.3 dB (tt), 40.4 / 38.7 (ss_cold), 40.6 / 38.3 (ff_hot), an estimate; missed |
+| model_comparator_offset (own row, tt, low range), model | 0.3 LSB | 0.0625 LSB |
+| sequencer_bench, sequencer_reset | 0, 0 | 0 failures, 0 unknown outputs |
+| sequencer_routed, sequencer_slack_slow, sequencer_slack_fast, stock OpenROAD flow on sky130hd | 0, 0 ns, 0 ns | 0 violations, 0.408 ns (slow), 0.186 ns (fast) |
+| drawn core: DRC (KLayout, Magic), LVS (netgen) | clean, match | 0 errors, match; 97.8 x 83.8 um, 8194 um2 |
+
+The planted faults of the same run: dump_range_leg (circuit) failed
+dump_step, comparator_reference_cap (circuit, a model figure) failed
+model_comparator_offset at 0.375 LSB, sequencer_range_every_clock (logic)
+failed sequencer_bench, and dummy_gate_phase (layout) failed the core's
+LVS. gate_switch_phase is a listed miss (signoff/pending).
 
 The codes of the eight test inputs, input against code, from the same run
 (extracted core):
@@ -121,7 +142,7 @@ The codes of the eight test inputs, input against code, from the same run
 | tt, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
 | ss_cold, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
 | ss_cold, high range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
-| ff_hot, low range | 2 | 37 | 73 | 108 | 145 | 181 | 217 | 252 |
+| ff_hot, low range | 2 | 37 | 72 | 108 | 145 | 181 | 217 | 252 |
 | ff_hot, high range | 3 | 37 | 73 | 109 | 146 | 181 | 217 | 252 |
 
 ## Simulation time
