@@ -53,10 +53,9 @@ fi
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
 
-# The testbench stops with $fatal once it has printed a count of failures,
-# which signoff then judges, so only a non-zero exit with nothing counted is
-# an error of the run. --require-pass fails on any failure (make test).
-if (( status != 0 && failures == 0 && unknown == 0 )); then
+# A count of failures is a figure for signoff to judge, not an error of the
+# run; --require-pass fails on any failure (make test)
+if (( status != 0 )); then
     echo "run.sh: testbench exited with status $status" >&2
     exit 1
 fi
