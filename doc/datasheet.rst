@@ -131,7 +131,7 @@ controls[16]    The strobe, high from the falling edge in bit cycle clock 6
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd (make
 flow) with a 62.5 ns clock and a 5% derate, and each corner is timed
 alone on the routed design. The figures below are from the sequencer_flow
-bench of the whole .ci/run of commit 6a598f3. The flow reported no routing
+bench of the whole .ci/run of commit 990bae9. The flow reported no routing
 or antenna violation.
 
 ================  ====================  ====================
@@ -273,7 +273,7 @@ subtractor          10 uA         40 uA
 The table gives the minimum, typical and maximum of each figure over the
 three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
 125 C), with tt as typical. Every figure is from the whole .ci/run of commit
-6a598f3, the core bench's from its run of signoff/zebsi_core.toml in the
+990bae9, the core bench's from its run of signoff/zebsi_core.toml in the
 same .ci/run. Extracted means that H, A and B with their switches are the
 drawn core as extracted in that bench, with the other blocks schematic, and
 schematic means that all blocks of the bench are simulated from their
@@ -339,7 +339,8 @@ mid-scale spread after 0.5, 255.5 and -5 LSB run at tt only. The code error
 against input from the transistors at the three corners on both ranges is
 plotted in doc/plot_code_error.png, and the comparator's decision time of
 each mismatch sample at the three corners in doc/plot_decision_time.png.
-Both are drawn by doc/plot_datasheet.py from a sign-off run.
+Both are drawn by doc/plot_datasheet.py (make plots) from the run folders
+of the whole .ci/run of commit 990bae9.
 
 .. figure:: plot_code_error.png
 
@@ -361,7 +362,7 @@ each range, once for a source returned to ground and once for one returned
 to 0.76 V, the node's tt voltage and the return of the convert bench's
 20 Mohm source. A positive error is current taken from the input, so the
 code reads low. The node voltages are the input_node_mv figures of the
-convert bench in the whole .ci/run of commit 6a598f3 (extracted core). The
+convert bench in the whole .ci/run of commit 990bae9 (extracted core). The
 errors are computed from them and were not simulated.
 
 =======  =====  =========  ===============  ===============
@@ -386,7 +387,7 @@ to 0.76 V. The converter model carries the same term (doc/model.rst).
 Supply power is vdd times the mean supply current from the second to the
 last of the convert bench's eight conversions. It includes the 10 uA
 reference, which the bench draws from vdd. The table is from the convert
-bench of the whole .ci/run of commit 6a598f3, extracted core. The
+bench of the whole .ci/run of commit 990bae9, extracted core. The
 specification's limit is 1.0 mW on the high range at tt.
 
 =======  ==========  ==========  ==========
@@ -460,7 +461,7 @@ cycles through the model with its noise terms, against a three-parameter
 sine fit. ngspice has no periodic noise analysis, so the noise that a cell
 holds is an estimate from .noise, and the noise and SNDR figures below are
 estimates. The table is from the model bench of the whole .ci/run of commit
-6a598f3, core extracted and the other blocks schematic.
+990bae9, core extracted and the other blocks schematic.
 
 ==========================================  =======  =======  =======  =======  =======  =======
 figure                                      tt       tt       ss_cold  ss_cold  ff_hot   ff_hot
@@ -479,7 +480,8 @@ on the tt parameters of the same run gives 49.8 dB on the low range and
 49.7 dB on the high range. The estimate of the noise held by H is near
 three times the 0.25 LSB rms a transfer that the design's noise budget
 assumed. INL and DNL from the model on each range at the worst corner are
-plotted in doc/plot_linearity.png.
+plotted in doc/plot_linearity.png, drawn by doc/plot_datasheet.py from the
+parameter files of the same run.
 
 .. figure:: plot_linearity.png
 
@@ -491,7 +493,7 @@ plotted in doc/plot_linearity.png.
 The core holds H, A and B with their memory, cascode and J legs, gate
 switches, dummies, hold capacitors and steering switches. It is drawn by
 layout/zebsi_core.py and measures 97.8 x 83.8 um, 8194 um2. In the whole
-.ci/run of commit 6a598f3, signoff/zebsi_core.toml found no DRC error in
+.ci/run of commit 990bae9, signoff/zebsi_core.toml found no DRC error in
 KLayout or Magic and a netgen LVS match. The sequencer routed by the stock
 flow in the same run takes a die of 7160 um2 with 2664 um2 of cells.
 
@@ -538,7 +540,7 @@ reason there.
   is held at tt, where it reads 18.6 and 22.3 mV.
 - The SNDR estimate of 38.3 to 40.6 dB (section 9) is below the 46 dB of
   the specification's stretch row, which gates nothing.
-- The whole .ci/run of commit 6a598f3 took RUNWALL minutes and RUNCPU
+- The whole .ci/run of commit 990bae9 took 35.4 minutes and 245.9
   CPU-minutes on 8 cores, against the 30 minutes and 150 CPU-minutes aimed
   at.
 - One planted fault, the PMOS half of the gate switch on the wrong phase, is

@@ -82,7 +82,7 @@ the test or run that covers it. The state is that of the current sources.
      - medium
      - tolerances from the tolerance case, measured nodes saved, minutes on long decks
      - whole signoff run in CI with wall time in the README
-     - recorded in the README; see R17
+     - recorded in the README for the whole .ci/run of commit 990bae9; see R17
    * - R12
      - switch pole left out of the sampling loop's stability
      - high
@@ -118,7 +118,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - step argument and largest step a fiftieth of each deck's clock; breakpoints only before the edges; chgtol 1e-14 (the tolerance case still reads the planted step within 0.001% FS of its reference); code rows at tt in three transients a range of at most eight conversions, because one transient of twenty was the last run to finish
      - per-bench table of runs, wall and CPU minutes in the README from a whole run; tolerance case with the benches' step settings
-     - missed: the whole .ci/run of commit 6dbdef5 took 45.3 minutes and 314.2 CPU-minutes against 30 and 150, with the per-bench table in the README; a conversion costs 157 to 171 CPU-seconds at tt with all eight cores busy, the same time points as before at about twice the CPU time a point (doc/failures/ci-run-cost.rst, third look; pending run_budget); the tolerance case passes with the benches' step settings (make test)
+     - missed: the whole .ci/run of commit 990bae9 took 35.4 minutes and 245.9 CPU-minutes against 30 and 150, with the per-bench table in the README; it holds 164 whole-converter conversions at about 70 CPU-seconds each with all eight cores busy, 48 of them the model bench's repeat of the test inputs; the run of commit 6dbdef5, with 100 conversions, took 45.3 minutes and 314.2 CPU-minutes at 157 to 171 CPU-seconds a conversion, the same time points at about twice the CPU time a point (doc/failures/ci-run-cost.rst, third look; pending run_budget); the tolerance case passes with the benches' step settings (make test)
    * - R18
      - input source resistance returned to ground
      - medium

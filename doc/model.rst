@@ -171,7 +171,7 @@ added. Their bench figures are agreement_lsb 1, 1 and 0, and the model with
 the term gives the same agreement against those codes. The transistor
 conversions at tt and at ss_cold on the low range were not run with this
 model, and their codes are those of the earlier model runs. The model bench
-of the whole .ci/run of commit 6a598f3 ran the transistor conversions at
+of the whole .ci/run of commit 990bae9 ran the transistor conversions at
 every corner on both ranges and gave the codes of this table, with
 agreement_lsb 0 on the low range and 1 on the high range at each corner.
 

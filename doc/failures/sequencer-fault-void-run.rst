@@ -21,4 +21,5 @@ Fix
     itself fails or prints no figures. make test calls it with
     --require-pass, which still fails on any counted failure. signoff sim of
     the sequencer bench on a patched copy then reads the row as missed, 113
-    failures against 0.
+    failures against 0, and the whole .ci/run of commit 990bae9 caught the
+    fault the same way.

@@ -80,7 +80,7 @@ configuration in `signoff/`.
 ## Results
 
 Figures with the project's tolerances, from the whole `.ci/run` of commit
-6a598f3 on a clean clone with an empty HOME (both sign-off configurations).
+990bae9 on a clean clone with an empty HOME (both sign-off configurations).
 The rows follow the electrical characteristics of the datasheet
 (doc/datasheet.rst, section 5). H, A and B with their switches are the
 drawn core as extracted (Magic's capacitance extraction, finger stacks
@@ -148,40 +148,35 @@ The codes of the eight test inputs, input against code, from the same run
 ## Simulation time
 
 One ngspice thread a run. The table gives the runs and times of each bench
-in the whole `.ci/run` of commit 6dbdef5 on a clean clone with an empty
+in the whole `.ci/run` of commit 990bae9 on a clean clone with an empty
 HOME, on 8 cores. Each run's wall time is taken from its own folder's file
-times; the summed wall of the runs, 314 minutes, equals the CPU time of the
+times, and the summed wall of the runs is close to the CPU time of the
 whole run.
 
-That run took 45.3 minutes of wall time (2716 s) and 314.2 CPU-minutes
-(18,727 s user, 123 s system), against the 30 minutes and 150 CPU-minutes
-aimed at, so both are missed (pending run_budget). `signoff run
-signoff/zebsi.toml` took 44 minutes of it, `signoff run
-signoff/zebsi_core.toml` under half a minute, and the build and `make test`
-about a minute.
+That run took 35.4 minutes of wall time (2126 s) and 245.9 CPU-minutes
+(14,611 s user, 145 s system), against the 30 minutes and 150 CPU-minutes
+aimed at, so both are missed (pending run_budget). The build and `make
+test` took about a minute, `signoff run signoff/zebsi_core.toml` under half
+a minute, and the rest was `signoff run signoff/zebsi.toml`.
 
 | bench | runs | summed wall of its runs | longest run |
 |---|---|---|---|
-| convert (eight test inputs at three corners, three code-row transients at tt, both ranges) | 12 | 200.3 min | 24.5 min |
-| comparator (10 mismatch samples) | 60 | 41.0 min | 1.1 min |
-| doubling (10 mismatch samples) | 60 | 33.1 min | 0.9 min |
-| supply (one conversion at each supply) | 12 | 32.5 min | 3.4 min |
-| memcell | 6 | 3.7 min | 0.7 min |
-| settling | 3 | 2.9 min | 1.1 min |
-| currents, subtractor (10 mismatch samples, tt), dump, headroom, memloop, sequencer | 45 | 0.6 min | under 0.1 min |
+| convert (test inputs at three corners; code rows, start-up and range change at tt; both ranges) | 15 | 118.3 min | 9.2 min |
+| model (test-input conversions and block decks at three corners, both ranges, and one short run) | 7 | 61.1 min | 10.4 min |
+| supply (one conversion at each supply) | 6 | 37.1 min | 10.5 min |
+| comparator (10 mismatch samples) | 60 | 32.2 min | 0.6 min |
+| doubling (10 mismatch samples) | 60 | 10.0 min | 0.2 min |
+| settling | 3 | 2.0 min | 0.7 min |
+| sequencer_flow (stock OpenROAD flow, two threads) | 1 | 1.6 min | 1.6 min |
+| memcell | 6 | 1.2 min | 0.2 min |
+| currents, subtractor (10 mismatch samples, tt), dump, headroom, memloop, sequencer | 45 | 0.5 min | under 0.1 min |
 
-The budget from the convert timings: an eight-conversion run at tt took
-1368 s on the low range and 1256 s on the high range with all eight cores
-busy, 157 to 171 CPU-seconds a conversion. The whole run holds 100
-whole-converter conversions (48 test-input conversions at the corners, 40 in
-the code rows, 12 in the supply bench), so they alone come to 260 to 285
-CPU-minutes at that rate. One conversion took 91 CPU-seconds alone on the
-machine and 102 to 107 with four runs side by side; the extracted core costs
-no more than the schematic, and copies of the deck with the sequencer and
-gate switches of commit dc907ee take the same number of time points, where
-a conversion cost about 50 CPU-seconds in the whole run of that commit
-(doc/failures/ci-run-cost.rst, third look). The corner runs started first
-and took 19 to 25 minutes; the six code-row transients started 30 minutes
-in, as the corner runs ended, and took 10 to 14 minutes, so they set the
-wall time. On a two-core machine, at the same CPU time, the run would take
-over two and a half hours, past the 120 minutes in which a CI run lands.
+The whole run holds 164 whole-converter conversions: 48 test-input
+conversions at the corners, 48 more in the model bench, which repeats them
+because benches share no results, 40 in the code rows, 16 in the start-up
+and range-change sets and 12 in the supply bench. An eight-conversion run
+took 8 to 10 minutes with all eight cores busy, about 70 CPU-seconds a
+conversion. The code rows, start-up and range change start last, 15 to 25
+minutes into the sign-off, and set the wall time. On a two-core machine, at
+the same CPU time, the run would take about 123 minutes, past the 120
+minutes in which a CI run lands.
