@@ -87,6 +87,13 @@ def figure(entry, name):
     raise RunError(f"{entry['folder']}: no figure {name}")
 
 
+def save(fig, title, path):
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
 # ==============================================================================
 # Code error against input, transistors
 # ==============================================================================
@@ -96,9 +103,10 @@ CONVERSION = re.compile(r"conversion (\d+): input (\S+) LSB code (\d+) ideal (\d
 
 def plot_code_error(spec, out):
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    entries = runs(spec, "convert")
     for hirange, axis in zip((0, 1), axes):
         for corner in CORNERS:
-            chosen = [r for r in runs(spec, "convert")
+            chosen = [r for r in entries
                       if r["corner"] == corner and r["hirange"] == hirange
                       and r["inputs"] == 0 and r["sample"] == 0]
             if len(chosen) != 1:
@@ -121,11 +129,8 @@ def plot_code_error(spec, out):
     axes[0].set_ylabel("code - ideal (LSB)")
     axes[0].set_ylim(-2.5, 2.5)
     axes[1].legend(fontsize=8)
-    fig.suptitle("Code error of the eight test inputs (extracted core, other blocks schematic)",
-                 fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out / "plot_code_error.png", dpi=90)
-    plt.close(fig)
+    save(fig, "Code error of the eight test inputs (extracted core, other blocks schematic)",
+         out / "plot_code_error.png")
 
 
 # ==============================================================================
@@ -150,11 +155,8 @@ def plot_decision_time(spec, out):
         axis.set_title(RANGES[hirange], fontsize=9)
         axis.set_ylabel("reset release to full-swing bit (ns)")
         axis.grid(alpha=0.3)
-    fig.suptitle("Comparator decision time at plus and minus 0.5 LSB (extracted core, other blocks schematic)",
-                 fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out / "plot_decision_time.png", dpi=90)
-    plt.close(fig)
+    save(fig, "Comparator decision time at plus and minus 0.5 LSB (extracted core, other blocks schematic)",
+         out / "plot_decision_time.png")
 
 
 # ==============================================================================
@@ -180,10 +182,8 @@ def plot_linearity(spec, out):
         axes[1][column].set_xlabel("code")
     axes[0][0].set_ylabel("INL (LSB)")
     axes[1][0].set_ylabel("DNL (LSB)")
-    fig.suptitle("INL and DNL from the model fed by that corner's block simulations", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out / "plot_linearity.png", dpi=90)
-    plt.close(fig)
+    save(fig, "INL and DNL from the model fed by that corner's block simulations",
+         out / "plot_linearity.png")
 
 
 def main(arguments):
@@ -196,7 +196,7 @@ def main(arguments):
         plot_code_error(spec, out)
         plot_decision_time(spec, out)
         plot_linearity(spec, out)
-    except RunError as error:
+    except (RunError, zebsi_model.ParameterError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
     return 0
