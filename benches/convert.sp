@@ -36,14 +36,11 @@ zebsi convert: eight conversions through the whole converter
 .param conv={80*tclk}
 
 * The operating point is taken on the low range, because the sequencer's
-* outputs are low until its first clock. It leaves reset on the fourth
-* clock edge and raises hirange on the fifth, and the bias lines then
-* recover from the range change with a time constant near 2.6 us (tt). On
-* the high range start waits 160 clocks (10 us), which leaves every bias
-* line within 0.1 mV of its settled level; a frame started with hirange
-* came out 1 LSB high at mid-scale.
-.param settle_clocks={range_request && inputs != 5 ? 160 : 0}
-.param tstart={(4 + settle_clocks)*tclk}
+* outputs are low until the first step of the transient. The sequencer puts
+* range_request on the hirange pin while in reset, so the bias lines follow
+* a high-range request from the first nanosecond and the first frame opens
+* on the fifth clock edge.
+.param tstart={4*tclk}
 .param in0={inputs == 0 ?   2.5 : inputs == 1 ?  63.875 : inputs == 3 ?  61.5 : inputs == 4 ?   0.5 : inputs > 4 ? 146.5 : 128.5}
 .param in1={inputs == 0 ?  37.5 : inputs == 1 ?  64.125 : inputs == 3 ?  66.5 : inputs > 4 ? 146.5 : 128.5}
 .param in2={inputs == 0 ?  73.5 : inputs == 1 ?  127.75 : inputs == 3 ? 125.5 : inputs == 4 ? 255.5 : inputs > 4 ? 146.5 : 128.5}
@@ -184,7 +181,7 @@ xcbit  bit   0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save i(vdd) v(xdut.dump) v(xdut.vpark) v(iin) v(hirange) v(busy)
-.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count} set={inputs} range={range_request} settle={settle_clocks}
+.csparam tclk={tclk} conv={conv} tstart={tstart} vddv={vdd} count={count} set={inputs}
 .csparam in0={in0} in1={in1} in2={in2} in3={in3} in4={in4} in5={in5} in6={in6} in7={in7}
 .csparam r0={r0} r1={r1} r2={r2} r3={r3} r4={r4} r5={r5} r6={r6} r7={r7}
 .csparam f0={f0} f1={f1} f2={f2} f3={f3} f4={f4} f5={f5} f6={f6} f7={f7}

@@ -67,6 +67,7 @@ xsub   dump dump dump lo hi lo hi hi lo iref vbnc rng rngb vdd 0 zebsi_subtracto
 + @m.xb.xj3.msky130_fd_pr__nfet_01v8[id] @m.xb.xj4.msky130_fd_pr__nfet_01v8[id]
 + @m.xsub.xm1.msky130_fd_pr__nfet_01v8[id] @m.xsub.xm2.msky130_fd_pr__nfet_01v8[id]
 + @m.xsub.xm3.msky130_fd_pr__nfet_01v8[id] @m.xsub.xm4.msky130_fd_pr__nfet_01v8[id]
++ @m.xsub.xpark.msky130_fd_pr__pfet_01v8[id]
 + @m.xdump.xsrc.msky130_fd_pr__pfet_01v8[id] @m.xdump.xsrch.msky130_fd_pr__pfet_01v8[id]
 + v(dump) v(vmid)
 
@@ -89,8 +90,10 @@ let ja = @m.xa.xj1.msky130_fd_pr__nfet_01v8[id] + @m.xa.xj2.msky130_fd_pr__nfet_
 +      + @m.xa.xj3.msky130_fd_pr__nfet_01v8[id] + @m.xa.xj4.msky130_fd_pr__nfet_01v8[id]
 let jb = @m.xb.xj1.msky130_fd_pr__nfet_01v8[id] + @m.xb.xj2.msky130_fd_pr__nfet_01v8[id]
 +      + @m.xb.xj3.msky130_fd_pr__nfet_01v8[id] + @m.xb.xj4.msky130_fd_pr__nfet_01v8[id]
+* The range legs that are parked at vdd take their current from there
 let isub = @m.xsub.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xsub.xm2.msky130_fd_pr__nfet_01v8[id]
 +        + @m.xsub.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xsub.xm4.msky130_fd_pr__nfet_01v8[id]
++        - abs(@m.xsub.xpark.msky130_fd_pr__pfet_01v8[id])
 let istand = abs(@m.xdump.xsrc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdump.xsrch.msky130_fd_pr__pfet_01v8[id])
 let from = 8*tclk
 let to = 12*tclk

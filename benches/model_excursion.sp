@@ -1,14 +1,16 @@
 zebsi model excursion: residue fed back to H after the cells join ncmp
 * ------------------------------------------------------------------------------
-* model_excursion.sp    doubled residue after ncmp's excursion
+* model_excursion.sp    returned residue after ncmp's excursion, both signs
 * ------------------------------------------------------------------------------
-* The bit-cycle phases of comparator.sp, except that from the second cycle
-* on A + B feed H in clocks 8 and 9 as in the converter (bit 0, subtractor
-* on the dump) in place of a bench current. H samples 2.5 LSB once. The
-* current that the cells deliver into ncmp is read in clock 6 of each cycle,
-* once with the reset held throughout and once released at clock 7, so the
-* difference is what the excursion of ncmp left in the returned residue.
-* Series sources change the first cycle's phases for the later ones.
+* The bit-cycle phases of comparator.sp, except that in the second cycle
+* A + B feed H in clocks 8 and 9 as in the converter in place of a bench
+* current. H samples 2.5 LSB (2r - FS near -FS, bit 0, subtractor on the
+* dump) or 253.5 LSB (near +FS, bit 1, subtractor on H) once. The current
+* that the cells deliver into ncmp is read in clock 6 of both cycles, once
+* with the reset held throughout and once released at clock 7, so the
+* difference in the second cycle is what the first excursion of ncmp left
+* in the returned residue. Series sources change the first cycle's phases
+* for the second.
 
 .include ../circuits/zebsi_bias.spice
 .include ../circuits/zebsi_dump.spice
@@ -28,6 +30,7 @@ zebsi model excursion: residue fed back to H after the cells join ncmp
 .param cycle   = {9*period}
 .param edge    = 1n
 .param hold    = 0
+.param positive = 0
 
 * ==============================================================================
 * Supply, reference, range
@@ -56,9 +59,10 @@ va_d2   p_a_d2   p_a_d1 pulse(0 {vdd} {4*period} {edge} {edge} {2*period-edge} {
 vb_h1   p_b_h1   0 pulse(0 {vdd} {4*period} {edge} {edge} {2*period-edge} {cycle})
 vb_c    p_b_c    0 pulse(0 {vdd} {6*period} {edge} {edge} {3*period-edge} {cycle})
 vb_d1   p_b_d1   0 pulse({vdd} 0 {4*period} {edge} {edge} {5*period-edge} {cycle})
-vs_h    p_s_h    0 0
+vs_h    p_s_h    0 pulse(0 {vdd*positive} {cycle} {edge} {edge} {2*period-edge} {cycle})
 vs_c    p_s_c    0 pulse(0 {vdd} {6*period} {edge} {edge} {3*period-edge} {cycle})
-vs_d    p_s_d    0 pulse({vdd} 0 {6*period} {edge} {edge} {3*period-edge} {cycle})
+vs_d1   p_s_d1   0 pulse({vdd} 0 {6*period} {edge} {edge} {3*period-edge} {cycle})
+vs_d2   p_s_d    p_s_d1 pulse(0 {-vdd*positive} {cycle} {edge} {edge} {2*period-edge} {cycle})
 vrst    p_rst    0 pulse({vdd} {vdd*hold} {7*period} {edge} {edge} {1*period-edge} {cycle})
 vstrobe p_strobe 0 pulse(0 {vdd} {7.5*period} {edge} {edge} {1*period-edge} {cycle})
 
@@ -94,7 +98,7 @@ xdrv    l_in_h l_in_d l_h_d l_a_h l_a_c l_a_d l_b_h l_b_c l_b_d l_s_h l_s_c l_s_
 * ==============================================================================
 * Residue
 * ==============================================================================
-iin     0     isrc  {2.5*lsb}
+iin     0     isrc  {(positive ? 253.5 : 2.5)*lsb}
 rin     isrc  0     20meg
 cin     isrc  0     0.5p
 vamin   isrc  nin   0
@@ -118,39 +122,54 @@ xcbitb  bitb  0  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .control
 set num_threads=1
-let tstop = 6*cycle
+let tstop = cycle + 7*period
 let tstep = period/50
 
 * ==============================================================================
-* Reset held, then released
+* Each sign with the reset held, then released
 * ==============================================================================
-alterparam hold = 1
-reset
-tran $&tstep $&tstop 0 $&tstep
-let k = 0
-while k < 6
-  let t1 = k*cycle + 6*period
-  let t2 = t1 + period
-  meas tran mean avg i(vmeter) from=$&t1 to=$&t2
-  let value = mean/lsb
-  echo "held $&k $&value"
-  let k = k + 1
-end
-
-alterparam hold = 0
-reset
-tran $&tstep $&tstop 0 $&tstep
-let k = 0
-while k < 6
-  let t1 = k*cycle + 6*period
-  let t2 = t1 + period
-  meas tran mean avg i(vmeter) from=$&t1 to=$&t2
-  let t3 = k*cycle + 7*period
-  let t4 = t3 + period
-  meas tran vlow min v(ncmp) from=$&t3 to=$&t4
-  let value = mean/lsb
-  echo "released $&k $&value ncmp_min $&vlow"
-  let k = k + 1
+* Printed per FS of the first cycle's 2r - FS, as the error that the
+* returned residue takes into H, in LSB
+foreach sign 0 1
+  let readings = vector(4)
+  let k = 0
+  foreach held 1 0
+    alterparam positive = $sign
+    alterparam hold = $held
+    reset
+    tran $&tstep $&tstop 0 $&tstep
+    foreach cycle 0 1
+      let t1 = $cycle*cycle + 6*period
+      let t2 = t1 + period
+      let mean = 0
+      meas tran mean avg i(vmeter) from=$&t1 to=$&t2
+      let readings[k] = mean/lsb
+      let k = k + 1
+    end
+    let t3 = 7*period
+    let t4 = t3 + period
+    let low = 0
+    let high = 0
+    meas tran low min v(ncmp) from=$&t3 to=$&t4
+    meas tran high max v(ncmp) from=$&t3 to=$&t4
+    let first = readings[k-2]
+    let second = readings[k-1]
+    echo "sign $sign held $held: first cycle $&first LSB, second $&second LSB, ncmp $&low to $&high V"
+  end
+  let node = readings[0]/256
+  let error = (readings[3] - readings[1])/2
+  let per_fs = error/abs(node)
+  if abs(node) lt 0.9
+    echo "Error: first cycle 2r - FS is $&node FS, expected near plus or minus FS"
+    quit 1
+  end
+  if $sign eq 0
+    echo "excursion_negative_node_fs = $&node"
+    echo "excursion_negative_lsb_per_fs = $&per_fs"
+  else
+    echo "excursion_positive_node_fs = $&node"
+    echo "excursion_positive_lsb_per_fs = $&per_fs"
+  end
 end
 .endc
 .end

@@ -7,32 +7,15 @@
 set -euo pipefail
 
 root=$(pwd)
-cd "$SIGNOFF_DIR"
-ln -sf "$root/build/rtl/zebsi_cosim.vvp" cosim.vvp
-test -f cosim.vvp
+. "$root/benches/deck.sh"
+hirange=$(printf '%.0f' "${SIGNOFF_HIRANGE:?SIGNOFF_HIRANGE is not set}")
+cd "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 
 codes=()
 for supply in 1.62 1.98; do
     deck=supply_$supply.sp
-    {
-        echo "* zebsi supply at $supply V"
-        cat "$SIGNOFF_HEADER"
-        echo ".include \"$SIGNOFF_NETLIST\""
-        echo ".include \"$root/circuits/zebsi_analog.spice\""
-        sed -e '1d' -e '/^\.include \.\.\/circuits\//d' -e '/^\.end$/d' \
-            -e 's|\$ROOT/build/rtl/zebsi_cosim.vvp|./cosim.vvp|' "$root/benches/convert.sp"
-        echo ".param vdd=$supply inputs=2 range_request=${SIGNOFF_HIRANGE:?}"
-        # ngspice can lose a redefined parameter that is the last on its card
-        echo ".param supply_spare0=0 supply_spare1=0 supply_spare2=0"
-        echo ".end"
-    } > "$deck"
-
-    # Wrong models or a dead sequencer must not pass as a code.
-    ngspice -b "$deck" < /dev/null > "${deck%.sp}.log" 2>&1 || { echo "ngspice failed at $supply V" >&2; exit 1; }
-    if grep -qE '^(Error|ERROR)|error:|simulation\(s\) aborted' "${deck%.sp}.log"; then
-        grep -E '^(Error|ERROR)|error:' "${deck%.sp}.log" | head -5 >&2
-        exit 1
-    fi
+    make_deck "$deck" convert.sp vdd="$supply" inputs=2 hirange="$hirange"
+    run_deck "$deck"
     code=$(sed -n 's/^conversion 0: input .* code \([0-9]*\) ideal.*/\1/p' "${deck%.sp}.log")
     [ -n "$code" ] || { echo "no mid-scale code at $supply V" >&2; exit 1; }
     echo "code at $supply V: $code"

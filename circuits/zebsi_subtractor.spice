@@ -16,18 +16,21 @@ xm2    y2    iref  vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4
 xm3    y3    iref  vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4
 xm4    y4    iref  vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4
 xc1    o     vbnc  y1    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
-xc2    o     nc    y2    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
-xc3    o     nc    y3    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
-xc4    o     nc    y4    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xc2    o2    vbnc  y2    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xc3    o2    vbnc  y3    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xc4    o2    vbnc  y4    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
 
 * ==============================================================================
 * Range legs
 * ==============================================================================
-* Wide for the same reason as in zebsi_memcell: at ss and -40 C a narrow
-* switch leaves nc floating, and each output step kicks it for microseconds.
-xncn   nc    rng   vbnc  vss  sky130_fd_pr__nfet_01v8 w=8.4  l=0.15
-xncp   nc    rngb  vbnc  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xncd   nc    rngb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* Legs 2 to 4 always conduct and are steered at their drains: to o on the
+* high range, to vdd on the low range. Cut at the cascode gate, their mirror
+* devices fell into triode, and the channel charge that they took back from
+* iref at a range change kicked vbp and the J mirror by 20 mV, which the
+* bias filters then held for microseconds.
+xjn    o2    rng   o     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xjp    o2    rngb  o     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xpark  o2    rng   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
 
 * ==============================================================================
 * Steering

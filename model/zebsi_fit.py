@@ -10,6 +10,7 @@ import sys
 
 from zebsi_model import ParameterError, check_parameters
 
+BLOCKS = ("memcell", "doubling", "subtractor", "offset", "first", "excursion", "noise_h", "noise_ab")
 BOLTZMANN = 1.380649e-23
 NCMP_FARADS = 0.29e-12
 NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
@@ -101,6 +102,8 @@ def fit(logs, hirange, temp, source_ohms, source_return_v):
         "doubling_offset_fs":   doubling_total - 2 * injection,
         "subtractor_error":     figure(logs["subtractor"], "fs_error_signed_pct") / 100,
         "comparator_offset_fs": figure(logs["offset"], "comparator_offset_lsb") * lsb,
+        "excursion_negative":   figure(logs["excursion"], "excursion_negative_lsb_per_fs") * lsb,
+        "excursion_positive":   figure(logs["excursion"], "excursion_positive_lsb_per_fs") * lsb,
         "first_h_fs":           figure(logs["first"], "first_frame_h_lsb") * lsb,
         "first_a_fs":           figure(logs["first"], "first_frame_a_lsb") * lsb,
         "noise_h_fs":           figure(logs["noise_h"], "held_noise_lsb") * lsb,
@@ -123,6 +126,8 @@ def print_figures(parameters):
     print(f"subtractor_error_pct = {100 * parameters['subtractor_error']:.5f}")
     print(f"comparator_offset_lsb = {parameters['comparator_offset_fs'] / lsb:.5f}")
     print(f"comparator_offset_magnitude_lsb = {abs(parameters['comparator_offset_fs']) / lsb:.5f}")
+    print(f"excursion_negative_lsb_per_fs = {parameters['excursion_negative'] / lsb:.5f}")
+    print(f"excursion_positive_lsb_per_fs = {parameters['excursion_positive'] / lsb:.5f}")
     print(f"first_h_lsb = {parameters['first_h_fs'] / lsb:.5f}")
     print(f"first_a_lsb = {parameters['first_a_fs'] / lsb:.5f}")
     print("noise figures are estimates: cells from .noise, comparator from kT/C")
@@ -139,11 +144,10 @@ def main(argv=None):
     parser.add_argument("--source-ohms", required=True, help="input source resistance, SPICE number")
     parser.add_argument("--source-return-v", required=True, help="voltage the source resistance returns to")
     parser.add_argument("--out", required=True, help="parameter file to write")
-    parser.add_argument("logs", nargs=7, metavar="LOG",
-                        help="memcell, doubling, subtractor, offset, first frame, noise of H, noise of A or B")
+    parser.add_argument("logs", nargs=len(BLOCKS), metavar="LOG", help=", ".join(BLOCKS))
     args = parser.parse_args(argv)
 
-    logs = dict(zip(("memcell", "doubling", "subtractor", "offset", "first", "noise_h", "noise_ab"), args.logs))
+    logs = dict(zip(BLOCKS, args.logs))
     try:
         source_ohms = spice_number(args.source_ohms, "--source-ohms")
         source_return_v = spice_number(args.source_return_v, "--source-return-v")
@@ -154,7 +158,7 @@ def main(argv=None):
         return 1
 
     print_figures(parameters)
-    record = {"corner": args.corner, "hirange": args.hirange, "source": "block decks of benches/model.sh"}
+    record = {"corner": args.corner, "hirange": args.hirange, "source": "block decks of benches/convert.sh"}
     record.update(parameters)
     with open(args.out, "w", encoding="utf-8") as handle:
         json.dump(record, handle, indent=2)

@@ -17,6 +17,8 @@ The error terms, with the block bench that estimates each one:
                              + doubling_offset + 2 injection       doubling, memcell A
     subtractor        S    = 1 + subtractor_error                  subtractor
     comparator        bit  = r_ab - S > comparator_offset          own offset deck
+    ncmp excursion    r_ab += e_neg (S - r_ab) where r_ab < S,
+                      r_ab += e_pos (r_ab - S) where r_ab > S      own excursion deck
     first conversion  r_h += first_h, A += first_a                 own first-frame deck
 
 i is the current that a cell takes into its node while it samples. The
@@ -26,6 +28,12 @@ the current carried. The
 injection offset is the offset of one doubling cell's held current, which
 its gate switch's charge sets. The doubling bench measures A + B with both
 injections in, so doubling_offset is what is left of its fit without them.
+
+While A, B and the subtractor sit on ncmp, the node swings with 2r - S
+before the clamp holds it. Where the swing takes the stacks on ncmp out of
+saturation, the cells' held currents move, and the residue that A + B
+return to H in the same bit cycle is off in proportion to the swing, with
+its own size on either side.
 
 The first conversion after reset adds first_h to H's first sample and
 first_a to A's first sample, because the operating point leaves H's gate
@@ -60,6 +68,8 @@ PARAMETERS = {
     "doubling_offset_fs":   "offset of A + B without the two injections",
     "subtractor_error":     "subtractor current against FS, less one",
     "comparator_offset_fs": "decision threshold on ncmp",
+    "excursion_negative":   "returned residue's error per FS of 2r - S below zero",
+    "excursion_positive":   "returned residue's error per FS of 2r - S above zero",
     "first_h_fs":           "extra error of H's first sample after reset",
     "first_a_fs":           "extra error of A's first sample after reset",
     "noise_h_fs":           "rms noise held by H, estimate from .noise",
@@ -163,6 +173,12 @@ class Converter:
     def subtractor(self):
         return 1.0 + self.p["subtractor_error"]
 
+    def excursion(self, node):
+        p = self.p
+        if node < 0:
+            return -node * p["excursion_negative"]
+        return node * p["excursion_positive"]
+
     def decide(self, node):
         p = self.p
         return node > p["comparator_offset_fs"] + self.noise(p["noise_comparator_fs"])
@@ -177,8 +193,9 @@ class Converter:
         for step in range(BITS):
             doubled = self.double(residue, first and step == 0)
             full_scale = self.subtractor()
-            bit = self.decide(doubled - full_scale)
-            residue = self.hold_h(doubled - full_scale * bit)
+            node = doubled - full_scale
+            bit = self.decide(node)
+            residue = self.hold_h(doubled + self.excursion(node) - full_scale * bit)
             code = 2 * code + bit
         return code
 

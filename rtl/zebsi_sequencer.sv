@@ -211,7 +211,6 @@ module zebsi_sequencer (
             code          <= 8'd0;
             valid         <= 1'b0;
             busy          <= 1'b0;
-            hirange       <= 1'b0;
         end else begin
             phase         <= phase_next;
             step          <= step_next;
@@ -234,11 +233,23 @@ module zebsi_sequencer (
                 valid <= 1'b1;
             end
 
-            // The range moves only between frames, never inside a conversion
-            if (frame_open || phase_next == WAIT)
-                hirange <= range_request;
         end
     end
+
+    // =========================================================================
+    // Range
+    // =========================================================================
+    // The range moves only between frames, never inside a conversion. In
+    // reset the pin follows range_request, so the bias lines settle on the
+    // asked-for range before the first frame and the converter's operating
+    // point is already on it.
+    logic hirange_held;
+
+    always_ff @(posedge clk)
+        if (!reset_n || frame_open || phase_next == WAIT)
+            hirange_held <= range_request;
+
+    assign hirange = reset_n ? hirange_held : range_request;
 
     // The latch is strobed half way through c6 and released half way
     // through c7, so the bit is held across the edge that registers it.

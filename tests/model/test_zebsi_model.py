@@ -16,7 +16,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "model")
 MODEL = os.path.join(ROOT, "model", "zebsi_model.py")
 FIT = os.path.join(ROOT, "model", "zebsi_fit.py")
-BLOCK_LOGS = ["memcell", "doubling", "subtractor", "offset", "first", "noise_h", "noise_ab"]
+BLOCK_LOGS = ["memcell", "doubling", "subtractor", "offset", "first", "excursion", "noise_h", "noise_ab"]
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import zebsi_model  # noqa: E402
@@ -61,6 +61,15 @@ def shift_gain(gain, input_lsb):
 
 def shift_doubled_offset(offset_lsb):
     return offset_lsb * sum(2.0 ** -(k + 1) for k in range(8))
+
+
+def shift_excursion(per_fs, input_lsb, negative):
+    # The returned residue after bit k takes per_fs times |2r - FS| of that
+    # bit's side, and counts like an offset of the doubled residue
+    residues, _ = ideal_path(input_lsb)
+    nodes = [2 * r - 1 for r in residues]
+    return 256 * per_fs * sum(abs(node) / 2 ** (k + 1) for k, node in enumerate(nodes)
+                              if (node < 0) == negative)
 
 
 def shift_subtractor(error, input_lsb):
@@ -139,6 +148,26 @@ class ErrorTerms(unittest.TestCase):
         for error in (0.03, -0.03):
             with self.subTest(error=error):
                 self.assert_shift("subtractor_error", error, shift_subtractor(error, self.INPUT))
+
+    def test_excursion_negative(self):
+        for per_fs in (0.2, -0.2):
+            with self.subTest(per_fs=per_fs):
+                self.assert_shift("excursion_negative", per_fs, shift_excursion(per_fs, self.INPUT, True))
+
+    def test_excursion_positive(self):
+        for per_fs in (0.1, -0.1):
+            with self.subTest(per_fs=per_fs):
+                self.assert_shift("excursion_positive", per_fs, shift_excursion(per_fs, self.INPUT, False))
+
+    def test_excursion_sides_apart(self):
+        # 2.5 LSB puts only negative swings on ncmp in its first six bits and
+        # 253.5 LSB only positive ones, so each side moves only its own input
+        for name, moved, kept in (("excursion_negative", 2.5, 253.5), ("excursion_positive", 253.5, 2.5)):
+            with self.subTest(name=name):
+                parameters = ideal()
+                parameters[name] = 0.02
+                self.assertEqual(code(parameters, kept), math.floor(kept))
+                self.assertNotEqual(code(parameters, moved), math.floor(moved))
 
     def test_comparator_offset(self):
         # An offset of c on ncmp moves the MSB threshold by c/2 at the input;
@@ -336,7 +365,8 @@ class ParameterFiles(unittest.TestCase):
 # Parameters from block logs
 # ==============================================================================
 # Lines of the block decks' logs from a run of the model bench at tt on the
-# low range, kept in tests/cases/model/blocks_tt_low
+# low range, kept in tests/cases/model/blocks_tt_low; the excursion log comes
+# from a later run of the convert bench's block decks (convert = 0)
 
 class FitFromLogs(unittest.TestCase):
     def setUp(self):
@@ -387,6 +417,8 @@ class FitFromLogs(unittest.TestCase):
         self.assertAlmostEqual(p["first_h_fs"], -0.210219 * LSB, places=12)
         self.assertAlmostEqual(p["first_a_fs"], -0.0434056 * LSB, places=12)
         self.assertAlmostEqual(p["comparator_offset_fs"], -0.0625 * LSB, places=12)
+        self.assertAlmostEqual(p["excursion_negative"], -0.00306265 * LSB, places=12)
+        self.assertAlmostEqual(p["excursion_positive"], -0.00826996 * LSB, places=12)
         self.assertAlmostEqual(p["noise_ab_fs"], 0.302546 * LSB, places=12)
 
     def test_missing_figure_fails(self):
@@ -395,6 +427,14 @@ class FitFromLogs(unittest.TestCase):
         result, out = self.run_fit()
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no fs_error_signed_pct line", result.stderr)
+        self.assertFalse(os.path.exists(out))
+
+    def test_missing_excursion_side_fails(self):
+        with open(os.path.join(self.logs, "excursion.log"), "w", encoding="utf-8") as handle:
+            handle.write("excursion_negative_lsb_per_fs = -0.003\n")
+        result, out = self.run_fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no excursion_positive_lsb_per_fs line", result.stderr)
         self.assertFalse(os.path.exists(out))
 
     def test_missing_first_frame_fails(self):

@@ -245,7 +245,11 @@ module zebsi_sequencer_tb;
         check(busy === (!in_reset && frame_clock != WAITING), "busy");
         check(valid === expected_valid, $sformatf("valid expected %b", expected_valid));
         check(code === expected_code, $sformatf("code expected %h", expected_code));
-        check(hirange === expected_hirange, $sformatf("hirange expected %b", expected_hirange));
+        // In reset the pin follows the request itself
+        if (in_reset)
+            check(hirange === range_request, "hirange does not follow range_request in reset");
+        else
+            check(hirange === expected_hirange, $sformatf("hirange expected %b", expected_hirange));
         check_steering();
     endtask
 
@@ -399,6 +403,18 @@ module zebsi_sequencer_tb;
         pulse_start();
         run_until(WAITING);
         run(3);
+
+        // In reset the pin follows the request and keeps it at release
+        start         = 1'b0;
+        range_request = 1'b0;
+        rst_n         = 1'b0;
+        model_reset();
+        run(2);
+        range_request = 1'b1;
+        run(2);
+        @(negedge clk);
+        rst_n = 1'b1;
+        run(6);
 
         // Reset during the first clocks of a frame, released at once
         start = 1'b1;
