@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/zebsi.toml
 CORNER  ?= tt
-BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling noise
+BENCHES := supply memcell doubling comparator memloop dump headroom currents subtractor settling
 
 .PHONY: all convert test test-model ci signoff layout layout-png extract flow plots input-return crossings skew dummy noise ncmp-margin $(BENCHES)
 
