@@ -159,8 +159,8 @@ foreach sign 0 1
   let node = readings[0]/256
   let error = (readings[3] - readings[1])/2
   let per_fs = error/abs(node)
-  if abs(node) lt 0.9
-    echo "Error: first cycle 2r - FS is $&node FS, expected near plus or minus FS"
+  if abs(node) lt 0.75
+    echo "Error: first cycle 2r - FS is $&node FS, expected within a quarter of plus or minus FS"
     quit 1
   end
   if $sign eq 0

@@ -33,10 +33,45 @@ Cause
 Fix
     The sequencer lets hirange follow range_request while it waits, so the
     range can be set ahead of start. On the high range the convert deck
-    raises start 160 clocks (10 us) after hirange, when every bias line is
+    raised start 160 clocks (10 us) after hirange, when every bias line was
     within 0.1 mV of its settled level. The mid-scale code was 128 with
-    waits of 64, 160 and 480 clocks. The wait costs about 30 CPU-seconds
-    in each high-range transient (one mid-scale conversion took 105
-    CPU-seconds with no wait and 135 with 160 clocks, two runs side by
-    side). With start held high a range change still takes effect at the
-    next frame, so the first conversion after it is not settled.
+    waits of 64, 160 and 480 clocks. With start held high a range change
+    still takes effect at the next frame, so the first conversion after it
+    is not settled.
+
+Second fix
+    The wait cost about two conversions in every high-range transient. Most
+    of the kick came from one place: the subtractor's range legs were cut
+    at their cascode gates, so their 32 by 8 um mirror devices fell into
+    triode on the low range. At the change they took their channel charge
+    back from iref, which jumped by 12.8 mV, and the vbp and J mirrors
+    that hang on iref dipped by about 20 mV, which the bias filters then
+    held for microseconds. The range legs now always conduct and are
+    steered at their drains, to the subtractor output on the high range
+    and to vdd on the low range, which costs 30 uA on the low range.
+
+    The offsets below are from a scratch deck of the bias generator, the
+    dump holder, three idle cells and the subtractor at tt (schematic),
+    with hirange stepped from 0 to 1, before and after the change. The
+    largest remaining offset is that of the dump holder's reference vpark,
+    whose high-range sense half still switches at its drains.
+
+    ======  ===============================  ===============================
+    line    old, 0.1 / 0.5 / 1.5 / 4.5 us    new, 0.1 / 0.5 / 1.5 / 4.5 us
+    ======  ===============================  ===============================
+    iref    +12.80  +0.01  -0.07  -0.01      +1.50  -0.01  -0.01  -0.00
+    vbn     +0.38   +0.61  +0.42  +0.13      -0.01  +0.02  +0.01  +0.00
+    vbnc    +1.88   +2.93  +1.63  +0.27      +0.46  +0.54  +0.30  +0.05
+    vbpc    -2.62   -2.82  -1.90  -0.58      -0.27  -0.14  -0.09  -0.02
+    vbpjf   -0.84   -1.26  -0.85  -0.26      +0.01  -0.06  -0.04  -0.01
+    vpark   -6.36   -4.79  -2.12  -0.19      -5.05  -3.76  -1.76  -0.17
+    ======  ===============================  ===============================
+
+    Offsets are in mV, times from the rise of hirange. The sequencer now
+    also puts range_request on the hirange pin while it is in reset, so a
+    converter started on the high range changes range at the first clock
+    and opens its first frame on the fifth edge. The convert deck starts
+    every transient that way, with no wait: the eight test inputs at tt on
+    the high range converted to the same codes as with the wait (3, 37, 73,
+    109, 146, 182, 218, 252; signoff sim of the convert bench, extracted
+    core).
