@@ -28,6 +28,7 @@ SWITCH_D_SD    = 0.36    # gate switch drain strips, room for li collars
 SWITCH_LVT     = ("n",)  # gate switch kinds under the low-threshold implant
 STEER_W        = 1.68    # steering switch, two fingers
 STEER_L        = 0.15
+STEER_LVT      = ("sa_hn", "sa_cn", "sb_hn", "sb_cn")  # under the low-threshold implant
 CAP_W          = 24      # hold capacitor, MIM
 CAP_L          = 24
 
@@ -720,6 +721,7 @@ rows = [("n", TRUNK_X["d"] + 1.3, [(s[0] + "n", s[1], s[2], s[3]) for s in STEER
 steer_pads = []
 for kind, start, devices in rows:
     x = start
+    low_threshold = []
     for name, node, other, gate in devices:
         dev = Mos(kind, x, Y_STEER, STEER_W / 2, STEER_L, [node, other, node],
                   [(gate, [0, 1], "bottom", "right", 0.5)], implant=False)
@@ -728,6 +730,17 @@ for kind, start, devices in rows:
         rect("met1", px - STUB / 2, py - 0.5, px + STUB / 2, py + 0.2, gate)
         steer_pads.append((gate, px, py - 0.15))
         x = dev.x1 + 1.1
+        low_threshold.append(dev if name in STEER_LVT else None)
+
+    # One implant over each run of neighbouring low-threshold switches
+    run = []
+    for dev in low_threshold + [None]:
+        if dev is not None:
+            run.append(dev)
+        elif run:
+            rect("lvtn", run[0].x0 - LVT_EDGE, Y_STEER - LVT_EDGE,
+                 run[-1].x1 + LVT_EDGE, Y_STEER + STEER_W / 2 + LVT_EDGE)
+            run = []
     implant = "nsdm" if kind == "n" else "psdm"
     rect(implant, start - 0.125, Y_STEER - 0.125, x - 1.1 + 0.125, Y_STEER + STEER_W / 2 + 0.125)
     if kind == "p":
