@@ -31,8 +31,8 @@ vhi    hi    0     {vdd}
 * A sampling on ncmp
 * ==============================================================================
 * A carries J + r, so r = (carried - 1) FS pulled from ncmp sets the end of
-* its signal range. ncmp carries nothing else; H and B sample the dump and
-* the subtractor sits on the dump.
+* its signal range. ncmp carries nothing else. H and B sample the dump, and
+* the subtractor sits on it.
 irefa  vdd   irefa 10u
 iina   ncmp  0     dc {-0.25*fs} ac -1
 
