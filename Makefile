@@ -89,7 +89,7 @@ input-return: rtl layout extract
 
 # Each block's shortest bench at the crossings of tests/crossings
 CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,tt_low_supply
-crossings: rtl layout
+crossings: rtl layout extract
 	signoff sim tests/crossings/zebsi_crossings.toml memloop headroom currents dump memcell --corner $(CROSSINGS) -j 2 --out build/crossings
 	signoff sim tests/crossings/zebsi_crossings.toml comparator subtractor --samples 2 --corner $(CROSSINGS) -j 2 --out build/crossings-samples
 

@@ -53,13 +53,17 @@ installed), these two commands do all the set-up they need:
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the sequencer, the core layout and its extracted netlist, and converts through the whole transistor circuit at the typical corner, on both ranges, the eight test inputs and the project's code rows (major transitions, decision margins, repeatability), printing each code (`code0`, ...) against ideal (`ideal0`, ...) |
+| `make convert` | builds the sequencer, the core layout and its extracted netlist, and converts through the whole transistor circuit at the typical corner, on both ranges, the eight test inputs and the project's code rows (major transitions, decision margins, repeatability), printing each code (`code0`, ...) against ideal (`ideal0`, ...) and the converter model's INL, DNL and SNDR fitted to the block decks of the same corner |
 | `make test` | builds the sequencer, the core layout and its extracted netlist, and runs the tests: the sequencer's self-checking Icarus testbench with its reset test, the d_cosim smoke deck, the tolerance case and the converter model's unit tests |
 
 `make convert` also runs the start-up set (a 10 us supply ramp with the
-clock running) and the range-change set. `make BENCH` runs one bench at the
-typical corner (`CORNER=ss_cold` or `ff_hot` for another), `make model` among
-them, `make flow` runs the stock OpenROAD flow on the sequencer, `make
+clock running) and the range-change set. The convert bench is a command
+bench (`benches/convert.sh`): for the eight test inputs it runs the
+conversion transient, then the block decks at the same corner, fits the
+converter model to them and prints the model's figures beside the
+transistor codes. `make BENCH` runs one bench at the typical corner
+(`CORNER=ss_cold`, `ff_hot` or `ff_hot_low_supply` for another), `make
+flow` runs the stock OpenROAD flow on the sequencer, `make
 signoff` runs both sign-off configurations, and `make plots` draws the
 datasheet's curves from the run folders of the last `make signoff`
 (matplotlib, installed by pip into a virtual environment under `build/`).
