@@ -97,12 +97,14 @@ xdecn  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Memory cascode gate
 * ==============================================================================
 * Narrow diode leaves the memory device about 0.25 V of drain-source voltage
-* at 2.25 FS carried, at every corner. Two fingers at two unit currents halve
-* the line's impedance at the same level.
-xpcb   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
-xnpcc  vbpc  vbnc  npc   vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
-xnpc   npc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
-xdecp  vbpc  vdd   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* at 2.25 FS carried, at every corner. Four fingers at four unit currents
+* keep that level at a quarter of one finger's impedance.
+* The line has no capacitor. Every sampling step kicks it through the
+* cascodes, and a cell that samples for one clock holds what is left of the
+* tail, so the line is made fast rather than stiff.
+xpcb   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=6 l=1 nf=4
+xnpcc  vbpc  vbnc  npc   vss  sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8
+xnpc   npc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8
 
 * ==============================================================================
 * Mid-scale node replica
