@@ -49,20 +49,21 @@ Cause
 Attempts
     Scratch copies of the ff_hot_low_supply run, extracted core, in % FS.
 
-    ==============================================  ========
-    change                                          settling
-    ==============================================  ========
-    vbpc diode and its sink at twice the current    0.0076
-    vbpc capacitor removed                          0.0072
-    vbpc diode and its sink at three times          0.0106
-    twice the current, capacitor removed            0.0061
-    the same, A's gate switch and dummy 1.5 wide    0.0129
-    the same, A's gate switch and dummy twice wide  0.0161
-    A's hold capacitor 18 by 18 um                  0.0064
-    twice the current, no vbpc or vbnc capacitor    0.0050
-    twice the current, no vbpc or vbn capacitor     0.0047
-    twice the current, no vbpc, vbnc or vbn cap     0.0062
-    ==============================================  ========
+    ==================================================  ========
+    change                                              settling
+    ==================================================  ========
+    vbpc diode and its sink at twice the current        0.0076
+    vbpc capacitor removed                              0.0072
+    vbpc diode and its sink at three times              0.0106
+    twice the current, capacitor removed (adopted)      0.0061
+    A's gate switch twice as wide, dummy as built       0.0145
+    adopted line, A's switch and dummy 1.5 times wide   0.0129
+    adopted line, A's switch and dummy twice as wide    0.0161
+    A's hold capacitor 18 by 18 um                      0.0064
+    twice the current, no vbpc or vbnc capacitor        0.0050
+    twice the current, no vbpc or vbn capacitor         0.0047
+    twice the current, no vbpc, vbnc or vbn capacitor   0.0062
+    ==================================================  ========
 
     The wider gate switches damp the ringing of the loop, but leave the
     held gate following the line's tail, and every frame moved. The
