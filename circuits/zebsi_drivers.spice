@@ -6,21 +6,16 @@
 * Steering driver
 * ==============================================================================
 * Turns on at once and off about 3 ns later, so every steering move is
-* make-before-break. The delay comes from two long-channel inverters.
+* make-before-break. The delay is the slow rise of x through one
+* long-channel PMOS, which adds no node of its own.
 .subckt zebsi_drivers_steer in on onb vdd vss
-xd1n   d1    in    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-xd1p   d1    in    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2
-xd2n   d2    d1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-xd2p   d2    d1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2
+xdn    x     in    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xdp    x     in    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=6
 
-* nor of input and delayed input
-xn1    onb   in    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xn2    onb   d2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp1    np    in    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-xp2    onb   d2    np    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-
-xon    on    onb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xop    on    onb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+xon    on    x     vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xop    on    x     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+xbn    onb   on    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xbp    onb   on    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 .ends zebsi_drivers_steer
 
 * ==============================================================================
