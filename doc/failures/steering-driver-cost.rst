@@ -57,7 +57,8 @@ Fix
     comparator resolves within 36.7 ns (high range) and 130.4 ns (low
     range), but three of its 60 runs at ss_cold and ff_hot make a wrong
     decision (comparator-decision-draws.rst). The extracted core was used
-    in each of these runs.
+    in each of these runs. At ss_cold and ff_hot the test inputs convert
+    to the codes of the README's table on both ranges as well.
 
     Note that the mismatch draws of a Monte Carlo run follow the order of
     the devices in the deck, and the drivers come before the core, so a
