@@ -16,6 +16,12 @@ zebsi comparator decisions at plus and minus 0.5 LSB, driven from the core
 * one more FS to two full-scale cycles, so the clamp also sees plus and
 * minus 2 FS.
 *
+* The stacks on ncmp are judged from copies in the bench. Each copy of a
+* device of A's and B's leg 1 takes its four terminals from the core's
+* labelled nets through unity-gain sources, so the probes work on the
+* extracted core, whose devices are renumbered, as well as on the schematic.
+* The subtractor is a schematic block and is probed directly.
+*
 * ncmp_cap_pf is the trimmed 0.5 LSB charge from an eighth of a clock after
 * release to the strobe over the mean ncmp - nref ramp of the 0.5 LSB
 * cycles, signs folded, so a common drift cancels.
@@ -147,9 +153,41 @@ xcbit   bit   0  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcbitb  bitb  0  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ==============================================================================
+* Copies of the stacks on ncmp
+* ==============================================================================
+* Terminals copied from leg 1 of A and B; they draw nothing from the core
+.subckt zebsi_stack_copy d x y g vbpc vbnc vbn vdd vss
+xm     x     g     vdd   vdd  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8
+xmc    d     vbpc  x     vdd  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2
+xjc    d     vbnc  y     vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+xj     y     vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
+.ends zebsi_stack_copy
+
+ea_d    ca_d  0  xcore.na     0  1
+ea_x    ca_x  0  xcore.xa.x1  0  1
+ea_y    ca_y  0  xcore.xa.y1  0  1
+ea_g    ca_g  0  xcore.xa.g   0  1
+eb_d    cb_d  0  xcore.nb     0  1
+eb_x    cb_x  0  xcore.xb.x1  0  1
+eb_y    cb_y  0  xcore.xb.y1  0  1
+eb_g    cb_g  0  xcore.xb.g   0  1
+xcopya  ca_d ca_x ca_y ca_g vbpc vbnc vbn vdd 0 zebsi_stack_copy
+xcopyb  cb_d cb_x cb_y cb_g vbpc vbnc vbn vdd 0 zebsi_stack_copy
+
+* ==============================================================================
 * Saved vectors
 * ==============================================================================
 .save v(ncmp) v(xcmp.nref) v(dump) v(vpark) v(rst) v(bit) v(bitb) i(vmeter)
+.save @m.xcopya.xm.msky130_fd_pr__pfet_01v8[vds] @m.xcopya.xm.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xcopya.xmc.msky130_fd_pr__pfet_01v8[vds] @m.xcopya.xmc.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xcopya.xjc.msky130_fd_pr__nfet_01v8[vds] @m.xcopya.xjc.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcopya.xj.msky130_fd_pr__nfet_01v8[vds] @m.xcopya.xj.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcopyb.xm.msky130_fd_pr__pfet_01v8[vds] @m.xcopyb.xm.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xcopyb.xmc.msky130_fd_pr__pfet_01v8[vds] @m.xcopyb.xmc.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xcopyb.xjc.msky130_fd_pr__nfet_01v8[vds] @m.xcopyb.xjc.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcopyb.xj.msky130_fd_pr__nfet_01v8[vds] @m.xcopyb.xj.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vds] @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .csparam cycles={cycles} period={period} lsb={lsb} fs={fs} vsup={vdd}
 
 .control
@@ -225,6 +263,18 @@ let ramp = 0
 let charge = 0
 let ncmpmax = -10
 let ncmpmin = 10
+let marginmin = 10
+let mirrormin = 10
+let m0 = @m.xcopya.xm.msky130_fd_pr__pfet_01v8[vds] - @m.xcopya.xm.msky130_fd_pr__pfet_01v8[vdsat]
+let m1 = @m.xcopya.xmc.msky130_fd_pr__pfet_01v8[vds] - @m.xcopya.xmc.msky130_fd_pr__pfet_01v8[vdsat]
+let m2 = @m.xcopya.xjc.msky130_fd_pr__nfet_01v8[vds] - @m.xcopya.xjc.msky130_fd_pr__nfet_01v8[vdsat]
+let m3 = @m.xcopya.xj.msky130_fd_pr__nfet_01v8[vds] - @m.xcopya.xj.msky130_fd_pr__nfet_01v8[vdsat]
+let m4 = @m.xcopyb.xm.msky130_fd_pr__pfet_01v8[vds] - @m.xcopyb.xm.msky130_fd_pr__pfet_01v8[vdsat]
+let m5 = @m.xcopyb.xmc.msky130_fd_pr__pfet_01v8[vds] - @m.xcopyb.xmc.msky130_fd_pr__pfet_01v8[vdsat]
+let m6 = @m.xcopyb.xjc.msky130_fd_pr__nfet_01v8[vds] - @m.xcopyb.xjc.msky130_fd_pr__nfet_01v8[vdsat]
+let m7 = @m.xcopyb.xj.msky130_fd_pr__nfet_01v8[vds] - @m.xcopyb.xj.msky130_fd_pr__nfet_01v8[vdsat]
+let m8 = @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vds] - @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vdsat]
+let m9 = @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let k = 0
 while k < cycles
   let t0 = k*9*period
@@ -267,6 +317,16 @@ while k < cycles
   let ncmpmax = max(ncmpmax, high)
   let ncmpmin = min(ncmpmin, low)
 
+  * least Vds - Vdsat while the cells are on ncmp
+  let off = 10*(1 - on)
+  let least = min(min(min(vecmin(m0 + off), vecmin(m1 + off)), min(vecmin(m2 + off), vecmin(m3 + off))),
++                 min(min(vecmin(m4 + off), vecmin(m5 + off)), min(vecmin(m6 + off), vecmin(m7 + off))))
+  let least = min(least, vecmin(m8 + off))
+  let mirror = vecmin(m9 + off)
+  echo "cycle $&k: least margin $&least V, subtractor mirror $&mirror V"
+  let marginmin = min(marginmin, least)
+  let mirrormin = min(mirrormin, mirror)
+
   * ncmp against nref from release to strobe, for the 0.5 LSB cycles
   if k - 2*floor(k/2) eq 1
     let ta = t0 + 7*period + period/8
@@ -298,6 +358,8 @@ let ncmp_min_v      = ncmpmin
 let park_v          = v(vpark)[0]
 let strobe_swing_mv = 1e3*swing
 let ncmp_cap_pf     = 1e12*charge/ramp
+let ncmp_margin_mv  = 1e3*marginmin
+let sub_mirror_margin_mv = 1e3*mirrormin
 echo "wrong_decisions = $&wrong"
 echo "resolve_ns = $&resolve_ns"
 echo "ncmp_max_v = $&ncmp_max_v"
@@ -305,6 +367,8 @@ echo "ncmp_min_v = $&ncmp_min_v"
 echo "park_v = $&park_v"
 echo "strobe_swing_mv = $&strobe_swing_mv"
 echo "ncmp_cap_pf = $&ncmp_cap_pf"
+echo "ncmp_margin_mv = $&ncmp_margin_mv"
+echo "sub_mirror_margin_mv = $&sub_mirror_margin_mv"
 echo "trim_na = $trim_na"
 .endc
 .end
