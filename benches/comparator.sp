@@ -188,6 +188,10 @@ xcopyb  cb_d cb_x cb_y cb_g vbpc vbnc vbn vdd 0 zebsi_stack_copy
 .save @m.xcopyb.xj.msky130_fd_pr__nfet_01v8[vds] @m.xcopyb.xj.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vds] @m.xsub.xc1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xsub.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+* The operating point, taken with the held gates open, puts dump near ground
+* and the first cycle would then start while the dump holder recovers. dump
+* is held near its working level for the operating point only.
+.ic v(dump)={0.35*vdd}
 .csparam cycles={cycles} period={period} lsb={lsb} fs={fs} vsup={vdd}
 
 .control
