@@ -7,18 +7,14 @@ root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 cd "$root"
 command -v signoff > /dev/null || { echo "run_ncmp_margin.sh: signoff not found" >&2; exit 2; }
 
-copy=build/ncmp-margin
-rm -rf "$copy"
-mkdir -p "$copy"
-cp -r circuits benches signoff "$copy"/
-patch -s -d "$copy" -p1 < tests/cases/ncmp_margin.patch
-
-# Plus and minus FS in cycles 0 and 2, plus and minus 2 FS in cycles 4 and 6
-(cd "$copy" && signoff sim signoff/zebsi.toml comparator --schematic --corner ss_cold,ff_hot \
-    --samples 0 --at hirange=0,1 --at cycles=8 -j 2 --out build/margin) > build/ncmp-margin.log || true
-for run in "$copy"/build/margin/spec/comparator/*/; do
+# Plus and minus FS in cycles 0 and 2, plus and minus 2 FS in cycles 4 and 6,
+# on the extracted core
+out=build/ncmp-margin
+signoff sim signoff/zebsi.toml comparator --corner tt,ss_cold,ff_hot --samples 0 \
+    --at hirange=0,1 --at cycles=8 -j 2 --out "$out" > build/ncmp-margin.log || true
+for run in "$out"/spec/comparator/*/; do
     [ -f "$run/run.log" ] || { echo "run_ncmp_margin.sh: no run in $run" >&2; exit 1; }
     echo "== $(basename "$run")"
-    grep -E '^(cycle .*(ncmp|margin)|margin_|ncmp_m|wrong_decisions)' "$run/run.log" \
+    grep -E '^(cycle .*(ncmp|margin)|ncmp_m|sub_mirror|wrong_decisions)' "$run/run.log" \
         || { echo "run_ncmp_margin.sh: no figures in $run" >&2; exit 1; }
 done
