@@ -123,9 +123,9 @@ xikf   kf    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=1.7
 xrk    kd    kick  vss   sky130_fd_pr__res_high_po_0p35 l=27
 xck    kick  vss   sky130_fd_pr__cap_mim_m3_1 w=8   l=8
 xkfo   kick  fg    sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xksk   kick  sg    sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xksk   kick  sg    sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xkfor  kick  fgr   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xkskr  kick  sgr   sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xkskr  kick  sgr   sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * Join reset
 * A strong switch to dump fades over about 30 ns after the join, so the cells'
