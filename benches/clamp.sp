@@ -6,18 +6,20 @@ zebsi clamp: loop gain of the comparator clamp at both knees
 * the cell outputs and a bench current into ncmp from the join in clock 5 to
 * the end of clock 7. Each cycle holds one current of either sign: just past
 * the knee, FS/4, FS and 2 FS. A transient reaches each working point, and the
-* nodes that only coupling capacitors hold (the sense pair's gates, the
-* clamp's gates, the preamplifier's memory gates) are then pinned there
-* through 1 Tohm for an AC analysis in the integrating state (reset released,
-* join high, strobe low).
+* nodes that only coupling capacitors hold (the coupled gates, the
+* preamplifier's memory gates and, in a clamp that has them, its coupled
+* output gates fg, sg, fgr and sgr) are then pinned there through 1 Tohm for
+* an AC analysis in the integrating state (reset released, join high, strobe
+* low). A pin on a node that the comparator does not have only loads itself.
 *
 * The loop closes through ncmp itself, so it is read from ncmp's admittance:
 * Y = 1/Z = sC + Yc, with C taken from Y at 10 GHz, where the clamp has no
 * gain left. The loop gain is T = Yc/(sC), and the phase margin is 180
 * degrees plus its phase where |T| = 1. A case whose |T| stays below 1 has
-* no crossing and no margin to judge. The ripple of ncmp about a straight
-* line over the last fifth of a clock before the strobe is printed as the
-* check for a limit cycle; a current below the knee still ramps there.
+* no crossing and no margin to judge. A linearized loop does not show a limit
+* cycle around a knee that switches on and off, so the ripple of ncmp about
+* a straight line over the last fifth of a clock before the strobe is
+* printed as that check; a current below the knee still ramps there.
 
 .include ../circuits/zebsi_bias.spice
 .include ../circuits/zebsi_dump.spice

@@ -21,6 +21,10 @@ zebsi comparator decisions at plus and minus 0.5 LSB, driven from the core
 * labelled nets through unity-gain sources, so the probes work on the
 * extracted core, whose devices are renumbered, as well as on the schematic.
 * The subtractor is a schematic block and is probed directly.
+* ncmp_margin_mv is the least Vds - Vdsat, while the cells are on ncmp, of
+* A's and B's four devices and the subtractor's cascode. The subtractor's
+* mirror device has its drain set by that cascode, not by ncmp, and is
+* printed apart as sub_mirror_margin_mv.
 *
 * ncmp_cap_pf is the trimmed 0.5 LSB charge from an eighth of a clock after
 * release to the strobe over the mean ncmp - nref ramp of the 0.5 LSB

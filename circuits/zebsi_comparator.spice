@@ -7,12 +7,9 @@
 * level and the switch charge cancel between them.
 * The preamplifier and the clamp sense ncmp through coupling capacitors whose
 * far plates are zeroed to vss while the cells are away from ncmp (join low).
-* The clamp holds ncmp inside the saturation window of the stacks on it: an
-* NMOS follower from vdd sources current into ncmp when it falls, and an NMOS
-* switch to dump sinks current when it rises. Both have their own ncmp as a
-* terminal, so the loop through the sense pair only sharpens a path that
-* already holds the node, and no gate has to slew from a rail before the
-* clamp acts.
+* The clamp is therefore already active in clock 5, when the cells join ncmp
+* and the weak reset switch lets ncmp move, and it holds the cells' current
+* before the reset is released.
 
 .subckt zebsi_comparator ncmp dump rst rstb join strobe strobeb bit bitb vbp vdd vss
 
@@ -21,7 +18,6 @@
 * ==============================================================================
 * Weak on purpose: 3 to 10 kohm, so in clock 5 the clamp takes over any
 * current above a few uA before release. At 0.5 LSB ncmp moves under 1 mV.
-* The join reset below holds the node while the cells join.
 xs1n   ncmp  rst   dump  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1p   ncmp  rstb  dump  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2n   nref  rst   dump  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -70,70 +66,59 @@ xh2    mg2   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * ==============================================================================
 * Clamp
 * ==============================================================================
-* Sense pair on the coupled gates, resistive loads of about 33 kohm. e1 falls
-* and e2 rises as ncmp rises above nref.
-xctl   ct    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=48   l=2    nf=6
-xq1    e1    g1    ct    ct    sky130_fd_pr__pfet_01v8 w=8    l=0.5
-xq2    e2    g2    ct    ct    sky130_fd_pr__pfet_01v8 w=8    l=0.5
-xre1   e1    vss   vss   sky130_fd_pr__res_high_po_0p35 l=33
-xre2   e2    vss   vss   sky130_fd_pr__res_high_po_0p35 l=33
+* A second pair senses the coupled gates, so latch kickback on d1 and d2
+* does not reach the clamp. The sink turns on when e1 carries less than a
+* third of the tail, the source when it carries more than two thirds. In
+* between neither output conducts. The gain of the pair and the mirrors of
+* 17 make the knee sharp, and up to 6.7 uA slews each output gate.
+xctl   ct    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=2    nf=2
+xq1    e1    g1    ct    ct    sky130_fd_pr__pfet_01v8 w=4    l=0.5
+xq2    e2    g2    ct    ct    sky130_fd_pr__pfet_01v8 w=4    l=0.5
+xe1    e1    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=1
+xe2    e2    e2    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=1
 
-* Follower into ncmp and switch from ncmp to dump
-xfo    vdd   fg    ncmp  vss   sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=4  ad=10.44 as=6.96 pd=37.7 ps=26.3
-xsk    ncmp  sg    dump  vss   sky130_fd_pr__nfet_01v8     w=32 l=0.15 nf=2  ad=4.64  as=9.28 pd=32.6 ps=33.2
-xcfo   e1    fg    sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcsk   e2    sg    sky130_fd_pr__cap_mim_m3_1 w=9  l=9
+* sink side
+xms    xs    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
+xts    xs    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=10.7 l=2
+xds    xs    xs    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+xcs    ncmp  xs    vss   vss   sky130_fd_pr__nfet_01v8 w=7    l=0.35 nf=2 ad=1.02 as=2.03 pd=7.6 ps=8.2
 
-* Copies on nref, gates held at their idle levels
-xfor   vdd   fgr   nref  vss   sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=4  ad=10.44 as=6.96 pd=37.7 ps=26.3
-xskr   nref  sgr   dump  vss   sky130_fd_pr__nfet_01v8     w=32 l=0.15 nf=2  ad=4.64  as=9.28 pd=32.6 ps=33.2
-xcfor  fgr   vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcskr  sgr   vss   sky130_fd_pr__cap_mim_m3_1 w=9  l=9
+* source side
+xmp    xp    e1    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
+xtp    xp    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=21.3 l=2    nf=2
+xdp    xp    xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
+xcp    ncmp  xp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=7    l=0.35 nf=2 ad=1.02 as=2.03 pd=7.6 ps=8.2
 
-* Gates zeroed to the replica levels
-xzbn   zerob zero  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xzbp   zerob zero  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xwfn   fg    zero  frep  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xwfp   fg    zerob frep  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xwsn   sg    zero  srep  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xwsp   sg    zerob srep  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xwfrn  fgr   zero  frep  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xwfrp  fgr   zerob frep  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xwsrn  sgr   zero  srep  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xwsrp  sgr   zerob srep  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* Lead from ncmp straight to both output gates
+xff1   ncmp  xs    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xff2   ncmp  xp    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* Replicas at about 0.6 uA, each with the finger width of its device
-xfrep  frep  frep  dump  vss   sky130_fd_pr__nfet_01v8_lvt w=132 l=0.35 nf=11
-xifr   frep  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=1.7
-xcfr   frep  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xsrep  srep  srep  dump  vss   sky130_fd_pr__nfet_01v8     w=4.2 l=0.15 nf=5
-xisr   srep  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=1.7
-xcsr   srep  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Off copies on nref. Their gates sit at the idle levels of xs and xp,
+* copied by a replica of one clamp side at the pair's balance current, so
+* that they leak as much as the real outputs at ff_hot.
+xcsd   nref  xsr   vss   vss   sky130_fd_pr__nfet_01v8 w=7    l=0.35 nf=2 ad=1.02 as=2.03 pd=7.6 ps=8.2
+xcpd   nref  xpr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=7    l=0.35 nf=2 ad=1.02 as=2.03 pd=7.6 ps=8.2
 
-* Kick to the idle levels
-* When the join ends the zero phase, all four gates are pulled down through
-* an RC of about 5 ns, so the clamp still conducts while the cells join and
-* is off before release. The kick falls from vdd to one NMOS Vgs, so it grows
-* with the supply and as the thresholds fall, roughly as the subthreshold
-* slope that it has to cover.
-xkdp   kd    zerob vdd   vdd   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-xkdn   kd    zerob kf    vss   sky130_fd_pr__nfet_01v8 w=4.2  l=0.15
-xkf    kf    kf    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15
-xikf   kf    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=1.7
-xrk    kd    kick  vss   sky130_fd_pr__res_high_po_0p35 l=27
-xck    kick  vss   sky130_fd_pr__cap_mim_m3_1 w=8   l=8
-xkfo   kick  fg    sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xksk   kick  sg    sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xkfor  kick  fgr   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xkskr  kick  sgr   sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xer0   er    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8    l=2
+xer    er    er    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=1
+xmsr   xsr   er    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
+xtsr   xsr   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=10.7 l=2
+xdsr   xsr   xsr   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+xmpr   xpr   er    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=1
+xtpr   xpr   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=21.3 l=2    nf=2
+xdpr   xpr   xpr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
 
-* Join reset
-* A strong switch to dump fades over about 30 ns after the join, so the cells'
-* current reaches the clamp gradually and ncmp does not jump when they join.
-xrj    zero  jr    vss   sky130_fd_pr__res_high_po_0p35 l=180
-xcj    jr    vss   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xs3    ncmp  jr    dump  vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xs4    nref  jr    dump  vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* ==============================================================================
+* Sink flag
+* ==============================================================================
+* At small positive currents the sink side of the clamp runs in a limit
+* cycle after release, and ncmp can sit below nref at the strobe. Any sink
+* conduction after release is a positive input, so a copy of the sink
+* mirror discharges sinkb, and sunk then forces the latch to a one.
+xfpre  sinkb rstb  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xfcopy sinkb xs    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+xfn    sunk  sinkb vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xfp    sunk  sinkb vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * ==============================================================================
 * Latch
@@ -143,6 +128,8 @@ xs4    nref  jr    dump  vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 xlt    tl    strobe vss  vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15
 xli1   p1    d1    tl    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.5
 xli2   p2    d2    tl    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.5
+xlf2   p2    sunk  tl    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15
+xlf1   p1    vss   tl    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15
 xln1   o1    o2    p1    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15
 xln2   o2    o1    p2    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15
 xlp1   o1    o2    vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15
