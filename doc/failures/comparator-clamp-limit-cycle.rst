@@ -2,24 +2,28 @@ Clamp loop rests on two integrators
 ===================================
 
 What failed
-    The clamp bench (benches/clamp.sp), with a bench current into ncmp,
-    found no phase margin at any corner: ncmp rang by 50 to 350 mV peak to
-    peak at small currents on both ranges and fell below 0 V at 2 FS with
-    an ideal source. This is the limit cycle behind the sink flag.
+    In the clamp bench (benches/clamp.sp), with a bench current into ncmp,
+    the sign-off clamp rings about its working point by up to 227 mV peak
+    to peak (ss_cold, low range), 92 mV at tt and 23 mV at ff_hot, always
+    at currents of 8 LSB to FS/4 near the knee, and ncmp falls below 0 V at
+    2 FS with an ideal source. This is the limit cycle behind the sink
+    flag. Linearized at the same working points the loop shows 74 to 80
+    degrees, because the cycle is a relaxation of a node that switches.
 
 Cause
-    Each output gate was driven from a node where a mirror current was
-    compared with a fixed one, so near the knee that node had no resistance
-    to ground and integrated, as ncmp does. Two integrators in one loop
-    leave no phase margin, and the gates also had to slew from the rails
-    before the clamp conducted.
+    Each output gate is driven from a node where a mirror current is
+    compared with a fixed one. Near the knee that node has no resistance to
+    ground and integrates, as ncmp does, and the gate must slew from a rail
+    before the clamp conducts at all.
 
 Fix
-    ncmp is held by an NMOS follower from vdd, which sources current when
-    ncmp falls, and an NMOS switch from ncmp to dump, which sinks it when
-    ncmp rises. Both have ncmp as a terminal, so each conducts as soon as
-    ncmp moves, without the loop. The sense pair, on resistive loads, only
-    sharpens them through coupling capacitors to their gates, and its
-    finite gain keeps the loop at one integrator. The clamp bench reads a
-    phase margin of 61.2 degrees or more at tt, ss_cold and ff_hot on both
-    ranges, with under 3 mV of ripple. The sink flag is removed.
+    Not in the sign-off comparator. A clamp of an NMOS follower from vdd
+    into ncmp and an NMOS switch from ncmp to dump (commits 15597ea and
+    a0b0ad6) conducts as soon as ncmp moves, because both devices have ncmp
+    as a terminal, and its sense pair on resistive loads only sharpens
+    them. At tt, ss_cold and ff_hot on both ranges it held every stack on
+    ncmp to at least 78 mV at plus and minus FS and 79 mV at plus and minus
+    2 FS, except 25 mV at plus 2 FS at ss_cold on the high range (cycles =
+    8, extracted core), read 61.4 degrees or more in the clamp bench with
+    at most 2.2 mV of ripple, and needs no sink flag. It is not adopted
+    because of comparator-sink-switch-signal.

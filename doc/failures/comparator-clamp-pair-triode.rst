@@ -15,6 +15,7 @@ Cause
     its threshold current.
 
 Fix
-    The clamp was replaced (see comparator-clamp-limit-cycle). Its sense
-    pair works into 33 kohm poly loads that sit near 0.5 V, so it stays
-    saturated at every corner.
+    Not in the sign-off comparator. The follower clamp of
+    comparator-clamp-limit-cycle drives its sense pair into 33 kohm poly
+    loads near 0.5 V, which keep it saturated at every corner, but it is
+    not adopted (comparator-sink-switch-signal).

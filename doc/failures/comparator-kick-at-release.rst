@@ -2,7 +2,7 @@ Clamp gates kicked at release offset the decision
 =================================================
 
 What failed
-    A first cut of the new clamp held its follower gates at a replica level
+    A first cut of the follower clamp (comparator-clamp-limit-cycle) held its follower gates at a replica level
     through clock 5 and kicked them towards off at release. At ss_cold the
     0.5 LSB decisions read +8 mV for either sign, and at plus and minus
     2 FS ncmp jumped by 0.2 V when the conducting follower lost its gate

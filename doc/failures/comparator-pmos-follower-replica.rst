@@ -3,7 +3,7 @@ PMOS follower replica fails at ff_hot
 
 What failed
     With a low-threshold PMOS follower on ncmp as the sink side of the
-    clamp, the dump node fell to 0.3 V at ff_hot on the low range while the
+    follower clamp (comparator-clamp-limit-cycle), the dump node fell to 0.3 V at ff_hot on the low range while the
     clamp's gates were zeroed, and ncmp and nref drifted by 70 mV in half a
     clock after release (clamp bench, schematic).
 
@@ -15,6 +15,6 @@ Cause
     and nref pulled that current from dump, which sources only 1.5 FS.
 
 Fix
-    The sink side is an NMOS switch from ncmp to dump, whose replica is a
-    plain diode. The source side keeps its low-threshold NMOS follower,
+    The sink side became an NMOS switch from ncmp to dump, whose replica is
+    a plain diode. The source side kept its low-threshold NMOS follower,
     which has no such corner.

@@ -1,21 +1,27 @@
-Sink switch takes the low-range signal
-======================================
+Follower clamp takes the 0.5 LSB signal
+=======================================
 
 What failed
-    With the new clamp the comparator made one wrong decision in sample 7
-    of 10 at tt on the low range. ncmp - nref reached only 4.1 mV at the
-    strobe at plus 0.5 LSB (the old comparator gave about 10 mV).
+    With the follower clamp (commit a0b0ad6) the comparator made one wrong
+    decision in sample 7 of 10 at ff_hot on each range, and with the sink
+    switch kicked less deep (commit 15597ea) one in sample 7 at tt on the
+    low range (comparator bench, 10 samples, extracted core). ncmp - nref
+    reached 5.3 to 5.8 mV at the strobe at ff_hot, against 7.0 to 9.5 mV
+    with the sign-off clamp, and 3.4 to 3.9 mV at ss_cold on the high
+    range. The sign-off clamp decides right at ss_cold with 3.9 mV, so the
+    follower clamp also adds an offset in sample 7 that was not isolated.
 
 Cause
-    The sink switch from ncmp to dump idles just below conduction. It
-    carries no current while ncmp sits at dump, but its conductance of
-    about 1 uS leaks the 0.5 LSB charge away over the 125 ns of low-range
-    integration, and its copy on nref does the same to nref.
+    The follower's gate moves against ncmp with the sense pair's gain, so
+    its gate-source capacitance loads ncmp several times over, and the sink
+    switch to dump, idling just below conduction, leaks the low-range
+    charge away over 125 ns. The sense pair also loads the coupled gate
+    that the preamplifier shares. A kick that takes the switch further
+    below conduction brings the signal back only by lowering the switch's
+    drive at ss_cold, where plus 2 FS then kept 25 mV of Vds - Vdsat.
 
 Fix
-    The switch gates are kicked further below conduction (kick capacitors
-    4.6 um instead of 3.9 um). The low-range signal at tt is 5.4 mV and
-    the 10 samples make no wrong decision. The cost is the switch's drive
-    at ss_cold on the high range: at plus 2 FS the least Vds - Vdsat falls
-    from 58 to 25 mV. Open: a larger swing for the switch gate, which the
-    sense pair's headroom of about 0.45 V limits now.
+    Not made. The sign-off clamp is kept, so comparator_decision holds. A
+    follower clamp needs a driver that does not move the follower gate
+    against small signals, and a wider swing for the switch gate than the
+    sense pair's headroom of about 0.45 V.
