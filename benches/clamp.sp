@@ -6,11 +6,10 @@ zebsi clamp: loop gain of the comparator clamp at both knees
 * the cell outputs and a bench current into ncmp from the join in clock 5 to
 * the end of clock 7. Each cycle holds one current of either sign: just past
 * the knee, FS/4, FS and 2 FS. A transient reaches each working point, and the
-* nodes that only coupling capacitors hold (the coupled gates, the
-* preamplifier's memory gates and, in a clamp that has them, its coupled
-* output gates fg, sg, fgr and sgr) are then pinned there through 1 Tohm for
-* an AC analysis in the integrating state (reset released, join high, strobe
-* low). A pin on a node that the comparator does not have only loads itself.
+* nodes that only coupling capacitors hold (the coupled gates and the
+* preamplifier's memory gates) are then pinned there through 1 Tohm for an
+* AC analysis in the integrating state (reset released, join high, strobe
+* low).
 *
 * The loop closes through ncmp itself, so it is read from ncmp's admittance:
 * Y = 1/Z = sC + Yc, with C taken from Y at 10 GHz, where the clamp has no
@@ -100,23 +99,14 @@ xcbitb  bitb  0  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * 1 Tohm moves a coupled gate by microvolts over a cycle, and nothing in AC
 vpg1    pg1   0  0
 vpg2    pg2   0  0
-vpfg    pfg   0  0
-vpsg    psg   0  0
-vpfgr   pfgr  0  0
-vpsgr   psgr  0  0
 vpmg1   pmg1  0  0
 vpmg2   pmg2  0  0
 rpg1    xcmp.g1   pg1   1e12
 rpg2    xcmp.g2   pg2   1e12
-rpfg    xcmp.fg   pfg   1e12
-rpsg    xcmp.sg   psg   1e12
-rpfgr   xcmp.fgr  pfgr  1e12
-rpsgr   xcmp.sgr  psgr  1e12
 rpmg1   xcmp.mg1  pmg1  1e12
 rpmg2   xcmp.mg2  pmg2  1e12
 
-.save v(ncmp) v(xcmp.g1) v(xcmp.g2) v(xcmp.fg) v(xcmp.sg) v(xcmp.fgr) v(xcmp.sgr)
-+     v(xcmp.mg1) v(xcmp.mg2)
+.save v(ncmp) v(xcmp.g1) v(xcmp.g2) v(xcmp.mg1) v(xcmp.mg2)
 .csparam period={period} c0={c0} c1={c1} c2={c2} c3={c3} c4={c4} c5={c5} c6={c6} c7={c7}
 
 .control
@@ -143,7 +133,7 @@ if tend < tstop - 0.1*period
   quit 1
 end
 
-let pins = 0*vector(64)
+let pins = 0*vector(32)
 let ripplemost = 0
 let k = 0
 while k < 8
@@ -159,14 +149,10 @@ while k < 8
   let ripple = 1e3*(vecmax(rest*late - 10*(1 - late)) - vecmin(rest*late + 10*(1 - late)))
   let ripplemost = max(ripplemost, ripple)
   let i = floor(length(time)*mean(time lt tp) + 0.5)
-  let pins[8*k+0] = v(xcmp.g1)[i]
-  let pins[8*k+1] = v(xcmp.g2)[i]
-  let pins[8*k+2] = v(xcmp.fg)[i]
-  let pins[8*k+3] = v(xcmp.sg)[i]
-  let pins[8*k+4] = v(xcmp.fgr)[i]
-  let pins[8*k+5] = v(xcmp.sgr)[i]
-  let pins[8*k+6] = v(xcmp.mg1)[i]
-  let pins[8*k+7] = v(xcmp.mg2)[i]
+  let pins[4*k+0] = v(xcmp.g1)[i]
+  let pins[4*k+1] = v(xcmp.g2)[i]
+  let pins[4*k+2] = v(xcmp.mg1)[i]
+  let pins[4*k+3] = v(xcmp.mg2)[i]
   let held = v(ncmp)[i]
   echo "case $&k: ncmp $&held V, ripple $&ripple mV"
   let k = k + 1
@@ -180,21 +166,13 @@ end
 set worst = 180
 foreach k 0 1 2 3 4 5 6 7
   setplot tran1
-  let p = pins[8*$k+0]
+  let p = pins[4*$k+0]
   alter vpg1  dc = $&p
-  let p = pins[8*$k+1]
+  let p = pins[4*$k+1]
   alter vpg2  dc = $&p
-  let p = pins[8*$k+2]
-  alter vpfg  dc = $&p
-  let p = pins[8*$k+3]
-  alter vpsg  dc = $&p
-  let p = pins[8*$k+4]
-  alter vpfgr dc = $&p
-  let p = pins[8*$k+5]
-  alter vpsgr dc = $&p
-  let p = pins[8*$k+6]
+  let p = pins[4*$k+2]
   alter vpmg1 dc = $&p
-  let p = pins[8*$k+7]
+  let p = pins[4*$k+3]
   alter vpmg2 dc = $&p
   let p = currents[$k]
   alter iin dc = $&p

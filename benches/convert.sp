@@ -140,12 +140,11 @@ vamin  isrc  iin   0
 aclk   [d_clk] clock_source
 astart [d_start] start_source
 arange [d_range] range_source
-* Analog breakpoints 60 and 40 ps before every clock edge and every capture
-* edge keep the last time step into an edge short, so that ngspice rarely
+* Analog breakpoints 40 ps before every clock edge and every capture edge
+* keep the last time step into an edge short, so that ngspice rarely
 * rejects a step after the sequencer has seen the edge. A repeated PWL puts
 * no other breakpoint in the clock.
-vbpd   bpn   0     pwl(0 0.5 {tgrid/2-60p} 0 {tgrid/2-40p} 1 {0.75*tgrid-60p} 0 {0.75*tgrid-40p} 1
-+                      {tgrid-60p} 0 {tgrid-40p} 1 {tgrid} 0.5) r=0
+vbpd   bpn   0     pwl(0 0 {tgrid/2-40p} 1 {0.75*tgrid-40p} 0 {tgrid-40p} 1 {tgrid} 0) r=0
 rbpd   bpn   0     1k
 acap   [d_cap] capture_source
 aadc   [bit] [d_bitraw] adc_edge
@@ -274,9 +273,9 @@ while k < count
   let k = k + 1
 end
 
-* The step argument and the largest step are a fiftieth of the fastest
-* clock, so the idle stretches cost little; the edges set their own steps.
-let tstep = tgrid / 50
+* The step argument and the largest step are a 25th of the fastest clock,
+* so the idle stretches cost little; the edges set their own steps.
+let tstep = tgrid / 25
 let tstop = finish + periods[count-1]
 tran $&tstep $&tstop 0 $&tstep
 

@@ -102,7 +102,10 @@ xdecn  vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * The line has no capacitor. Every sampling step kicks it through the
 * cascodes, and a cell that samples for one clock holds what is left of the
 * tail, so the line is made fast rather than stiff.
-xpcb   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=6 l=1 nf=4
+* Two devices of two fingers, because the kit's binned PMOS model stops on
+* a parameter check at w=6 l=1 nf=4 (tests/cases/run_tolerance.sh)
+xpcb1  vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
+xpcb2  vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
 xnpcc  vbpc  vbnc  npc   vss  sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8
 xnpc   npc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8
 

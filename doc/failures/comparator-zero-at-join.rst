@@ -23,3 +23,15 @@ Fix
     join, for example on rst and not (a_c or c4), where c4 comes from the
     sequencer as one more control, so that the weak reset settles the join
     step within clock 5 before release.
+
+Later attempt
+    The zero phase was ended at B's join to H's node, two clocks before the
+    cells join ncmp (zero = rst and not (join or early), with early on
+    b_h). With the six-device steering driver and the low-threshold
+    steering NMOS in the core, 10 mismatch samples at tt, ss_cold and
+    ff_hot gave no wrong decision at tt and ff_hot and four at ss_cold
+    (samples 3 and 8 on the low range, 3 and 9 on the high range), each a
+    -0.5 LSB decision after +FS read as a one (signoff sim of the
+    comparator bench, extracted core). The same draws were not run without
+    the change, so the two cannot be compared, and the change was set
+    back. comparator_decision stands in signoff/pending.

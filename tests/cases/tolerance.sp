@@ -69,8 +69,9 @@ emeas1 mh2   0     vmid 0 1
 vamc   ncmp  dump  0
 
 .csparam tclk={tclk} frame={frame} fs={fs}
-* Step argument and largest step as in the memory-cell benches
-.tran {tclk/50} {2*frame} 0 {tclk/50}
+* Step argument and largest step as in the convert bench, the coarsest of
+* the benches
+.tran {tclk/25} {2*frame} 0 {tclk/25}
 
 .control
 set num_threads=1
