@@ -1,11 +1,11 @@
-zebsi model first: held-current error of the first frames after reset and the range wait
+zebsi model first: held-current error of the first frames after reset
 * ------------------------------------------------------------------------------
-* model_first.sp    first frames of H and A after the range wait
+* model_first.sp    first frames of H and A after reset
 * ------------------------------------------------------------------------------
 * The cells and the bias generator start as in the convert deck: operating
-* point on the low range with every switch open, reset for three clocks,
-* then idle with hirange raised on the fifth clock edge and the same wait
-* before the first frame. Three frames of memcell.sp follow at one input,
+* point on the low range with every switch open, hirange raised at the
+* start as the sequencer does in reset, reset for three clocks and the
+* first frame on the fifth clock edge. Three frames of memcell.sp follow at one input,
 * except that the gates of A and B stay open on the dump and A's gate closes
 * only in the clock in which it samples H, as in the converter.
 
@@ -21,10 +21,9 @@ zebsi model first: held-current error of the first frames after reset and the ra
 .param fs={hirange ? 40u : 10u}
 .param frame={9*tclk}
 .param edge=1n
-.param wait={hirange ? 160 : 0}
-.param ts={(4 + wait)*tclk}
-* Reset ends just ahead of the first frame where there is no wait
-.param treset={wait > 0 ? 4*tclk : 4*tclk - 3*edge}
+.param ts={4*tclk}
+* Reset ends just ahead of the first frame
+.param treset={4*tclk - 3*edge}
 .param input_lsb=2.5
 .param on={vdd}
 
@@ -33,7 +32,7 @@ zebsi model first: held-current error of the first frames after reset and the ra
 * ==============================================================================
 vdd    vdd   0     {vdd}
 iref   vdd   iref  10u
-vrng   rsrc  0     pwl(0 0 {5*tclk} 0 {5*tclk+edge} {hirange*vdd})
+vrng   rsrc  0     pwl(0 0 100p 0 {100p+edge} {hirange*vdd})
 rrng   rsrc  hirange 50
 
 * ==============================================================================

@@ -30,6 +30,9 @@ A and B double              2 r (1 + doubling_gain) + doubling_offset_fs
                             + 2 injection_fs
 subtractor                  S = 1 + subtractor_error
 comparator                  bit = (A + B - S > comparator_offset_fs)
+ncmp excursion              A + B + excursion_negative (S - A - B) where
+                            A + B < S, A + B + excursion_positive (A + B - S)
+                            where A + B > S, in the residue returned to H
 first conversion            H's first sample + first_h_fs, A's first sample
                             + first_a_fs
 ==========================  ===================================================
@@ -41,6 +44,12 @@ no sample has set and A from the one that reset left on the dump. On the
 low range the first frame opens on the clock that ends reset, and H's
 error settles over the first few frames. B's first sample is not measured and carries no such
 term.
+
+While A, B and the subtractor sit on ncmp, the node swings with A + B - S
+before the clamp holds it, and where the swing takes the stacks on ncmp out
+of saturation the held currents of A and B move. The residue that A + B
+return to H in the same bit cycle is then off in proportion to the swing,
+with a size of its own on either side.
 
 Noise is drawn only when a seed is given. The INL, DNL and agreement figures
 are noiseless, and the SNDR figure uses the noise estimate.
@@ -55,7 +64,7 @@ positive stops it with a message and exit code 2. The keys
 corner, hirange, source and notes may be present and are not used.
 
 =========================  ==================================================
-parameter                  source in benches/model.sh
+parameter                  block deck of benches/convert.sh
 =========================  ==================================================
 full_scale_a               10 uA on the low range, 40 uA on the high range
 source_ohms,               rin and vreturn of benches/convert.sp, or the
@@ -73,6 +82,10 @@ subtractor_error           fs_error_signed_pct of subtractor.sp
 first_h_fs, first_a_fs     first_frame_h_lsb and first_frame_a_lsb of
                            benches/model_first.sp
 comparator_offset_fs       benches/model_offset.sp
+excursion_negative,        benches/model_excursion.sp: the returned residue
+excursion_positive         after one excursion of ncmp near -FS (2.5 LSB)
+                           and near +FS (253.5 LSB), reset released less
+                           reset held, per FS of the first cycle's swing
 noise_h_fs, noise_ab_fs    held_noise_lsb of noise.sp with jlegs 2 and 1,
                            half of FS carried, an estimate
 noise_comparator_fs        kT/C of ncmp and nref at 0.29 pF each over half a
@@ -89,9 +102,9 @@ The first-frame deck starts the bias generator, the core and the
 subtractor as the convert deck does. The operating point is taken on the low
 range with every switch open, the reset controls (input, H, A and B on the
 dump, the gates of A and B closed) hold for three clocks, and the idle
-controls follow, with hirange raised on the fifth clock edge. After the
-convert deck's wait (160 clocks on the high range, none on the low range)
-three frames of memcell.sp follow at 2.5 LSB, the first test input. The
+controls follow. hirange is raised at the start, as the sequencer does
+while in reset, and three frames of memcell.sp follow from the fifth clock
+edge at 2.5 LSB, the first test input. The
 gates of A and B stay open on the dump, and A's gate closes only in the
 clock in which it samples H, as in the converter. The
 first-frame figures are the held-current errors of H and A in the first
@@ -102,10 +115,12 @@ the figure is a lower bound of the start-up error.
 3. Figures
 ----------
 
-The model bench prints the figures below in addition to the block
-parameters (node_mv, node_mv_per_fs, h_gain_pct, h_offset_lsb,
-injection_lsb, doubling_gain_pct, doubling_offset_lsb, subtractor_error_pct,
-comparator_offset_lsb, first_h_lsb, first_a_lsb and the noise estimates). source_loss_lsb is the
+The convert bench prints the figures below in addition to the transistor
+codes and the block parameters (node_mv, node_mv_per_fs, h_gain_pct,
+h_offset_lsb, injection_lsb, doubling_gain_pct, doubling_offset_lsb,
+subtractor_error_pct, comparator_offset_lsb,
+excursion_negative_lsb_per_fs, excursion_positive_lsb_per_fs,
+first_h_lsb, first_a_lsb and the noise estimates). source_loss_lsb is the
 current that the source resistance takes from the input at zero current
 carried, (node_v - source_return_v) / source_ohms, in LSB.
 
@@ -124,10 +139,13 @@ agreement_lsb    worst difference between the model's and the transistor
                  circuit's codes at the eight test inputs
 ===============  ==============================================================
 
-The transistor codes come from benches/convert.sp, run by the bench at its
-own corner with inputs=0. With the parameter convert=0 the bench leaves that
-transient out and prints no agreement_lsb, which is how the project row
-model_comparator_offset and its fault stay short.
+The transistor codes come from benches/convert.sp, which the convert bench
+runs first at its own corner with inputs=0, so the eight test inputs are
+converted once a corner and range for both the convert rows and the model.
+The code rows' input sets (inputs 1 to 6) convert only. With the parameter
+convert=0 the bench runs the block decks alone and prints no
+agreement_lsb, which is how the project row model_comparator_offset and its
+fault stay short.
 
 4. Results
 ----------
