@@ -3,7 +3,9 @@ Design review
 
 The plan of the converter was reviewed before design work began, a second
 reading of the plan and specification added cases C1 to C5, and a review of
-the first converter as built added R13 to R20. Each finding is
+the first converter as built added R13 to R20, and a review of the built
+converter added R21 to R26 (R24, the noise estimate, is not yet taken
+up). Each finding is
 listed with its failing case, its severity, the fix taken into the design and
 the test or run that covers it. The state is that of the current sources.
 
@@ -137,6 +139,36 @@ the test or run that covers it. The state is that of the current sources.
      - zebsi_dump takes the range levels; zebsi_memcell takes vbn for J
      - currents bench prints the holder's standing current on both ranges
      - holder standing current 27 uA (low) and 80 uA (high) at tt in the dump bench; 17.5 and 69.6 uA in the currents bench, under the 2 FS of the range table
+   * - R21
+     - ncmp leaves the window of the stacks on it, and the returned residue's error is missing from the model
+     - high
+     - model excursion term in both signs, fitted at each corner from benches/model_excursion.sp, a block deck of the convert bench; comparator bench measures the window on the extracted core from copies of A's and B's legs on labelled core nets
+     - comparator bench, eight cycles, every corner (row ncmp_window); model tests of the term in both signs; model_agreement
+     - missed: least Vds - Vdsat -273 mV (ff_hot), -217 mV (tt), -153 mV (ss_cold, high range) against 50 mV (whole .ci/run of commit bc130ee, extracted core; pending ncmp_window); a follower clamp held 78 to 109 mV but missed comparator_decision and is not adopted; the model's excursion term puts the 2.5 LSB high-range input at 3 at ff_hot, and model_agreement is met at every corner (1 LSB at tt and ss_cold on the high range)
+   * - R22
+     - the memory cell's worst corner is outside the sign-off
+     - high
+     - low-threshold NMOS in the steering switches a_h, a_c, b_h and b_c, whose drop at 1.62 V and 125 C cost 0.2% FS; vbpc diode at four unit currents with no capacitor on the line, for one-clock settling there
+     - memcell, doubling and memloop at ff_hot_low_supply in the sign-off; settling there too; crossings rerun (doc/crossings.rst)
+     - met at ff_hot_low_supply on the extracted core: memcell_transmission 0.101% FS, doubling_error 0.114% FS, memcell_loop_stability 50.6 degrees, memcell_settling 0.0057% FS (whole .ci/run of commit bc130ee); the crossings on the extracted core miss only subtractor_fs
+   * - R23
+     - H's sampling loop is never benched
+     - medium
+     - memloop benches H on nh with A, B holding on the node and the subtractor sinking FS, held gates given their operating point through 1 Mohm to vmid
+     - memloop, worse of H and A, both ends of the signal range, both ranges, every corner (row memcell_loop_stability)
+     - met: 47.7 degrees worst (tt, high range, H), 84.3 or more on the low range (whole .ci/run of commit bc130ee); A alone keeps 63.2 degrees there
+   * - R25
+     - the sign-off does not land on a slower machine
+     - high
+     - model rows from the convert bench, so the test inputs run once; range pin following range_request in reset and subtractor range legs steered at their drains, so no 160-clock wait; steering driver of six devices; breakpoints 40 ps before each edge and steps a 25th of the clock
+     - README run table of a whole run; one high-range conversion timed side by side against commit ad18fdd
+     - the whole .ci/run of commit bc130ee took 24.6 minutes and 158.8 CPU-minutes with 116 whole-converter conversions: wall time and conversions met, CPU time missed against 120 CPU-minutes (pending run_budget); one high-range conversion at tt costs 0.50 to 0.53 of commit ad18fdd's (doc/failures/steering-driver-cost.rst)
+   * - R26
+     - the clamp is a feedback amplifier whose stability is never shown, and it is known to oscillate
+     - high
+     - clamp bench: loop gain from ncmp's admittance at eight currents across both knees, and the ripple of ncmp before the strobe
+     - clamp bench at every corner, both ranges (rows clamp_phase_margin and clamp_limit_cycle)
+     - phase margin met, 73.8 degrees worst; limit cycle missed, up to 226.6 mV of ripple at ss_cold on the low range, so the sink flag stays (whole .ci/run of commit bc130ee; pending clamp_limit_cycle); the follower clamp had no cycle (2.2 mV) but missed comparator_decision
    * - C1
      - eight test inputs at least 37 LSB from any threshold hide a 15 LSB decision shift
      - high

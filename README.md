@@ -73,69 +73,74 @@ input-return` (the input source returned to ground and to the input node's
 voltage), `make dummy` (a test copy without the gate-switch dummies), `make
 skew` (gate-switch phases 200 ps early and late, memcell and doubling
 benches), `make noise` (the noise that a memory cell holds at the end of
-sampling, from `.noise`), `make ncmp-margin` (the least Vds - Vdsat of the
-stacks on ncmp at plus and minus FS and 2 FS, on a test copy of the
-comparator bench that probes the schematic core's devices) and `make
-crossings` (each block's shortest bench at the crossings of
-`tests/crossings/`, schematic core). `.ci/run`
+sampling, from `.noise`), `make ncmp-margin` (ncmp's extremes and the least Vds - Vdsat of the
+stacks on ncmp at plus and minus FS and 2 FS, from the comparator bench
+with eight cycles on the extracted core) and `make crossings` (each block's
+shortest bench at the crossings of `tests/crossings/`, extracted core). `.ci/run`
 installs what is missing, runs `make test`, then `signoff run` on each
 configuration in `signoff/`.
 
 ## Results
 
 Figures with the project's tolerances, from the whole `.ci/run` of commit
-990bae9 on a clean clone with an empty HOME (both sign-off configurations).
+bc130ee on a clean clone with an empty HOME (both sign-off configurations).
 The rows follow the electrical characteristics of the datasheet
 (doc/datasheet.rst, section 5). H, A and B with their switches are the
 drawn core as extracted (Magic's capacitance extraction, finger stacks
 merged, every capacitor kept) in every bench that holds the core: convert,
-supply, memcell, doubling, comparator, memloop, settling and model. The
-other blocks (bias generator, dump holder, drivers, subtractor, comparator)
-are simulated from their schematics, which is why signoff labels each
-figure "schematic" in its values table. Rows marked schematic below have no
-core in their bench, and rows marked model are figures of the converter
-model fed by that corner's block simulations. A row not met is in
-`signoff/pending` with its reason. The run ended in SIGNOFF OPEN for
-signoff/zebsi.toml (only subtractor_fs and the listed fault
-gate_switch_phase failed, both pending) and SIGNOFF PASS for
-signoff/zebsi_core.toml.
+supply, memcell, doubling, comparator, memloop, settling and the convert
+bench's block decks. The other blocks (bias generator, dump holder,
+drivers, subtractor, comparator) are simulated from their schematics, which
+is why signoff labels each figure "schematic" in its values table. Rows
+marked schematic below have no core in their bench, and rows marked model
+are figures of the converter model fed by that corner's block simulations.
+A row not met is in `signoff/pending` with its reason. The run ended in
+SIGNOFF OPEN for signoff/zebsi.toml (comparator_decision, ncmp_window,
+clamp_limit_cycle and the listed fault gate_switch_phase failed, all
+pending; subtractor_fs was refused its out_of_reach records in that run,
+which commit 6df85cf gives one file each) and SIGNOFF PASS for
+signoff/zebsi_core.toml. ff_hot_low_supply is the memory cell's own corner
+(ff, 1.62 V, 125 C).
 
 | row | limit | figure (low / high range) |
 |---|---|---|
 | convert_typical, worst code error of the eight test inputs, extracted core | 2 LSB | 0 / 1 LSB (tt) |
 | convert_corners, extracted core | 2 LSB | 0 / 1 LSB (tt), 0 / 1 (ss_cold), 1 / 1 (ff_hot) |
 | convert_thresholds, convert_decision_margin, convert_repeat (own rows, tt), extracted core | 1, 2, 1 LSB | thresholds 1 / 1 LSB, decision margin 0 / 0 LSB, repeat spread 1 / 1 LSB |
-| supply_midscale, mid-scale code between 1.62 and 1.98 V, extracted core | 1 LSB | 0 / 0 LSB (tt), 0 / 0 (ss_cold), 1 / 0 (ff_hot) |
-| power_high, extracted core | 1.0 mW | 0.840 mW (tt); the low range draws 0.498 mW at tt |
-| dump_hold (own row, tt), extracted core | 50 mV | 18.6 / 22.3 mV |
+| supply_midscale, mid-scale code between 1.62 and 1.98 V, extracted core | 1 LSB | 0 / 1 LSB (tt), 0 / 0 (ss_cold), 0 / 1 (ff_hot) |
+| power_high, extracted core | 1.0 mW | 0.877 mW (tt); the low range draws 0.588 mW at tt |
+| dump_hold (own row, tt), extracted core | 50 mV | 18.2 / 21.6 mV |
 | startup (own row, tt), conversions after a 10 us supply ramp, extracted core | 2 | 1 / 2 |
 | range_change_up, range_change_down (own rows, tt), extracted core | 2, 2 | 1 and 1 conversion |
-| memcell_transmission, extracted core | 0.15% FS | 0.032 / 0.139% (tt), 0.033 / 0.080% (ss_cold), 0.045 / 0.135% (ff_hot) |
-| core_transmission, extracted core driven by bench phases (own row, signoff/zebsi_core.toml) | 0.15% FS | 0.033 / 0.119% (tt), 0.040 / 0.067% (ss_cold), 0.036 / 0.128% (ff_hot) |
-| memcell_settling, one sampling clock against eight (own row), extracted core | 0.01% FS | 0.0016% (tt), 0.0030% (ss_cold), 0.0024% (ff_hot), high range |
-| memcell_loop_stability, extracted core | 45 degrees | 63.2 degrees worst (tt, high range); 88.0 or more on the low range |
-| doubling_error, 10 mismatch samples, extracted core | 0.25% FS | 0.084 / 0.193% (tt), 0.097 / 0.136% (ss_cold), 0.067 / 0.154% (ff_hot) |
-| comparator_decision, 10 mismatch samples, extracted core | 0 | 0 in every sample at every corner on both ranges |
-| comparator_time_high, from reset release, extracted core | 40 ns | 35.5 (tt), 36.6 (ss_cold), 35.4 ns (ff_hot), worst of 10 samples |
-| comparator_time_low, from reset release, extracted core | 150 ns | 129.4 (tt), 130.1 (ss_cold), 129.5 ns (ff_hot), worst of 10 samples |
-| dump_step (own row), schematic | 50 mV | 34.3 mV worst (ss_cold, low range) |
-| memcell_switch_overdrive (own row), memory cell schematic | 150 mV | 293.4 mV (tt), 324.6 mV (ss_cold), 488.7 mV (ff_hot) |
-| bias_currents (own row), schematic | 1% | 0.005% (tt), 0.37% (ss_cold), 0.72% (ff_hot) |
-| subtractor_fs, 10 mismatch samples (own row, tt), schematic | 0.3% FS | 0.79 / 0.55%; missed |
-| model_inl, model | 1 LSB | 0.08 / 0.17 LSB (tt), 0.09 / 0.16 (ss_cold), 0.08 / 0.20 (ff_hot) |
-| model_agreement, model against the transistor codes of the test inputs | 1 LSB | 0 / 1 LSB at each corner |
-| model_dnl (stretch), model | 0.5 LSB | 0.11 / 0.30 LSB (tt), 0.14 / 0.27 (ss_cold), 0.11 / 0.30 (ff_hot) |
-| model_sndr (stretch), model with noise estimated from .noise | 46 dB | 40.4 / 38.3 dB (tt), 40.4 / 38.7 (ss_cold), 40.6 / 38.3 (ff_hot), an estimate; missed |
+| memcell_transmission, extracted core | 0.15% FS | 0.032 / 0.064% (tt), 0.032 / 0.053% (ss_cold), 0.044 / 0.080% (ff_hot), 0.050 / 0.101% (ff_hot_low_supply) |
+| core_transmission, extracted core driven by bench phases (own row, signoff/zebsi_core.toml) | 0.15% FS | met, 0.079% worst (ff_hot, high range) |
+| memcell_settling, one sampling clock against eight (own row), extracted core | 0.01% FS | 0.0026% (tt), 0.0010% (ss_cold), 0.0065% (ff_hot), 0.0057% (ff_hot_low_supply), high range |
+| memcell_loop_stability, worse of H on nh and A, extracted core | 45 degrees | 47.7 degrees worst (tt, high range, H); 84.3 or more on the low range |
+| doubling_error, 10 mismatch samples, extracted core | 0.25% FS | 0.043 / 0.076% (tt), 0.045 / 0.078% (ss_cold), 0.065 / 0.101% (ff_hot), 0.053 / 0.114% (ff_hot_low_supply) |
+| comparator_decision, 10 mismatch samples, extracted core | 0 | 1 wrong decision at tt and 4 at ff_hot on the low range, 1 at ff_hot on the high range, in 60 runs; missed, pending |
+| comparator_time_high, from reset release, extracted core | 40 ns | 36.0 (tt), 36.8 (ss_cold), 35.2 ns (ff_hot), worst of 10 samples |
+| comparator_time_low, from reset release, extracted core | 150 ns | 130.0 (tt), 130.5 (ss_cold), 129.6 ns (ff_hot), worst of 10 samples |
+| ncmp_window (own row), least Vds - Vdsat on ncmp at plus and minus FS and 2 FS, extracted core | 50 mV | -217 / -209 mV (tt), +30 / -153 (ss_cold), -273 / -273 (ff_hot); missed, pending |
+| clamp_phase_margin (own row), schematic | 45 degrees | 73.8 degrees worst (tt, high range) |
+| clamp_limit_cycle (own row), ripple of ncmp before the strobe, schematic | 10 mV | 92.6 / 52.5 mV (tt), 226.6 / 61.8 (ss_cold), 6.7 / 20.8 (ff_hot); missed, pending |
+| dump_step (own row), schematic | 50 mV | 44.6 mV worst (ff_hot_low_supply, low range) |
+| memcell_switch_overdrive (own row), memory cell schematic | 150 mV | 293.4 mV (tt), 324.6 mV (ss_cold), 488.7 mV (ff_hot), 279.2 mV (ff_hot_low_supply) |
+| bias_currents (own row), schematic | 1% | 0.011% (tt), 0.37% (ss_cold), 0.72% (ff_hot), 0.58% (ff_hot_low_supply) |
+| subtractor_fs, 10 mismatch samples (own row, tt), schematic | 0.3% FS | 0.79 / 0.54%; out of reach after three attempts, pending |
+| model_inl, model | 1 LSB | 0.07 / 0.21 LSB (tt), 0.09 / 0.19 (ss_cold), 0.09 / 0.50 (ff_hot) |
+| model_agreement, model against the transistor codes of the test inputs | 1 LSB | 0 / 1 LSB (tt), 0 / 1 (ss_cold), 1 / 0 (ff_hot) |
+| model_dnl (stretch), model | 0.5 LSB | 0.11 / 0.21 LSB (tt), 0.13 / 0.22 (ss_cold), 0.10 / 0.43 (ff_hot) |
+| model_sndr (stretch), model with noise estimated from .noise | 46 dB | 40.4 / 38.5 dB (tt), 40.5 / 39.0 (ss_cold), 40.7 / 38.5 (ff_hot), an estimate; missed |
 | model_comparator_offset (own row, tt, low range), model | 0.3 LSB | 0.0625 LSB |
 | sequencer_bench, sequencer_reset | 0, 0 | 0 failures, 0 unknown outputs |
-| sequencer_routed, sequencer_slack_slow, sequencer_slack_fast, stock OpenROAD flow on sky130hd | 0, 0 ns, 0 ns | 0 violations, 0.408 ns (slow), 0.186 ns (fast) |
-| drawn core: DRC (KLayout, Magic), LVS (netgen) | clean, match | 0 errors, match; 97.8 x 83.8 um, 8194 um2 |
+| sequencer_routed, sequencer_slack_slow, sequencer_slack_fast, stock OpenROAD flow on sky130hd | 0, 0 ns, 0 ns | 0 violations, 0.523 ns (slow), 0.209 ns (fast) |
+| drawn core: DRC (KLayout, Magic), LVS (netgen) | clean, match | 0 errors, match |
 
 The planted faults of the same run: dump_range_leg (circuit) failed
 dump_step, comparator_reference_cap (circuit, a model figure) failed
-model_comparator_offset at 0.375 LSB, sequencer_range_every_clock (logic)
-failed sequencer_bench, and dummy_gate_phase (layout) failed the core's
-LVS. gate_switch_phase is a listed miss (signoff/pending).
+model_comparator_offset, sequencer_range_every_clock (logic) failed
+sequencer_bench, and dummy_gate_phase (layout) failed the core's LVS.
+gate_switch_phase is a listed miss (signoff/pending).
 
 The codes of the eight test inputs, input against code, from the same run
 (extracted core):
@@ -143,44 +148,43 @@ The codes of the eight test inputs, input against code, from the same run
 | input (LSB) | 2.5 | 37.5 | 73.5 | 109.5 | 146.5 | 182.5 | 218.5 | 253.5 |
 |---|---|---|---|---|---|---|---|---|
 | tt, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
-| tt, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
+| tt, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
 | ss_cold, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
-| ss_cold, high range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
-| ff_hot, low range | 2 | 37 | 72 | 108 | 145 | 181 | 217 | 252 |
-| ff_hot, high range | 3 | 37 | 73 | 109 | 146 | 181 | 217 | 252 |
+| ss_cold, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
+| ff_hot, low range | 2 | 37 | 73 | 108 | 146 | 181 | 217 | 252 |
+| ff_hot, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
 
 ## Simulation time
 
 One ngspice thread a run. The table gives the runs and times of each bench
-in the whole `.ci/run` of commit 990bae9 on a clean clone with an empty
+in the whole `.ci/run` of commit bc130ee on a clean clone with an empty
 HOME, on 8 cores. Each run's wall time is taken from its own folder's file
 times, and the summed wall of the runs is close to the CPU time of the
 whole run.
 
-That run took 35.4 minutes of wall time (2126 s) and 245.9 CPU-minutes
-(14,611 s user, 145 s system), against the 30 minutes and 150 CPU-minutes
-aimed at, so both are missed (pending run_budget). The build and `make
-test` took about a minute, `signoff run signoff/zebsi_core.toml` under half
-a minute, and the rest was `signoff run signoff/zebsi.toml`.
+That run took 24.6 minutes of wall time (1477 s) and 158.8 CPU-minutes
+(9,383 s user, 146 s system), against the 30 minutes and 120 CPU-minutes
+aimed at, so the CPU budget is missed (pending run_budget). The build and
+`make test` took about a minute, `signoff run signoff/zebsi_core.toml`
+under half a minute, and the rest was `signoff run signoff/zebsi.toml`.
 
-| bench | runs | summed wall of its runs | longest run |
-|---|---|---|---|
-| convert (test inputs at three corners; code rows, start-up and range change at tt; both ranges) | 15 | 118.3 min | 9.2 min |
-| model (test-input conversions and block decks at three corners, both ranges, and one short run) | 7 | 61.1 min | 10.4 min |
-| supply (one conversion at each supply) | 6 | 37.1 min | 10.5 min |
-| comparator (10 mismatch samples) | 60 | 32.2 min | 0.6 min |
-| doubling (10 mismatch samples) | 60 | 10.0 min | 0.2 min |
-| settling | 3 | 2.0 min | 0.7 min |
-| sequencer_flow (stock OpenROAD flow, two threads) | 1 | 1.6 min | 1.6 min |
-| memcell | 6 | 1.2 min | 0.2 min |
-| currents, subtractor (10 mismatch samples, tt), dump, headroom, memloop, sequencer | 45 | 0.5 min | under 0.1 min |
+| bench | runs | whole-converter conversions | summed wall of its runs | longest run |
+|---|---|---|---|---|
+| convert (test inputs, block decks and model at three corners; code rows, start-up and range change at tt; both ranges; one short block-deck run) | 16 | 104 | 105.6 min | 8.9 min |
+| comparator (10 mismatch samples at three corners, and the ncmp window without mismatch) | 66 | 0 | 31.9 min | 0.9 min |
+| supply (one conversion at each supply) | 6 | 12 | 12.2 min | 2.3 min |
+| doubling (10 mismatch samples, four corners) | 80 | 0 | 11.6 min | 0.2 min |
+| sequencer_flow (stock OpenROAD flow, two threads) | 1 | 0 | 2.2 min | 2.2 min |
+| settling | 4 | 0 | 2.1 min | 0.5 min |
+| memcell | 8 | 0 | 1.4 min | 0.2 min |
+| clamp, memloop, headroom, subtractor, currents, dump, sequencer | 61 | 0 | 1.4 min | 0.1 min |
 
-The whole run holds 164 whole-converter conversions: 48 test-input
-conversions at the corners, 48 more in the model bench, which repeats them
-because benches share no results, 40 in the code rows, 16 in the start-up
-and range-change sets and 12 in the supply bench. An eight-conversion run
-took 8 to 10 minutes with all eight cores busy, about 70 CPU-seconds a
-conversion. The code rows, start-up and range change start last, 15 to 25
-minutes into the sign-off, and set the wall time. On a two-core machine, at
-the same CPU time, the run would take about 123 minutes, past the 120
-minutes in which a CI run lands.
+The whole run holds 116 whole-converter conversions: 48 test-input
+conversions at the corners, which also feed the model, 40 in the code
+rows, 16 in the start-up and range-change sets and 12 in the supply bench.
+An eight-conversion run took 6 to 9 minutes with all eight cores busy, about
+50 to 65 CPU-seconds a conversion, block decks included. One high-range
+mid-scale conversion at tt costs 0.50 to 0.53 times the CPU time of commit
+ad18fdd's, in three pairs of copies run side by side on one machine
+(doc/failures/steering-driver-cost.rst); with the old drivers and only the
+160-clock wait removed the ratio was 0.74 (two pairs, the same way).
