@@ -95,3 +95,32 @@ Third look
     times in the README. The remaining levers are fewer driver devices
     and fewer whole-converter transients, both changes to the design or
     to the rows, left to a later issue.
+
+Fourth cut
+    The whole run of commit bc130ee, with the six-device steering drivers
+    and no range wait, took 24.6 minutes but 158.8 CPU-minutes against
+    120 (design review R25). reltol is now 1e-3, ngspice's default, with
+    abstol, vntol and chgtol kept as they were. The tolerance case reads
+    the planted step at that setting as its reference run does (-0.0963%
+    FS), so it allows the change. One high-range mid-scale conversion at
+    tt took 0.31 times the CPU time of commit ad18fdd's deck (30.4 against
+    97.1 CPU-seconds, medians of three pairs run in turn on one machine,
+    ratios 0.307 to 0.316), and one high-range comparator run 27 against
+    58 CPU-seconds. KLU took five times the Newton iterations a point in
+    the comparator run (80 CPU-seconds) and is not used.
+
+    At tt the eight test inputs and the threshold inputs gave the same
+    codes on both ranges as the run of bc130ee, and the power and dump
+    figures moved by under 0.3 mV and 0.001 mW. The block figures moved
+    as below (signoff sim at tt, extracted core, doubling with 10
+    samples). The clamp bench's ripple, a relaxation cycle, read 30.8 and
+    39.8 mV against 92.6 and 52.5 mV, so its size depends on the time
+    points and only its presence is a design figure.
+
+    =============================  ===================  ===================
+    figure, low / high range       reltol 1e-4          reltol 1e-3
+    =============================  ===================  ===================
+    memcell (% FS)                 0.032 / 0.064        0.029 / 0.068
+    doubling, worst of 10 (% FS)   0.043 / 0.076        0.044 / 0.082
+    settling, high range (% FS)    0.0026               0.0029
+    =============================  ===================  ===================
