@@ -96,31 +96,33 @@ Third look
     and fewer whole-converter transients, both changes to the design or
     to the rows, left to a later issue.
 
-Fourth cut
+Fourth cut, set back
     The whole run of commit bc130ee, with the six-device steering drivers
     and no range wait, took 24.6 minutes but 158.8 CPU-minutes against
-    120 (design review R25). reltol is now 1e-3, ngspice's default, with
-    abstol, vntol and chgtol kept as they were. The tolerance case reads
-    the planted step at that setting as its reference run does (-0.0963%
-    FS), so it allows the change. One high-range mid-scale conversion at
-    tt took 0.31 times the CPU time of commit ad18fdd's deck (30.4 against
-    97.1 CPU-seconds, medians of three pairs run in turn on one machine,
-    ratios 0.307 to 0.316), and one high-range comparator run 27 against
-    58 CPU-seconds. KLU took five times the Newton iterations a point in
-    the comparator run (80 CPU-seconds) and is not used.
+    120 (design review R25). Commit 8f184ad set reltol to 1e-3, ngspice's
+    default, with abstol, vntol and chgtol kept as they were. The
+    tolerance case reads the planted step at that setting as its
+    reference run does (-0.0963% FS), so it allowed the change. One
+    high-range mid-scale conversion at tt took 0.31 times the CPU time of
+    commit ad18fdd's deck (30.4 against 97.1 CPU-seconds, medians of three
+    pairs run in turn on one machine, ratios 0.307 to 0.316), and one
+    high-range comparator run 27 against 58 CPU-seconds. KLU took five
+    times the Newton iterations a point in the comparator run and was not
+    used. At tt the eight test inputs and the threshold inputs converted
+    as with reltol 1e-4, and the memcell, doubling and settling figures
+    moved by under 0.007% FS.
 
-    At tt the eight test inputs and the threshold inputs gave the same
-    codes on both ranges as the run of bc130ee, and the power and dump
-    figures moved by under 0.3 mV and 0.001 mW. The block figures moved
-    as below (signoff sim at tt, extracted core, doubling with 10
-    samples). The clamp bench's ripple, a relaxation cycle, read 30.8 and
-    39.8 mV against 92.6 and 52.5 mV, so its size depends on the time
-    points and only its presence is a design figure.
-
-    =============================  ===================  ===================
-    figure, low / high range       reltol 1e-4          reltol 1e-3
-    =============================  ===================  ===================
-    memcell (% FS)                 0.032 / 0.064        0.029 / 0.068
-    doubling, worst of 10 (% FS)   0.043 / 0.076        0.044 / 0.082
-    settling, high range (% FS)    0.0026               0.0029
-    =============================  ===================  ===================
+    The whole .ci/run of commit e86a332 with that setting, on a clean
+    clone with an empty HOME, took 20.1 minutes and 116.0 CPU-minutes with
+    116 conversions, while a helper's comparator runs used three of the
+    eight cores. It failed. At ss_cold on the low range the latch of the
+    fifth conversion did not reach full swing by the capture edge, so the
+    convert bench stopped with no codes, comparator_time_low read 250.9 ns
+    in sample 8 at ff_hot on the low range (two runs over 150 ns), and the
+    planted reference-capacitor fault no longer failed
+    model_comparator_offset. The latch regenerates from a few millivolts,
+    and with a tenth of the relative accuracy its slow decisions are not
+    resolved the same way. The setting was set back to reltol 1e-4 and
+    run_budget stays pending. Loosening only the whole-converter
+    transients, whose comparator decisions are large, is the next
+    candidate, with the comparator bench and the fault kept at 1e-4.
