@@ -189,9 +189,9 @@ schematic at tt (section 11 gives the drawn core's figure). It and a matched
 reference node are held at the dump node through a weak reset and released
 together at the rising edge of clock 6, so the residue current integrates
 for half a clock before the NMOS-input latch is strobed. A clamp made sharp
-by gain holds ncmp inside the saturation window of the stacks on it, except
-after a full-scale step at ff_hot and on the high range at ss_cold (section
-11). The dump node and ncmp sit at vpark, the middle of that window, which a
+by gain limits the swing of ncmp, but after a full-scale step ncmp leaves
+the saturation window of the stacks on it at every corner (section 11).
+The dump node and ncmp sit at vpark, the middle of that window, which a
 replica of the switches and stacks sets at 0.49 V (ss_cold), 0.63 V (tt) and
 0.79 V (ff_hot).
 
@@ -215,12 +215,18 @@ conversion.
 hirange moves only between frames (section 2), so a range change cannot land
 inside a conversion. The clock must follow the range (4 MHz on the low
 range, 16 MHz on the high range) from the frame that takes the new range.
-The change switches the high-range legs of the cells, the subtractor and the
-dump holder in or out, and the bias lines then need microseconds to settle
-(section 8). To change range, hold start low, set range_request, wait at
-least 10 us and then raise start. With start held high the new range takes
-effect at the next frame, and the first conversion after it runs on
-settling bias lines (1 LSB high at tt in section 8).
+While the sequencer is in reset or waits for start, hirange follows
+range_request directly, so a converter started on the high range changes
+range at its first clock and opens its first frame on the fifth clock edge.
+With start held high the new range takes effect at the next frame.
+
+The change switches the high-range legs of the cells and the dump holder in
+or out. The subtractor's range legs always conduct and are steered at their
+drains, to the subtractor output on the high range and to vdd on the low
+range, so the reference node does not jump when the range changes, at the
+cost of 30 uA on the low range. No wait is needed before start, and the
+first conversion on the new range is good in the range-change case
+(section 8).
 
 3.4 Power-up
 ~~~~~~~~~~~~
@@ -281,7 +287,8 @@ schematics. Figures whose source is model come from the converter model fed
 by the block benches at the same corner (section 9). The doubling,
 comparator and subtractor figures are the worst of 10 mismatch samples at
 each corner, and a row marked both gives the worse of the two ranges. A
-figure in the typ column alone was taken at tt only.
+figure in the typ column alone was taken at tt only. The figures of the
+later whole .ci/run of commit bc130ee are in the README's results table.
 
 ============================================  =====  ======  ======  ======  =========  ==========
 figure (unit)                                 range  min     typ     max     source     bench
@@ -388,7 +395,10 @@ Supply power is vdd times the mean supply current from the second to the
 last of the convert bench's eight conversions. It includes the 10 uA
 reference, which the bench draws from vdd. The table is from the convert
 bench of the whole .ci/run of commit 990bae9, extracted core. The
-specification's limit is 1.0 mW on the high range at tt.
+specification's limit is 1.0 mW on the high range at tt. The subtractor's
+range legs now always conduct, so the low range draws 30 uA more. In the
+whole .ci/run of commit bc130ee the converter drew 0.588 mW on the low
+range and 0.877 mW on the high range at tt.
 
 =======  ==========  ==========  ==========
 range    tt          ss_cold     ff_hot
@@ -435,19 +445,17 @@ low to high        147, 146, 146         1
 high to low        146, 146              1
 =================  ====================  ===========
 
-The rows range_change_up and range_change_down allow 2 conversions. While
-the sequencer waits, hirange takes range_request at the next rising edge.
-While a frame runs, hirange changes at the edge that opens the next frame,
-up to 80 clocks later, so the first conversion on the new range runs on
-bias lines that are still settling. They recover from the switched legs
-through the bias generator's filters with a time constant near 2.6 us. In
-a convert run at tt with the range raised to high and start held off for
-480 clocks, each bias line was within 0.1 mV of its settled level 10 us
-(160 high-range clocks) after hirange rose, and a mid-scale input (128.5
-LSB) converted to 128 after waits of 64, 160 and 480 clocks and to 129 with
-no wait (doc/failures/range-change-bias-settling.rst). A user who sets the
-range while the sequencer waits and starts 10 us later gets a settled
-first conversion. The convert benches start that way on the high range.
+The rows range_change_up and range_change_down allow 2 conversions. While a
+frame runs, hirange changes at the edge that opens the next frame, up to 80
+clocks after range_request, and that frame converts on the new range. The
+bias lines no longer need microseconds to settle after the change, because
+the subtractor's range legs are steered at their drains and the reference
+node moves by 1.5 mV for under 0.5 us
+(doc/failures/range-change-bias-settling.rst). The largest remaining
+offset is that of vpark, 3.8 mV after 0.5 us and 0.2 mV after 4.5 us, which
+the dump node follows and the comparator's reference node shares. The
+convert bench starts every transient with the range set in reset and no
+wait, and its first conversion is one of the eight test inputs.
 
 9. Linearity and noise
 ----------------------
@@ -516,19 +524,25 @@ drawn by make layout-png.
 The items below are listed as not met in signoff/pending, each with its
 reason there.
 
-- The subtractor's output against iref is up to 0.85% FS (ss_cold), 0.79%
-  (tt) and 0.76% (ff_hot) with 10 mismatch samples, against 0.3% in the
-  subtractor_fs row. It sets the converter's untrimmed gain, and 0.85% of FS
-  is about 2 LSB at the top of the range. Three attempts are recorded and
-  none is adopted.
-- At ff, 125 C and 1.62 V on the high range the memory cell's held-current
-  error is 0.229% FS against 0.15% (corner crossings, schematic core). It
-  is not yet mended or kept as a row.
-- The stacks on ncmp leave saturation after a full-scale step at ff_hot,
-  with a least Vds - Vdsat of -229 to -276 mV, and on the high range at
-  ss_cold (-35 and -155 mV), while ncmp moves from 0.02 to 1.49 V (make
-  ncmp-margin, schematic core). The decisions stay right and the convert
-  rows are met.
+- The converter has no trim, so the subtractor's copy of iref sets its
+  untrimmed gain error. With 10 mismatch samples at tt its output is off
+  iref by up to 0.79% FS on the low range and 0.54% on the high range,
+  against 0.3% in the subtractor_fs row, with one sigma of the signed error
+  0.36% and 0.29% FS (whole .ci/run of commit bc130ee, schematic). Three
+  sigma is 1.07% and 0.86% FS, which at the top code is an error of 2.7 and
+  2.2 LSB. Three attempts at more area are recorded in doc/failures and
+  the row is kept as out of reach.
+- At ff, 125 C and 1.62 V the memory cell's rows are met on the extracted
+  core (memcell_transmission 0.101% FS, doubling_error 0.114% FS on the
+  high range, whole .ci/run of commit bc130ee).
+- The stacks on ncmp leave saturation after a full-scale step, with a
+  least Vds - Vdsat of -217 and -209 mV at tt, +30 and -153 mV at ss_cold
+  and -273 mV at ff_hot, low and high range (comparator bench, eight
+  cycles, extracted core, whole .ci/run of commit bc130ee). The clamp
+  rings after release at small currents (up to 226.6 mV at ss_cold in the
+  clamp bench), and one to four of the 20 mismatch runs at each corner
+  make a wrong 0.5 LSB decision. The convert rows are met, and the model
+  carries the returned residue's error as its excursion term.
 - On the extracted core ncmp reads 0.25 to 0.38 pF from a known charge at
   tt and ff_hot, and 0.35 to 0.62 pF at ss_cold on the high range, where 8
   of 10 samples lie above the design's 0.5 pF. The decisions and decision
@@ -540,9 +554,9 @@ reason there.
   is held at tt, where it reads 18.6 and 22.3 mV.
 - The SNDR estimate of 38.3 to 40.6 dB (section 9) is below the 46 dB of
   the specification's stretch row, which gates nothing.
-- The whole .ci/run of commit 990bae9 took 35.4 minutes and 245.9
-  CPU-minutes on 8 cores, against the 30 minutes and 150 CPU-minutes aimed
-  at.
+- The whole .ci/run of commit bc130ee took 24.6 minutes and 158.8
+  CPU-minutes on 8 cores with 116 whole-converter conversions, against
+  the 30 minutes, 120 CPU-minutes and 120 conversions aimed at.
 - One planted fault, the PMOS half of the gate switch on the wrong phase, is
   a listed miss, because the patched schematic no longer matches the
   extracted core.
