@@ -162,7 +162,7 @@ the test or run that covers it. The state is that of the current sources.
      - high
      - model rows from the convert bench, so the test inputs run once; range pin following range_request in reset and subtractor range legs steered at their drains, so no 160-clock wait; steering driver of six devices; breakpoints 40 ps before each edge and steps a 25th of the clock
      - README run table of a whole run; one high-range conversion timed side by side against commit ad18fdd
-     - the whole .ci/run of commit bc130ee took 24.6 minutes and 158.8 CPU-minutes with 116 whole-converter conversions: wall time and conversions met, CPU time missed against 120 CPU-minutes (pending run_budget); one high-range conversion at tt costs 0.50 to 0.53 of commit ad18fdd's (doc/failures/steering-driver-cost.rst)
+     - the whole .ci/run of commit bc130ee took 24.6 minutes and 158.8 CPU-minutes with 116 whole-converter conversions: wall time and conversions met, CPU time missed against 120 CPU-minutes (pending run_budget); one high-range conversion at tt costs 0.50 to 0.53 of commit ad18fdd's (doc/failures/steering-driver-cost.rst); reltol 1e-3 brought the run to 20.1 minutes and 116.0 CPU-minutes and a conversion to 0.31 of ad18fdd's, but failed the convert bench at ss_cold, comparator_time_low and the reference-cap fault and was set back (doc/failures/ci-run-cost.rst)
    * - R26
      - the clamp is a feedback amplifier whose stability is never shown, and it is known to oscillate
      - high
