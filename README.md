@@ -188,3 +188,10 @@ mid-scale conversion at tt costs 0.50 to 0.53 times the CPU time of commit
 ad18fdd's, in three pairs of copies run side by side on one machine
 (doc/failures/steering-driver-cost.rst); with the old drivers and only the
 160-clock wait removed the ratio was 0.74 (two pairs, the same way).
+
+reltol 1e-3 in place of 1e-4 (commit 8f184ad) brought one high-range
+conversion to 0.31 times the CPU time of commit ad18fdd's (three pairs)
+and the whole `.ci/run` of commit e86a332 to 20.1 minutes and 116.0
+CPU-minutes with 116 conversions. That run failed, because slow latch
+decisions were resolved differently (doc/failures/ci-run-cost.rst), so the
+setting was set back and the CPU budget stays missed.
