@@ -540,8 +540,8 @@ reason there.
   and -273 mV at ff_hot, low and high range (comparator bench, eight
   cycles, extracted core, whole .ci/run of commit bc130ee). The clamp
   rings after release at small currents (up to 226.6 mV at ss_cold in the
-  clamp bench), and one to four of the 20 mismatch runs at each corner
-  make a wrong 0.5 LSB decision. The convert rows are met, and the model
+  clamp bench), and of the 20 mismatch runs at each corner one at tt and
+  five at ff_hot made a wrong 0.5 LSB decision, none at ss_cold. The convert rows are met, and the model
   carries the returned residue's error as its excursion term.
 - On the extracted core ncmp reads 0.25 to 0.38 pF from a known charge at
   tt and ff_hot, and 0.35 to 0.62 pF at ss_cold on the high range, where 8
