@@ -318,7 +318,7 @@ sampling loop phase margin (degrees)          low    88.0    88.0    88.3    ext
 sampling loop phase margin (degrees)          high   63.2    63.2    64.7    extracted  memloop
 doubled residue against twice H (% FS)        low    0.067   0.084   0.097   extracted  doubling
 doubled residue against twice H (% FS)        high   0.136   0.193   0.193   extracted  doubling
-wrong decisions at 0.5 LSB (count)            both   0       0       0       extracted  comparator
+wrong decisions at 0.5 LSB: missed, see 11    both   --      --      --      extracted  comparator
 decision time from reset release (ns)         low    129.4   129.4   130.1   extracted  comparator
 decision time from reset release (ns)         high   35.4    35.5    36.6    extracted  comparator
 conversions to a good code after start-up     low            1               extracted  convert
@@ -338,6 +338,11 @@ SNDR, noise estimate (dB)                     high   38.3    38.3    38.7    mod
 model against transistor codes (LSB)          low    0       0       0       model      model
 model against transistor codes (LSB)          high   1       1       1       model      model
 ============================================  =====  ======  ======  ======  =========  ==========
+
+The comparator's row of wrong decisions is missed: mismatch samples make
+wrong 0.5 LSB decisions, and section 11 gives their count. On the high range
+the model's DNL is lower than the transistor circuit's at code 128, so the
+DNL stretch row is not shown met there.
 
 The eight test inputs are (k + 0.5) LSB for k = 2, 37, 73, 109, 146, 182,
 218 and 253, and the ideal code is k. The rows at the major transitions,
@@ -487,7 +492,8 @@ Noise sets the SNDR estimate. With its noise terms set to zero, the model
 on the tt parameters of the same run gives 49.8 dB on the low range and
 49.7 dB on the high range. The estimate of the noise held by H is near
 three times the 0.25 LSB rms a transfer that the design's noise budget
-assumed. INL and DNL from the model on each range at the worst corner are
+assumed. On the high range the model's DNL is lower than the transistor
+circuit's at code 128, so the DNL stretch row is not shown met there. INL and DNL from the model on each range at the worst corner are
 plotted in doc/plot_linearity.png, drawn by doc/plot_datasheet.py from the
 parameter files of the same run.
 

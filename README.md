@@ -129,7 +129,7 @@ signoff/zebsi_core.toml. ff_hot_low_supply is the memory cell's own corner
 | subtractor_fs, 10 mismatch samples (own row, tt), schematic | 0.3% FS | 0.79 / 0.54%; out of reach after three attempts, pending |
 | model_inl, model | 1 LSB | 0.07 / 0.21 LSB (tt), 0.09 / 0.19 (ss_cold), 0.09 / 0.50 (ff_hot) |
 | model_agreement, model against the transistor codes of the test inputs | 1 LSB | 0 / 1 LSB (tt), 0 / 1 (ss_cold), 1 / 0 (ff_hot) |
-| model_dnl (stretch), model | 0.5 LSB | 0.11 / 0.21 LSB (tt), 0.13 / 0.22 (ss_cold), 0.10 / 0.43 (ff_hot) |
+| model_dnl (stretch), model | 0.5 LSB | 0.11 / 0.21 LSB (tt), 0.13 / 0.22 (ss_cold), 0.10 / 0.43 (ff_hot); on the high range the model's DNL is lower than the transistor circuit's at code 128, so the row is not shown met there |
 | model_sndr (stretch), model with noise estimated from .noise | 46 dB | 40.4 / 38.5 dB (tt), 40.5 / 39.0 (ss_cold), 40.7 / 38.5 (ff_hot), an estimate; missed |
 | model_comparator_offset (own row, tt, low range), model | 0.3 LSB | 0.0625 LSB |
 | sequencer_bench, sequencer_reset | 0, 0 | 0 failures, 0 unknown outputs |
