@@ -88,9 +88,9 @@ input-return: rtl layout extract
 	signoff sim $(CONFIG) convert --corner tt,ff_hot --at hirange=0 --at inputs=0 --at vreturn=0,0.76 -j 2 --out build/input-return
 
 # Each block's shortest bench at the crossings of tests/crossings
-CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,tt_low_supply
+CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,tt_low_supply,ss_hot_high_supply,tt_hot_low_supply
 crossings: rtl layout extract
-	signoff sim tests/crossings/zebsi_crossings.toml memloop headroom currents dump memcell --corner $(CROSSINGS) -j 2 --out build/crossings
+	signoff sim tests/crossings/zebsi_crossings.toml memloop headroom currents dump memcell settling --corner $(CROSSINGS) -j 2 --out build/crossings
 	signoff sim tests/crossings/zebsi_crossings.toml comparator subtractor --samples 2 --corner $(CROSSINGS) -j 2 --out build/crossings-samples
 
 # Gate-switch phases 200 ps early and late against the steering phases

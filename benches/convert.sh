@@ -61,8 +61,20 @@ make_deck first.sp      model_first.sp    hirange="$hirange"
 make_deck excursion.sp  model_excursion.sp hirange="$hirange"
 make_deck noise_h.sp    noise.sp          hirange="$hirange" jlegs=2 carried=0.5
 make_deck noise_ab.sp   noise.sp          hirange="$hirange" jlegs=1 carried=0.5
+# A deck that finds the circuit outside the range the model describes stops
+# with "Error: first cycle ..." (model_excursion.sp). The model is then not
+# made and its rows get no figure, but the codes above are the transistors'
+# own and stand. Any other failure of a block deck fails the whole run.
 for block in "${blocks[@]}"; do
-    run_deck "$block.sp"
+    if ! (run_deck "$block.sp") 2> "$block.err"; then
+        node=$(sed -n 's/^Error: first cycle 2r - FS is \([^ ]*\) FS, expected.*/\1/p' "$block.log")
+        if [ -n "$node" ] && [ -n "$codes" ] && [ "$(grep -c '^Error' "$block.log")" = 1 ]; then
+            echo "model not made at this corner: $block.sp reads the first cycle's 2r - FS as $node FS, outside the quarter of FS about -FS or +FS that the model takes"
+            exit 0
+        fi
+        cat "$block.err" >&2
+        exit 1
+    fi
 done
 
 "$python" "$root/model/zebsi_fit.py" --corner "${SIGNOFF_CORNER:?}" --hirange "$hirange" \

@@ -82,8 +82,9 @@ xcore  nin nh ncmp dump gh ghb ga gab hi lo in_h in_hb in_d in_db h_d h_db a_h a
 * ==============================================================================
 edump  dsrc  0     vmid 0 1
 rdump  dsrc  dump  100
-* The switch to the first meter is a kit pair, like the steering switch
-* a_h through which H delivers to A
+* The switch to the first meter is a kit pair of two fingers, half the
+* steering switch a_h through which H delivers to A, so H delivers to the
+* meter across the larger drop
 xmhn   nh    mh    mh1   0    sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 xmhp   nh    mhb   mh1   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 vamh   mh2   mh1   0

@@ -98,7 +98,8 @@ xsub   nh ncmp dump s_h s_hb s_c s_cb s_d s_db iref vbnc rng rngb vdd 0 zebsi_su
 * ==============================================================================
 * Meters
 * ==============================================================================
-* The switch to the meter is a kit pair like the steering switch a_h
+* The switch to the meter is a kit pair of two fingers, half the steering
+* switch a_h
 xmhn   nh    mh    mh1   0    sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2
 xmhp   nh    mhb   mh1   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2
 emhb   mhb   0     hi mh 1

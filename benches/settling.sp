@@ -83,8 +83,9 @@ xsub   nh ncmp dump s_h s_hb s_c s_cb s_d s_db iref vbnc rng rngb vdd 0 zebsi_su
 * ==============================================================================
 * Meters
 * ==============================================================================
-* The switch to the first meter is a kit pair, like the steering switch
-* a_h through which H delivers to A
+* The switch to the first meter is a kit pair of two fingers, half the
+* steering switch a_h through which H delivers to A, so H delivers to the
+* meter across the larger drop
 xmhn   nh    mh    mh1   0    sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2
 xmhp   nh    mhb   mh1   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2
 emhb   mhb   0     hi mh 1
@@ -94,6 +95,11 @@ vamc   mc2   ncmp  0
 emeas2 mc2   0     vmid 0 1
 
 .csparam tclk={tclk} fs={fs} frame={frame}
+* The row resolves 0.01% FS of a 40 uA current, 4 nA, which is what the
+* sign-off's reltol of 1e-4 allows on that current. With it the figure moved
+* between 0.005% and 0.027% FS from one netlist to the next and with the time
+* step at ss_cold; with 1e-5 it holds to 0.0003% FS from tclk/50 to tclk/100.
+.options reltol=1e-5
 .tran {tclk/50} {5*frame} 0 {tclk/50}
 .save vamin#branch vamh#branch vamc#branch
 

@@ -19,10 +19,12 @@ xdecs  iref  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Cascode gate
 * ==============================================================================
 * Narrow long diode: one Vgs of the cascode plus about 0.2 V for the unit device.
-* Four narrow fingers at four unit currents keep that level at a quarter of
-* the impedance, because every drain step of a cell kicks this line.
-xnc    vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4
-xpnc   vbnc  vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8
+* Eight narrow fingers at eight unit currents keep that level at an eighth of
+* the impedance, because every drain step of a cell kicks this line; with
+* four, A held a current set 0.03% FS away from its settled one after a
+* one-clock sampling at ss, 125 C and 1.62 V (high range).
+xnc    vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8
+xpnc   vbnc  vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16
 * Every cascode gate of the converter hangs on this line
 xdecc  vbnc  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

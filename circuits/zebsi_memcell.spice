@@ -58,10 +58,16 @@ xncd   nc    rngb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 * pair stays standard, since the kit's low-threshold PMOS needs l=0.35.
 * Two unit fingers a device; each dummy is one identical finger, shorted,
 * on the opposite phase. The shared middle diffusion faces the held gate.
-xsn    d     sg    g     vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.84 ps=1.42
-xsp    d     sgb   g     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.84 ps=1.42
-xdn    g     sgb   g     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdp    g     sg    g     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1.16 um fingers: at ss, 125 C and 1.62 V both halves keep only about
+* 160 mV of overdrive, and with 0.42 um fingers the on-resistance into the
+* drain node left the high range's sampling loop 36 degrees and one clock
+* 0.82% FS short of settled; 1.05 um fingers still left 0.014% FS. Wider
+* fingers inject more: 1.26 um took the core bench, whose phases switch
+* with their complements at once, to 0.17% FS at ss_cold.
+xsn    d     sg    g     vss  sky130_fd_pr__nfet_01v8_lvt w=2.32 l=0.15 nf=2 ad=0.673 as=0.336 pd=5.8 ps=2.9
+xsp    d     sgb   g     vdd  sky130_fd_pr__pfet_01v8 w=2.32 l=0.15 nf=2 ad=0.673 as=0.336 pd=5.8 ps=2.9
+xdn    g     sgb   g     vss  sky130_fd_pr__nfet_01v8_lvt w=1.16 l=0.15 ad=0.336 as=0.336 pd=2.9 ps=2.9
+xdp    g     sg    g     vdd  sky130_fd_pr__pfet_01v8 w=1.16 l=0.15 ad=0.336 as=0.336 pd=2.9 ps=2.9
 
 * ==============================================================================
 * Hold capacitance

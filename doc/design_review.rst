@@ -5,7 +5,7 @@ The plan of the converter was reviewed before design work began, a second
 reading of the plan and specification added cases C1 to C5, and a review of
 the first converter as built added R13 to R20, and a review of the built
 converter added R21 to R26 (R24, the noise estimate, is not yet taken
-up). Each finding is
+up). I18 is a fault filed later, as an issue. Each finding is
 listed with its failing case, its severity, the fix taken into the design and
 the test or run that covers it. The state is that of the current sources.
 
@@ -169,6 +169,12 @@ the test or run that covers it. The state is that of the current sources.
      - clamp bench: loop gain from ncmp's admittance at eight currents across both knees, and the ripple of ncmp before the strobe
      - clamp bench at every corner, both ranges (rows clamp_phase_margin and clamp_limit_cycle)
      - phase margin met, 73.8 degrees worst; limit cycle missed, up to 226.6 mV of ripple at ss_cold on the low range, so the sink flag stays (whole .ci/run of commit bc130ee; pending clamp_limit_cycle); the follower clamp had no cycle (2.2 mV) but missed comparator_decision
+   * - I18
+     - high range misconverts at ss, 125 C, 1.62 V: sampling unsettled
+     - high
+     - wider gate switch, four-finger A and B steering, stiffer vbnc
+     - convert, memory and settling rows at ss_hot_low_supply
+     - met; model rows there not made (pending)
    * - C1
      - eight test inputs at least 37 LSB from any threshold hide a 15 LSB decision shift
      - high

@@ -21,14 +21,15 @@ J_L            = 1
 RANGE_W        = 0.84
 RANGE_L        = 0.15
 RANGE_NC_W     = 8.4     # J cascode-gate pass switch, one finger
-SWITCH_W       = 0.84    # gate switch, two fingers
+SWITCH_W       = 2.32    # gate switch, two fingers
 SWITCH_L       = 0.15
-DUMMY_W        = 0.42    # one finger
+DUMMY_W        = 1.16    # one finger
 SWITCH_D_SD    = 0.36    # gate switch drain strips, room for li collars
 SWITCH_LVT     = ("n",)  # gate switch kinds under the low-threshold implant
 STEER_W        = 1.68    # steering switch, two fingers
 STEER_L        = 0.15
 STEER_LVT      = ("sa_hn", "sa_cn", "sb_hn", "sb_cn")  # under the low-threshold implant
+STEER_WIDE     = ("sa_hn", "sa_hp", "sb_hn", "sb_hp", "sa_cp", "sb_cp")  # four fingers, from zebsi_core.spice
 CAP_W          = 24      # hold capacitor, MIM
 CAP_L          = 24
 
@@ -723,8 +724,9 @@ for kind, start, devices in rows:
     x = start
     low_threshold = []
     for name, node, other, gate in devices:
-        dev = Mos(kind, x, Y_STEER, STEER_W / 2, STEER_L, [node, other, node],
-                  [(gate, [0, 1], "bottom", "right", 0.5)], implant=False)
+        strips = [node, other] * (2 if name in STEER_WIDE else 1) + [node]
+        dev = Mos(kind, x, Y_STEER, STEER_W / 2, STEER_L, strips,
+                  [(gate, list(range(len(strips) - 1)), "bottom", "right", 0.5)], implant=False)
         dev.wire(cs, skip=(gate,))
         px, py = dev.pads[0][1]
         rect("met1", px - STUB / 2, py - 0.5, px + STUB / 2, py + 0.2, gate)

@@ -62,7 +62,8 @@ bench (`benches/convert.sh`): for the eight test inputs it runs the
 conversion transient, then the block decks at the same corner, fits the
 converter model to them and prints the model's figures beside the
 transistor codes. `make BENCH` runs one bench at the typical corner
-(`CORNER=ss_cold`, `ff_hot` or `ff_hot_low_supply` for another), `make
+(`CORNER=ss_cold`, `ff_hot`, `ff_hot_low_supply` or `ss_hot_low_supply`
+for another), `make
 flow` runs the stock OpenROAD flow on the sequencer, `make
 signoff` runs both sign-off configurations, and `make plots` draws the
 datasheet's curves from the run folders of the last `make signoff`
