@@ -288,7 +288,9 @@ by the block benches at the same corner (section 9). The doubling,
 comparator and subtractor figures are the worst of 10 mismatch samples at
 each corner, and a row marked both gives the worse of the two ranges. A
 figure in the typ column alone was taken at tt only. The figures of the
-later whole .ci/run of commit bc130ee are in the README's results table.
+later whole .ci/run of commit 048df15 are in the README's results table,
+with those of the sign-off corner ss_hot_low_supply (ss, 1.62 V, 125 C),
+which this table predates.
 
 ============================================  =====  ======  ======  ======  =========  ==========
 figure (unit)                                 range  min     typ     max     source     bench
@@ -399,18 +401,17 @@ to 0.76 V. The converter model carries the same term (doc/model.rst).
 Supply power is vdd times the mean supply current from the second to the
 last of the convert bench's eight conversions. It includes the 10 uA
 reference, which the bench draws from vdd. The table is from the convert
-bench of the whole .ci/run of commit 990bae9, extracted core. The
-specification's limit is 1.0 mW on the high range at tt. The subtractor's
-range legs now always conduct, so the low range draws 30 uA more. In the
-whole .ci/run of commit bc130ee the converter drew 0.588 mW on the low
-range and 0.877 mW on the high range at tt.
+bench of the whole .ci/run of commit 048df15, extracted core. The
+specification's limit is 1.0 mW on the high range at tt. The vbnc diode
+of the bias generator runs at eight unit currents, so that the cascode
+gate lines recover within a sampling clock at ss, 125 C and 1.62 V.
 
-=======  ==========  ==========  ==========
-range    tt          ss_cold     ff_hot
-=======  ==========  ==========  ==========
-low      0.498 mW    0.434 mW    0.566 mW
-high     0.840 mW    0.740 mW    0.946 mW
-=======  ==========  ==========  ==========
+=======  ==========  ==========  ==========  =================
+range    tt          ss_cold     ff_hot      ss_hot_low_supply
+=======  ==========  ==========  ==========  =================
+low      0.662 mW    0.581 mW    0.751 mW    0.592 mW
+high     0.952 mW    0.839 mW    1.073 mW    0.847 mW
+=======  ==========  ==========  ==========  =================
 
 8. Wake-up and range-change latency
 -----------------------------------
@@ -493,8 +494,9 @@ on the tt parameters of the same run gives 49.8 dB on the low range and
 49.7 dB on the high range. The estimate of the noise held by H is near
 three times the 0.25 LSB rms a transfer that the design's noise budget
 assumed. On the high range the model's DNL is lower than the transistor
-circuit's at code 128, so the DNL stretch row is not shown met there. INL and DNL from the model on each range at the worst corner are
-plotted in doc/plot_linearity.png, drawn by doc/plot_datasheet.py from the
+circuit's at code 128, so the DNL stretch row is not shown met there.
+INL and DNL from the model on each range at the worst corner are plotted
+in doc/plot_linearity.png, drawn by doc/plot_datasheet.py from the
 parameter files of the same run.
 
 .. figure:: plot_linearity.png
@@ -539,16 +541,24 @@ reason there.
   2.2 LSB. Three attempts at more area are recorded in doc/failures and
   the row is kept as out of reach.
 - At ff, 125 C and 1.62 V the memory cell's rows are met on the extracted
-  core (memcell_transmission 0.101% FS, doubling_error 0.114% FS on the
-  high range, whole .ci/run of commit bc130ee).
+  core (memcell_transmission 0.061% FS, doubling_error 0.102% FS on the
+  high range, whole .ci/run of commit 048df15).
+- At ss, 125 C and 1.62 V the eight test inputs convert within 2 LSB on
+  the high range, the limit itself (2.5 LSB converts to 4), and exactly on
+  the low range. The converter model is not made there on the high range:
+  with ncmp's reset held the first cycle delivers -0.73 FS into ncmp
+  instead of about -FS, because ncmp falls to 0.26 V and the stacks on it
+  leave saturation, and the model takes only the first cycle within a
+  quarter of FS of -FS or +FS (whole .ci/run of commit 048df15).
 - The stacks on ncmp leave saturation after a full-scale step, with a
-  least Vds - Vdsat of -217 and -209 mV at tt, +30 and -153 mV at ss_cold
-  and -273 mV at ff_hot, low and high range (comparator bench, eight
-  cycles, extracted core, whole .ci/run of commit bc130ee). The clamp
-  rings after release at small currents (up to 226.6 mV at ss_cold in the
-  clamp bench), and of the 20 mismatch runs at each corner one at tt and
-  five at ff_hot made a wrong 0.5 LSB decision, none at ss_cold. The convert rows are met, and the model
-  carries the returned residue's error as its excursion term.
+  least Vds - Vdsat of -217 and -209 mV at tt, +31 and -154 mV at ss_cold
+  and -273 and -276 mV at ff_hot, low and high range (comparator bench,
+  eight cycles, extracted core, whole .ci/run of commit 048df15). The clamp
+  rings after release at small currents (up to 226.5 mV at ss_cold in the
+  clamp bench), and of the 20 mismatch runs at each corner one at tt, four
+  at ff_hot and one at ss_hot_low_supply made a wrong 0.5 LSB decision,
+  none at ss_cold. The convert rows are met, and the model carries the
+  returned residue's error as its excursion term.
 - On the extracted core ncmp reads 0.25 to 0.38 pF from a known charge at
   tt and ff_hot, and 0.35 to 0.62 pF at ss_cold on the high range, where 8
   of 10 samples lie above the design's 0.5 pF. The decisions and decision
@@ -560,8 +570,8 @@ reason there.
   is held at tt, where it reads 18.6 and 22.3 mV.
 - The SNDR estimate of 38.3 to 40.6 dB (section 9) is below the 46 dB of
   the specification's stretch row, which gates nothing.
-- The whole .ci/run of commit bc130ee took 24.6 minutes and 158.8
-  CPU-minutes on 8 cores with 116 whole-converter conversions, against
+- The whole .ci/run of commit 048df15 took 30.6 minutes and 210.6
+  CPU-minutes on 8 cores with 136 whole-converter conversions, against
   the 30 minutes, 120 CPU-minutes and 120 conversions aimed at.
 - One planted fault, the PMOS half of the gate switch on the wrong phase, is
   a listed miss, because the patched schematic no longer matches the

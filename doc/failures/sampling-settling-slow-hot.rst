@@ -60,7 +60,17 @@ Fix
       nf=16), 40 uA more supply current.
     - reltol 1e-5 in benches/settling.sp.
 
-    signoff sim at ss_hot_low_supply (extracted core) then gave a settling
-    change of 0.0088% FS, 0.126% FS in the memcell bench, 56.3 degrees, and
-    162.5 mV of switch overdrive; the core bench gave 0.147% FS at ss_cold.
-    The figures of the whole .ci/run are in the README.
+    The whole .ci/run of commit 048df15 (extracted core) then gave at
+    ss_hot_low_supply: the eight test inputs within 2 LSB on the high range
+    (2.5 LSB converts to 4) and exact on the low range, a doubling error of
+    0.135% FS worst of 10 samples, a settling change of 0.0088% FS, 0.126%
+    FS in the memcell bench, 56.4 degrees and 162.7 mV of switch overdrive;
+    the core bench gave 0.147% FS at ss_cold. The doubling error at ff_hot
+    rose from 0.101% to 0.167% FS with the wider switch.
+
+Left open
+    On the high range at this corner the convert bench's excursion deck
+    reads the first cycle's 2r - FS as -0.73 FS with ncmp's reset held,
+    because ncmp falls to 0.26 V (ncmp_window), so the model is not made
+    there and model_inl and model_agreement are pending. The convert bench
+    keeps the transistor codes in that case and prints no model figures.

@@ -84,7 +84,7 @@ configuration in `signoff/`.
 ## Results
 
 Figures with the project's tolerances, from the whole `.ci/run` of commit
-bc130ee on a clean clone with an empty HOME (both sign-off configurations).
+048df15 on a clean clone with an empty HOME (both sign-off configurations).
 The rows follow the electrical characteristics of the datasheet
 (doc/datasheet.rst, section 5). H, A and B with their switches are the
 drawn core as extracted (Magic's capacitance extraction, finger stacks
@@ -96,42 +96,46 @@ is why signoff labels each figure "schematic" in its values table. Rows
 marked schematic below have no core in their bench, and rows marked model
 are figures of the converter model fed by that corner's block simulations.
 A row not met is in `signoff/pending` with its reason. The run ended in
-SIGNOFF OPEN for signoff/zebsi.toml (comparator_decision, ncmp_window,
-clamp_limit_cycle and the listed fault gate_switch_phase failed, all
-pending; subtractor_fs was refused its out_of_reach records in that run,
-which commit 6df85cf gives one file each) and SIGNOFF PASS for
+SIGNOFF OPEN for signoff/zebsi.toml (comparator_decision, model_inl and
+model_agreement at ss_hot_low_supply on the high range, subtractor_fs with
+its out_of_reach records, clamp_limit_cycle, ncmp_window and the listed
+fault gate_switch_phase failed, all pending) and SIGNOFF PASS for
 signoff/zebsi_core.toml. ff_hot_low_supply is the memory cell's own corner
-(ff, 1.62 V, 125 C).
+(ff, 1.62 V, 125 C); ss_hot_low_supply is ss, 1.62 V and 125 C, where the
+converter, memory, comparator and model rows run too. On the high range
+there the convert bench's excursion deck finds the first cycle's 2r - FS at
+-0.73 FS with ncmp's reset held, outside the range the model takes, so the
+bench gives the transistor codes and no model figures.
 
 | row | limit | figure (low / high range) |
 |---|---|---|
 | convert_typical, worst code error of the eight test inputs, extracted core | 2 LSB | 0 / 1 LSB (tt) |
-| convert_corners, extracted core | 2 LSB | 0 / 1 LSB (tt), 0 / 1 (ss_cold), 1 / 1 (ff_hot) |
-| convert_thresholds, convert_decision_margin, convert_repeat (own rows, tt), extracted core | 1, 2, 1 LSB | thresholds 1 / 1 LSB, decision margin 0 / 0 LSB, repeat spread 1 / 1 LSB |
-| supply_midscale, mid-scale code between 1.62 and 1.98 V, extracted core | 1 LSB | 0 / 1 LSB (tt), 0 / 0 (ss_cold), 0 / 1 (ff_hot) |
-| power_high, extracted core | 1.0 mW | 0.877 mW (tt); the low range draws 0.588 mW at tt |
-| dump_hold (own row, tt), extracted core | 50 mV | 18.2 / 21.6 mV |
+| convert_corners, extracted core | 2 LSB | 0 / 1 LSB (tt), 1 / 0 (ss_cold), 1 / 1 (ff_hot), 0 / 2 (ss_hot_low_supply) |
+| convert_thresholds, convert_decision_margin, convert_repeat (own rows, tt), extracted core | 1, 2, 1 LSB | thresholds 0 / 1 LSB, decision margin 0 / 0 LSB, repeat spread 1 / 1 LSB |
+| supply_midscale, mid-scale code between 1.62 and 1.98 V, extracted core | 1 LSB | 0 / 1 LSB (tt), 0 / 0 (ss_cold), 0 / 1 (ff_hot), 0 / 1 (ss_hot_low_supply) |
+| power_high, extracted core | 1.0 mW | 0.952 mW (tt); the low range draws 0.662 mW at tt |
+| dump_hold (own row, tt), extracted core | 50 mV | 24.2 / 21.5 mV |
 | startup (own row, tt), conversions after a 10 us supply ramp, extracted core | 2 | 1 / 2 |
 | range_change_up, range_change_down (own rows, tt), extracted core | 2, 2 | 1 and 1 conversion |
-| memcell_transmission, extracted core | 0.15% FS | 0.032 / 0.064% (tt), 0.032 / 0.053% (ss_cold), 0.044 / 0.080% (ff_hot), 0.050 / 0.101% (ff_hot_low_supply) |
-| core_transmission, extracted core driven by bench phases (own row, signoff/zebsi_core.toml) | 0.15% FS | met, 0.079% worst (ff_hot, high range) |
-| memcell_settling, one sampling clock against eight (own row), extracted core | 0.01% FS | 0.0026% (tt), 0.0010% (ss_cold), 0.0065% (ff_hot), 0.0057% (ff_hot_low_supply), high range |
-| memcell_loop_stability, worse of H on nh and A, extracted core | 45 degrees | 47.7 degrees worst (tt, high range, H); 84.3 or more on the low range |
-| doubling_error, 10 mismatch samples, extracted core | 0.25% FS | 0.043 / 0.076% (tt), 0.045 / 0.078% (ss_cold), 0.065 / 0.101% (ff_hot), 0.053 / 0.114% (ff_hot_low_supply) |
-| comparator_decision, 10 mismatch samples, extracted core | 0 | 1 wrong decision at tt and 4 at ff_hot on the low range, 1 at ff_hot on the high range, in 60 runs; missed, pending |
-| comparator_time_high, from reset release, extracted core | 40 ns | 36.0 (tt), 36.8 (ss_cold), 35.2 ns (ff_hot), worst of 10 samples |
-| comparator_time_low, from reset release, extracted core | 150 ns | 130.0 (tt), 130.5 (ss_cold), 129.6 ns (ff_hot), worst of 10 samples |
-| ncmp_window (own row), least Vds - Vdsat on ncmp at plus and minus FS and 2 FS, extracted core | 50 mV | -217 / -209 mV (tt), +30 / -153 (ss_cold), -273 / -273 (ff_hot); missed, pending |
+| memcell_transmission, extracted core | 0.15% FS | 0.038 / 0.045% (tt), 0.035 / 0.052% (ss_cold), 0.071 / 0.074% (ff_hot), 0.060 / 0.061% (ff_hot_low_supply), 0.053 / 0.126% (ss_hot_low_supply) |
+| core_transmission, extracted core driven by bench phases (own row, signoff/zebsi_core.toml) | 0.15% FS | met, 0.147% worst (ss_cold, high range) |
+| memcell_settling, one sampling clock against eight (own row), extracted core | 0.01% FS | 0.0013% (tt), 0.0028% (ss_cold), 0.0018% (ff_hot), 0.0006% (ff_hot_low_supply), 0.0088% (ss_hot_low_supply), high range |
+| memcell_loop_stability, worse of H on nh and A, extracted core | 45 degrees | 56.4 degrees worst (ss_hot_low_supply, high range); 66.1 or more at the other corners, 86.1 or more on the low range |
+| doubling_error, 10 mismatch samples, extracted core | 0.25% FS | 0.072 / 0.084% (tt), 0.076 / 0.080% (ss_cold), 0.150 / 0.167% (ff_hot), 0.083 / 0.102% (ff_hot_low_supply), 0.059 / 0.135% (ss_hot_low_supply) |
+| comparator_decision, 10 mismatch samples, extracted core | 0 | on the low range 1 wrong decision at tt, 3 at ff_hot and 1 at ss_hot_low_supply, on the high range 1 at ff_hot, in 80 runs; missed, pending |
+| comparator_time_high, from reset release, extracted core | 40 ns | 35.6 (tt), 36.9 (ss_cold), 35.2 (ff_hot), 35.9 ns (ss_hot_low_supply), worst of 10 samples |
+| comparator_time_low, from reset release, extracted core | 150 ns | 130.0 (tt), 130.5 (ss_cold), 129.7 (ff_hot), 130.2 ns (ss_hot_low_supply), worst of 10 samples |
+| ncmp_window (own row), least Vds - Vdsat on ncmp at plus and minus FS and 2 FS, extracted core | 50 mV | -217 / -209 mV (tt), +31 / -154 (ss_cold), -273 / -276 (ff_hot); missed, pending |
 | clamp_phase_margin (own row), schematic | 45 degrees | 73.8 degrees worst (tt, high range) |
-| clamp_limit_cycle (own row), ripple of ncmp before the strobe, schematic | 10 mV | 92.6 / 52.5 mV (tt), 226.6 / 61.8 (ss_cold), 6.7 / 20.8 (ff_hot); missed, pending |
+| clamp_limit_cycle (own row), ripple of ncmp before the strobe, schematic | 10 mV | 92.6 / 52.5 mV (tt), 226.5 / 61.7 (ss_cold), 5.4 / 20.6 (ff_hot), 20.4 / 17.0 (ff_hot_low_supply), 38.4 / 23.2 (ss_hot_low_supply); missed, pending |
 | dump_step (own row), schematic | 50 mV | 44.6 mV worst (ff_hot_low_supply, low range) |
-| memcell_switch_overdrive (own row), memory cell schematic | 150 mV | 293.4 mV (tt), 324.6 mV (ss_cold), 488.7 mV (ff_hot), 279.2 mV (ff_hot_low_supply) |
-| bias_currents (own row), schematic | 1% | 0.011% (tt), 0.37% (ss_cold), 0.72% (ff_hot), 0.58% (ff_hot_low_supply) |
+| memcell_switch_overdrive (own row), memory cell schematic | 150 mV | 274.0 mV (tt), 328.5 mV (ss_cold), 458.9 mV (ff_hot), 237.7 mV (ff_hot_low_supply), 162.7 mV (ss_hot_low_supply) |
+| bias_currents (own row), schematic | 1% | 0.011% (tt), 0.36% (ss_cold), 0.71% (ff_hot), 0.57% (ff_hot_low_supply), 0.58% (ss_hot_low_supply) |
 | subtractor_fs, 10 mismatch samples (own row, tt), schematic | 0.3% FS | 0.79 / 0.54%; out of reach after three attempts, pending |
-| model_inl, model | 1 LSB | 0.07 / 0.21 LSB (tt), 0.09 / 0.19 (ss_cold), 0.09 / 0.50 (ff_hot) |
-| model_agreement, model against the transistor codes of the test inputs | 1 LSB | 0 / 1 LSB (tt), 0 / 1 (ss_cold), 1 / 0 (ff_hot) |
-| model_dnl (stretch), model | 0.5 LSB | 0.11 / 0.21 LSB (tt), 0.13 / 0.22 (ss_cold), 0.10 / 0.43 (ff_hot); on the high range the model's DNL is lower than the transistor circuit's at code 128, so the row is not shown met there |
-| model_sndr (stretch), model with noise estimated from .noise | 46 dB | 40.4 / 38.5 dB (tt), 40.5 / 39.0 (ss_cold), 40.7 / 38.5 (ff_hot), an estimate; missed |
+| model_inl, model | 1 LSB | 0.04 / 0.10 LSB (tt), 0.06 / 0.13 (ss_cold), 0.09 / 0.43 (ff_hot), 0.09 on the low range at ss_hot_low_supply; the model is not made on the high range there (pending) |
+| model_agreement, model against the transistor codes of the test inputs | 1 LSB | 0 / 1 LSB (tt), 1 / 0 (ss_cold), 0 / 0 (ff_hot), 0 on the low range at ss_hot_low_supply; not made on the high range there (pending) |
+| model_dnl (stretch), model | 0.5 LSB | 0.08 / 0.13 LSB (tt), 0.08 / 0.14 (ss_cold), 0.06 / 0.39 (ff_hot), 0.13 on the low range at ss_hot_low_supply; on the high range the model's DNL is lower than the transistor circuit's at code 128, so the row is not shown met there |
+| model_sndr (stretch), model with noise estimated from .noise | 46 dB | 40.4 / 38.6 dB (tt), 40.5 / 39.0 (ss_cold), 40.6 / 38.5 (ff_hot), 41.0 on the low range at ss_hot_low_supply, an estimate; missed |
 | model_comparator_offset (own row, tt, low range), model | 0.3 LSB | 0.0625 LSB |
 | sequencer_bench, sequencer_reset | 0, 0 | 0 failures, 0 unknown outputs |
 | sequencer_routed, sequencer_slack_slow, sequencer_slack_fast, stock OpenROAD flow on sky130hd | 0, 0 ns, 0 ns | 0 violations, 0.523 ns (slow), 0.209 ns (fast) |
@@ -150,41 +154,48 @@ The codes of the eight test inputs, input against code, from the same run
 |---|---|---|---|---|---|---|---|---|
 | tt, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
 | tt, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
-| ss_cold, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
-| ss_cold, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
-| ff_hot, low range | 2 | 37 | 73 | 108 | 146 | 181 | 217 | 252 |
-| ff_hot, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 252 |
+| ss_cold, low range | 2 | 37 | 73 | 109 | 147 | 182 | 218 | 253 |
+| ss_cold, high range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
+| ff_hot, low range | 2 | 37 | 73 | 109 | 146 | 181 | 217 | 252 |
+| ff_hot, high range | 3 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
+| ss_hot_low_supply, low range | 2 | 37 | 73 | 109 | 146 | 182 | 218 | 253 |
+| ss_hot_low_supply, high range | 4 | 38 | 73 | 109 | 146 | 182 | 218 | 253 |
 
 ## Simulation time
 
 One ngspice thread a run. The table gives the runs and times of each bench
-in the whole `.ci/run` of commit bc130ee on a clean clone with an empty
+in the whole `.ci/run` of commit 048df15 on a clean clone with an empty
 HOME, on 8 cores. Each run's wall time is taken from its own folder's file
 times, and the summed wall of the runs is close to the CPU time of the
 whole run.
 
-That run took 24.6 minutes of wall time (1477 s) and 158.8 CPU-minutes
-(9,383 s user, 146 s system), against the 30 minutes and 120 CPU-minutes
-aimed at, so the CPU budget is missed (pending run_budget). The build and
-`make test` took about a minute, `signoff run signoff/zebsi_core.toml`
-under half a minute, and the rest was `signoff run signoff/zebsi.toml`.
+That run took 30.6 minutes of wall time (1836 s) and 210.6 CPU-minutes
+(12,485 s user, 153 s system) with 136 whole-converter conversions,
+against the 30 minutes, 120 CPU-minutes and 120 conversions aimed at, so
+all three are missed (pending run_budget). The corner ss_hot_low_supply
+added 20 conversions (16 test inputs and 4 in the supply bench), 20
+comparator runs and a run of each block bench. The build and `make test`
+took about a minute, `signoff run signoff/zebsi_core.toml` under half a
+minute, and the rest was `signoff run signoff/zebsi.toml`.
 
 | bench | runs | whole-converter conversions | summed wall of its runs | longest run |
 |---|---|---|---|---|
-| convert (test inputs, block decks and model at three corners; code rows, start-up and range change at tt; both ranges; one short block-deck run) | 16 | 104 | 105.6 min | 8.9 min |
-| comparator (10 mismatch samples at three corners, and the ncmp window without mismatch) | 66 | 0 | 31.9 min | 0.9 min |
-| supply (one conversion at each supply) | 6 | 12 | 12.2 min | 2.3 min |
-| doubling (10 mismatch samples, four corners) | 80 | 0 | 11.6 min | 0.2 min |
-| sequencer_flow (stock OpenROAD flow, two threads) | 1 | 0 | 2.2 min | 2.2 min |
-| settling | 4 | 0 | 2.1 min | 0.5 min |
-| memcell | 8 | 0 | 1.4 min | 0.2 min |
-| clamp, memloop, headroom, subtractor, currents, dump, sequencer | 61 | 0 | 1.4 min | 0.1 min |
+| convert (test inputs, block decks and model at four corners; code rows, start-up and range change at tt; both ranges; one short block-deck run) | 18 | 120 | 119.0 min | 8.5 min |
+| comparator (10 mismatch samples at four corners, and the ncmp window without mismatch at three) | 86 | 0 | 47.5 min | 1.0 min |
+| doubling (10 mismatch samples, five corners) | 100 | 0 | 16.5 min | 0.2 min |
+| supply (one conversion at each supply) | 8 | 16 | 14.2 min | 1.9 min |
+| settling | 5 | 0 | 4.4 min | 0.9 min |
+| sequencer_flow (stock OpenROAD flow, two threads) | 1 | 0 | 1.9 min | 1.9 min |
+| memcell | 10 | 0 | 1.8 min | 0.2 min |
+| clamp, memloop, headroom, subtractor, currents, dump, sequencer | 71 | 0 | 2.3 min | 0.1 min |
 
-The whole run holds 116 whole-converter conversions: 48 test-input
-conversions at the corners, which also feed the model, 40 in the code
-rows, 16 in the start-up and range-change sets and 12 in the supply bench.
-An eight-conversion run took 6 to 9 minutes with all eight cores busy, about
-50 to 65 CPU-seconds a conversion, block decks included. One high-range
+The whole run holds 136 whole-converter conversions: 64 test-input
+conversions at the four corners, which also feed the model, 40 in the code
+rows, 16 in the start-up and range-change sets and 16 in the supply bench.
+An eight-conversion run took 6 to 8.5 minutes with all eight cores busy,
+about 45 to 65 CPU-seconds a conversion, block decks included. The settling
+bench runs at reltol 1e-5, which its 0.01% FS limit needs, and costs 4.4
+CPU-minutes. One high-range
 mid-scale conversion at tt costs 0.50 to 0.53 times the CPU time of commit
 ad18fdd's, in three pairs of copies run side by side on one machine
 (doc/failures/steering-driver-cost.rst); with the old drivers and only the
