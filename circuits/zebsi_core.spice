@@ -26,29 +26,30 @@ xb     nb    gb    gbb   vbn   vbnc  vbpc  rng   rngb  vdd   vss  zebsi_memcell 
 * moved A's held gate through the memory device by 0.2% FS. The NMOS halves
 * to ncmp keep two fingers: four made more mismatch samples decide wrong.
 * Each four-finger switch is two devices of two fingers, because the kit's
-* binned PMOS model stops on a parameter check at w=3.36 nf=4.
+* binned PMOS model stops on a parameter check at w=3.36 nf=4; each half
+* carries half the drawn junctions (three strips on na, two on nh).
 xsin_hn  nin   in_h  nh    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 xsin_hp  nin   in_hb nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 xsin_dn  nin   in_d  dump  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 xsin_dp  nin   in_db dump  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 xsh_dn  nh    h_d   dump  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 xsh_dp  nh    h_db  dump  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsa_hn1 na    a_h   nh    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsa_hn2 na    a_h   nh    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsa_hp1 na    a_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsa_hp2 na    a_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsa_hn1 na    a_h   nh    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
+xsa_hn2 na    a_h   nh    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
+xsa_hp1 na    a_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
+xsa_hp2 na    a_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
 xsa_cn  na    a_c   ncmp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsa_cp1 na    a_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsa_cp2 na    a_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsa_cp1 na    a_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
+xsa_cp2 na    a_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
 xsa_dn  na    a_d   dump  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 xsa_dp  na    a_db  dump  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsb_hn1 nb    b_h   nh    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsb_hn2 nb    b_h   nh    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsb_hp1 nb    b_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsb_hp2 nb    b_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsb_hn1 nb    b_h   nh    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
+xsb_hn2 nb    b_h   nh    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
+xsb_hp1 nb    b_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
+xsb_hp2 nb    b_hb  nh    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
 xsb_cn  nb    b_c   ncmp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsb_cp1 nb    b_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
-xsb_cp2 nb    b_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
+xsb_cp1 nb    b_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
+xsb_cp2 nb    b_cb  ncmp  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.365 as=0.245 pd=3.39 ps=2.26
 xsb_dn  nb    b_d   dump  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 xsb_dp  nb    b_db  dump  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.49 as=0.24 pd=4.52 ps=1.84
 .ends zebsi_core
