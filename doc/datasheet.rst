@@ -570,7 +570,7 @@ reason there.
   is held at tt, where it reads 18.6 and 22.3 mV.
 - The SNDR estimate of 38.3 to 40.6 dB (section 9) is below the 46 dB of
   the specification's stretch row, which gates nothing.
-- The whole .ci/run of commit 048df15 took 30.6 minutes and 210.6
+- The whole .ci/run of commit d1a0dd2 took 31.2 minutes and 214.8
   CPU-minutes on 8 cores with 136 whole-converter conversions, against
   the 30 minutes, 120 CPU-minutes and 120 conversions aimed at.
 - One planted fault, the PMOS half of the gate switch on the wrong phase, is

@@ -84,7 +84,7 @@ configuration in `signoff/`.
 ## Results
 
 Figures with the project's tolerances, from the whole `.ci/run` of commit
-048df15 on a clean clone with an empty HOME (both sign-off configurations).
+d1a0dd2 on a clean clone with an empty HOME (both sign-off configurations).
 The rows follow the electrical characteristics of the datasheet
 (doc/datasheet.rst, section 5). H, A and B with their switches are the
 drawn core as extracted (Magic's capacitance extraction, finger stacks
@@ -164,13 +164,13 @@ The codes of the eight test inputs, input against code, from the same run
 ## Simulation time
 
 One ngspice thread a run. The table gives the runs and times of each bench
-in the whole `.ci/run` of commit 048df15 on a clean clone with an empty
+in the whole `.ci/run` of commit d1a0dd2 on a clean clone with an empty
 HOME, on 8 cores. Each run's wall time is taken from its own folder's file
-times, and the summed wall of the runs is close to the CPU time of the
-whole run.
+times; with one thread a run, the summed wall of a bench's runs is its CPU
+time, near enough.
 
-That run took 30.6 minutes of wall time (1836 s) and 210.6 CPU-minutes
-(12,485 s user, 153 s system) with 136 whole-converter conversions,
+That run took 31.2 minutes of wall time (1869 s) and 214.8 CPU-minutes
+(12,733 s user, 156 s system) with 136 whole-converter conversions,
 against the 30 minutes, 120 CPU-minutes and 120 conversions aimed at, so
 all three are missed (pending run_budget). The corner ss_hot_low_supply
 added 20 conversions (16 test inputs and 4 in the supply bench), 20
@@ -178,22 +178,23 @@ comparator runs and a run of each block bench. The build and `make test`
 took about a minute, `signoff run signoff/zebsi_core.toml` under half a
 minute, and the rest was `signoff run signoff/zebsi.toml`.
 
-| bench | runs | whole-converter conversions | summed wall of its runs | longest run |
-|---|---|---|---|---|
-| convert (test inputs, block decks and model at four corners; code rows, start-up and range change at tt; both ranges; one short block-deck run) | 18 | 120 | 119.0 min | 8.5 min |
-| comparator (10 mismatch samples at four corners, and the ncmp window without mismatch at three) | 86 | 0 | 47.5 min | 1.0 min |
-| doubling (10 mismatch samples, five corners) | 100 | 0 | 16.5 min | 0.2 min |
-| supply (one conversion at each supply) | 8 | 16 | 14.2 min | 1.9 min |
-| settling | 5 | 0 | 4.4 min | 0.9 min |
-| sequencer_flow (stock OpenROAD flow, two threads) | 1 | 0 | 1.9 min | 1.9 min |
-| memcell | 10 | 0 | 1.8 min | 0.2 min |
-| clamp, memloop, headroom, subtractor, currents, dump, sequencer | 71 | 0 | 2.3 min | 0.1 min |
+| bench | runs | whole-converter conversions | summed wall of its runs | CPU-seconds a conversion | longest run |
+|---|---|---|---|---|---|
+| convert (test inputs, block decks and model at four corners; code rows, start-up and range change at tt; both ranges; one short block-deck run) | 18 | 120 | 124.8 min | 62, block decks included | 9.5 min |
+| comparator (10 mismatch samples at four corners, and the ncmp window without mismatch at three) | 86 | 0 | 45.9 min | - | 1.0 min |
+| doubling (10 mismatch samples, five corners) | 100 | 0 | 16.2 min | - | 0.2 min |
+| supply (one conversion at each supply) | 8 | 16 | 15.0 min | 56 | 2.2 min |
+| settling | 5 | 0 | 4.1 min | - | 0.8 min |
+| sequencer_flow (stock OpenROAD flow, two threads) | 1 | 0 | 1.8 min | - | 1.8 min |
+| memcell | 10 | 0 | 1.7 min | - | 0.2 min |
+| clamp, memloop, headroom, subtractor, currents, dump, sequencer | 71 | 0 | 2.3 min | - | 0.1 min |
+| whole `.ci/run` | 299 | 136 | 31.2 min wall, 214.8 CPU-minutes | 95, the whole run's CPU time over its conversions | 9.5 min |
 
 The whole run holds 136 whole-converter conversions: 64 test-input
 conversions at the four corners, which also feed the model, 40 in the code
 rows, 16 in the start-up and range-change sets and 16 in the supply bench.
-An eight-conversion run took 6 to 8.5 minutes with all eight cores busy,
-about 45 to 65 CPU-seconds a conversion, block decks included. The settling
+An eight-conversion run took 6 to 9.5 minutes with all eight cores busy.
+The settling
 bench runs at reltol 1e-5, which its 0.01% FS limit needs, and costs 4.4
 CPU-minutes. One high-range
 mid-scale conversion at tt costs 0.50 to 0.53 times the CPU time of commit
